@@ -12,12 +12,36 @@ def test_central_cells_draw(table):
         layout = generate.generate(build.load_cell(name), table)
         site = rules.nm(table, "template", "site")
         assert layout.width % site == 0
-        assert layout.sequences["nfet"][-1] == "Y" and layout.sequences["pfet"][-1] == "Y"
+        assert "Y" in layout.sequences["nfet"] and "Y" in layout.sequences["pfet"]
+
+
+def test_two_input_cells_at_three_sites(table):
+    for name in ("we_nand2_1", "we_nor2_1"):
+        layout = generate.generate(build.load_cell(name), table)
+        assert layout.width == 3 * rules.nm(table, "template", "site")
 
 
 def test_nand2_strips(table):
+    # The parallel PMOS share one drain on Y, which is least output diffusion
     layout = generate.generate(build.load_cell("we_nand2_1"), table)
-    assert layout.sequences == {"nfet": ["VGND", "n1", "Y"], "pfet": ["Y", "VPWR", "Y"]}
+    assert layout.sequences == {"nfet": ["VGND", "n1", "Y"], "pfet": ["VPWR", "Y", "VPWR"]}
+
+
+def test_nor2_strips(table):
+    layout = generate.generate(build.load_cell("we_nor2_1"), table)
+    assert layout.sequences == {"nfet": ["VGND", "Y", "VGND"], "pfet": ["VPWR", "p1", "Y"]}
+
+
+def test_gate_pitch(table):
+    layout = generate.generate(build.load_cell("we_nand2_1"), table)
+    # poly.1a + 2 x licon.11 + licon.1, with the PMOS VPWR contact between the gates
+    assert layout.gate_x[1] - layout.gate_x[0] == 430
+
+
+def test_pitch_without_contact(table):
+    # 1.31 um of gates and diffusion, centred in three sites
+    assert generate.place_gates(table, {"nfet": [True, False, True], "pfet": [True, False, True]}) == ([510, 870], 1380)
+    assert generate.place_gates(table, {"nfet": [True, False, True], "pfet": [True, True, True]}) == ([475, 905], 1380)
 
 
 def test_finger_under_042_refused(table):
@@ -33,15 +57,43 @@ def test_finger_at_042_accepted(table):
     assert generate.generate(fine, table).devices
 
 
+def sized(nfet, pfet, fingers=(1, 1)):
+    return {name: {"nfet": (fingers[0], nfet), "pfet": (fingers[1], pfet)} for name in ("A", "B")}
+
+
+@pytest.mark.parametrize("nfet, pfet, built", [
+    (0.415, 0.42, False), (0.42, 0.415, False), (0.42, 0.42, True),
+    (0.655, 0.42, True), (0.66, 0.42, False),
+    (0.42, 0.975, True), (0.42, 0.98, False),
+])
+def test_finger_limits(table, nfet, pfet, built):
+    nand2 = cell("we_test_nand2", ["A", "B"], "A & B", ["A", "B"], sized(nfet, pfet))
+    if built:
+        layout = generate.generate(nand2, table)
+        assert {(kind, width) for kind, _, _, width in layout.devices} == \
+            {("nfet", round(nfet * 1000)), ("pfet", round(pfet * 1000))}
+    else:
+        with pytest.raises(generate.GenerateError, match=r"we_test_nand2: (nfet|pfet) A finger of 0\.9?[0-9]+ um is (under|over)"):
+            generate.generate(nand2, table)
+
+
+@pytest.mark.parametrize("fingers", [(2, 1), (1, 2)])
+def test_finger_counts_must_agree(table, fingers):
+    nor2 = cell("we_test_nor2", ["A", "B"], "A | B", ["A", "B"], sized(0.42, 0.42, fingers))
+    with pytest.raises(generate.GenerateError, match=f"we_test_nor2: input A has {fingers[0]} NMOS and {fingers[1]} PMOS fingers"):
+        generate.generate(nor2, table)
+
+
 def test_no_euler_path_is_refused(table):
     aoi22 = cell("we_aoi22_1", ["A1", "A2", "B1", "B2"], "(A1 & A2) | (B1 & B2)", ["A1", "B1", "A2", "B2"])
-    with pytest.raises(generate.GenerateError, match="no Euler path"):
+    with pytest.raises(generate.GenerateError, match="no Euler path.*diffusion break"):
         generate.generate(aoi22, table)
 
 
-def test_output_must_end_both_strips(table):
-    aoi21 = cell("we_aoi21_1", ["A1", "A2", "B1"], "(A1 & A2) | B1", ["A1", "B1", "A2"])
-    with pytest.raises(generate.GenerateError, match="the output Y must end both strips"):
+def test_three_gates_cannot_cross_on_li1(table):
+    # Y has no li1 track through a row of three gate contacts; the met1 strap is not drawn yet
+    aoi21 = cell("we_aoi21_1", ["A1", "A2", "B1"], "(A1 & A2) | B1", ["B1", "A1", "A2"])
+    with pytest.raises(generate.GenerateError, match="we_aoi21_1: no strip order routes.*Y finds no li1 track"):
         generate.generate(aoi21, table)
 
 
@@ -78,10 +130,9 @@ def test_antenna_areas_by_hand(table):
     (_, nfet), (_, pfet) = (generate.device_size(table, kind, depth) for kind, depth in (("nfet", 2), ("pfet", 1)))
     length = 0.15
     assert layout.antenna["A"] == ("gate", pytest.approx((nfet + pfet) * length))
-    # Output drain: one NMOS end and two PMOS ends, each 0.155 um from the gate edge to the
-    # contact centre plus 0.145 um of contact and enclosure beyond it.
-    end = 0.155 + 0.145
-    assert layout.antenna["Y"] == ("diff", pytest.approx(end * nfet + 2 * end * pfet))
+    # Output drain: the NMOS end beyond gate B (licon.11 0.055, licon.1 0.17 and licon.5a 0.04)
+    # and the shared PMOS drain between the gates (0.43 - 0.15 um)
+    assert layout.antenna["Y"] == ("diff", pytest.approx(0.265 * nfet + 0.28 * pfet))
 
 
 def test_failed_build_leaves_no_view(tmp_path, table, monkeypatch):

@@ -21,7 +21,7 @@ def load(path=RULES):
             table = tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise RuleError(f"{path}: not a readable rule table ({error})") from None
-    for section in ("template", "tracks", "well", "layers", "device", "rules", "pads", "wiring"):
+    for section in ("template", "tracks", "well", "layers", "device", "rules", "contact_row", "wiring"):
         if section not in table:
             raise RuleError(f"{path}: section [{section}] is missing")
     table["_path"] = str(path)

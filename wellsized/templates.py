@@ -1,4 +1,4 @@
-"""laygo2 template for an nfet or pfet stack with shared diffusion."""
+from dataclasses import dataclass
 
 import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
@@ -11,33 +11,73 @@ class TemplateError(ValueError):
     pass
 
 
-def _rect(x0, y0, x1, y1, layer, netname=None):
-    return Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"], netname=netname)
+@dataclass
+class Pitch:
+    contacted: int                  # gate to gate with a source/drain contact between
+    plain: int                      # gate to gate over shared diffusion
+    end: int                        # outer gate edge to the diffusion end
 
 
-def stack_geometry(table, kind, widths, contacts):
+def pitch(table):
+    length = rules.nm(table, "device", "l")
+    licon = rules.nm(table, "rules", "licon")
+    gate_space = rules.nm(table, "rules", "licon_gate_space")
+    return Pitch(
+        contacted=length + 2 * gate_space + licon,
+        plain=length + rules.nm(table, "rules", "poly_space"),
+        end=gate_space + licon + rules.nm(table, "rules", "licon_diff_enclosure"),
+    )
+
+
+def row_li(table):
+    """li1 of the gate contact row, bottom and top."""
+    bottom = rules.nm(table, "contact_row", "licon_bottom")
+    licon = rules.nm(table, "rules", "licon")
+    li_end = rules.nm(table, "rules", "li_licon_enclosure_end")
+    return bottom - li_end, bottom + licon + li_end
+
+
+def row_poly(table):
+    """Poly pads of the gate contact row, bottom and top."""
+    bottom = rules.nm(table, "contact_row", "licon_bottom")
+    licon = rules.nm(table, "rules", "licon")
+    poly_end = rules.nm(table, "rules", "licon_poly_enclosure_end")
+    return bottom - poly_end, bottom + licon + poly_end
+
+
+def column_x(table, gate_x):
+    """Centre of each source/drain column, from the gate centres."""
+    half = rules.nm(table, "device", "l") // 2
+    offset = half + rules.nm(table, "rules", "licon_gate_space") + rules.nm(table, "rules", "licon") // 2
+    inner = [(gate_x[i - 1] + gate_x[i]) // 2 for i in range(1, len(gate_x))]
+    return [gate_x[0] - offset, *inner, gate_x[-1] + offset]
+
+
+def stack_geometry(table, kind, widths, contacts, gate_x):
     """Diffusion, gates and contacts of one stack, in database units.
 
-    Column c (0..n) is the source/drain between gates c-1 and c, at x = c
-    sites from the template origin; gate i sits half a site right of column i.
+    Gate i is centred at gate_x[i] from the template origin, and source/drain
+    column c lies between gates c - 1 and c.
     """
-    site = rules.nm(table, "template", "site")
+    n = len(widths)
+    if n == 0 or len(contacts) != n + 1 or len(gate_x) != n:
+        raise TemplateError("a stack needs at least one gate, its centre, and a contact flag per source/drain")
     half_gate = rules.nm(table, "device", "l") // 2
     endcap = rules.nm(table, "rules", "poly_endcap")
     licon = rules.nm(table, "rules", "licon")
     licon_space = rules.nm(table, "rules", "licon_space")
-    enclosure = rules.nm(table, "rules", "licon_diff_enclosure")
-    enclosure_end = rules.nm(table, "rules", "licon_diff_enclosure_end")
+    along = rules.nm(table, "rules", "licon_diff_enclosure")
+    across = rules.nm(table, "rules", "licon_diff_enclosure_end")
     li_end = rules.nm(table, "rules", "li_licon_enclosure_end")
     li_space = rules.nm(table, "rules", "li_space")
     li_rail = rules.nm(table, "template", "li_rail_half")
     height = rules.nm(table, "template", "height")
-    pad_y = rules.nm(table, "pads", "y")
     w_min = rules.nm(table, "device", "w_min")
     finger_max = rules.nm(table, "device", f"{kind}_finger_max")
-    n = len(widths)
-    if n == 0 or len(contacts) != n + 1:
-        raise TemplateError("a stack needs at least one gate and a contact flag per source/drain")
+    row_bottom, row_top = row_li(table)
+    poly_bottom, poly_top = row_poly(table)
+    steps = pitch(table)
+
     for width in widths:
         if width < w_min:
             raise TemplateError(
@@ -46,37 +86,46 @@ def stack_geometry(table, kind, widths, contacts):
         if width > finger_max:
             raise TemplateError(
                 f"{kind} finger of {width / rules.NM:.3f} um is over the "
-                f"{finger_max / rules.NM:.3f} um that fits the row")
+                f"{finger_max / rules.NM:.3f} um that fits between the rail and the contact row")
+    for index in range(1, n):
+        need = steps.contacted if contacts[index] else steps.plain
+        if gate_x[index] - gate_x[index - 1] < need:
+            raise TemplateError(
+                f"{kind} gates {index - 1} and {index} are {(gate_x[index] - gate_x[index - 1]) / rules.NM:.3f} um "
+                f"apart, under the {need / rules.NM:.3f} um pitch")
 
+    # Source/drain wiring stays li.3 clear of the rails and the contact row
     if kind == "nfet":
         base = rules.nm(table, "device", "nfet_diff_bottom")
         spans = [(base, base + width) for width in widths]
-        licon_low = max(base + enclosure, li_rail + li_space + li_end)
-        licon_high = rules.nm(table, "wiring", "nmos_stub_top") - li_end
-        poly_span = (base - endcap, pad_y)
+        licon_low = li_rail + li_space + li_end
+        licon_high = row_bottom - li_space - li_end
+        poly_span = (base - endcap, poly_bottom)
     else:
         top = rules.nm(table, "device", "pfet_diff_top")
         spans = [(top - width, top) for width in widths]
-        licon_low = rules.nm(table, "wiring", "pmos_stub_bottom") + li_end
-        licon_high = min(top - enclosure, height - li_rail - li_space - li_end)
-        poly_span = (pad_y, top + endcap)
+        licon_low = row_top + li_space + li_end
+        licon_high = height - li_rail - li_space - li_end
+        poly_span = (poly_top, top + endcap)
 
+    # DIFFUSION AND GATES
+    columns = column_x(table, gate_x)
+    end = licon // 2 + along
     shapes = []
-    side = licon // 2 + enclosure_end
     for index, (low, high) in enumerate(spans):
-        x0 = index * site - (side if index == 0 else 0)
-        x1 = (index + 1) * site + (side if index == n - 1 else 0)
-        shapes.append(("diff", x0, low, x1, high, None))
-        gate_x = index * site + site // 2
-        shapes.append(("poly", gate_x - half_gate, poly_span[0], gate_x + half_gate, poly_span[1], None))
+        x0 = columns[index] - (end if index == 0 else 0)
+        x1 = columns[index + 1] + (end if index == n - 1 else 0)
+        shapes.append(("diff", x0, low, x1, high))
+        shapes.append(("poly", gate_x[index] - half_gate, poly_span[0], gate_x[index] + half_gate, poly_span[1]))
 
+    # SOURCE/DRAIN CONTACTS
     stubs = {}
     for column, contacted in enumerate(contacts):
         if not contacted:
             continue
         neighbours = [spans[i] for i in (column - 1, column) if 0 <= i < n]
-        low = max(max(s[0] for s in neighbours) + enclosure, licon_low)
-        high = min(min(s[1] for s in neighbours) - enclosure, licon_high)
+        low = max(max(s[0] for s in neighbours) + across, licon_low)
+        high = min(min(s[1] for s in neighbours) - across, licon_high)
         count = (high - low + licon_space) // (licon + licon_space)
         if count < 1:
             raise TemplateError(
@@ -84,38 +133,20 @@ def stack_geometry(table, kind, widths, contacts):
                 f"between y {low / rules.NM:.3f} and {high / rules.NM:.3f} um")
         span = count * licon + (count - 1) * licon_space
         start = low + ((high - low - span) // 2) // 5 * 5
-        x = column * site
-        ys = []
+        x = columns[column]
         for k in range(count):
             y = start + k * (licon + licon_space)
-            shapes.append(("licon", x - licon // 2, y, x + licon // 2, y + licon, None))
-            ys.append(y)
-        stubs[column] = (x - licon // 2, ys[0] - li_end, x + licon // 2, ys[-1] + licon + li_end)
-    return shapes, stubs, spans
+            shapes.append(("licon", x - licon // 2, y, x + licon // 2, y + licon))
+        stubs[column] = (x - licon // 2, start - li_end, x + licon // 2, start + span + li_end)
+    return shapes, stubs, spans, columns
 
 
-def _generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
-    table = params["table"]
-    shapes, stubs, _ = stack_geometry(table, params["kind"], params["widths"], params["contacts"])
-    elements = {}
-    for index, (layer, x0, y0, x1, y1, net) in enumerate(shapes):
-        elements[f"{layer}{index}"] = _rect(x0, y0, x1, y1, layer, net)
-    pins = _pins(params, stubs)
-    site = rules.nm(table, "template", "site")
-    height = rules.nm(table, "template", "height")
-    return VirtualInstance(
-        name=name,
-        libname=params.get("libname", "wellsized"),
-        cellname=params["cellname"],
-        xy=np.array([0, 0]),
-        native_elements=elements,
-        shape=shape,
-        pitch=pitch,
-        transform=transform,
-        unit_size=[len(params["widths"]) * site, height],
-        pins=pins,
-        params=params,
-    )
+def _rect(x0, y0, x1, y1, layer):
+    return Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"])
+
+
+def _geometry(params):
+    return stack_geometry(params["table"], params["kind"], params["widths"], params["contacts"], params["gate_x"])
 
 
 def _pins(params, stubs):
@@ -127,13 +158,34 @@ def _pins(params, stubs):
 
 
 def _bbox(params):
-    site = rules.nm(params["table"], "template", "site")
+    shapes, _, _, _ = _geometry(params)
+    diffusion = [shape for shape in shapes if shape[0] == "diff"]
     height = rules.nm(params["table"], "template", "height")
-    return np.array([[0, 0], [len(params["widths"]) * site, height]])
+    return np.array([[min(s[1] for s in diffusion), 0], [max(s[3] for s in diffusion), height]])
+
+
+def _generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+    shapes, stubs, _, _ = _geometry(params)
+    elements = {f"{layer}{index}": _rect(x0, y0, x1, y1, layer)
+                for index, (layer, x0, y0, x1, y1) in enumerate(shapes)}
+    box = _bbox(params)
+    return VirtualInstance(
+        name=name,
+        libname=params.get("libname", "wellsized"),
+        cellname=params["cellname"],
+        xy=np.array([0, 0]),
+        native_elements=elements,
+        shape=shape,
+        pitch=pitch,
+        transform=transform,
+        unit_size=list(box[1] - [0, 0]),
+        pins=_pins(params, stubs),
+        params=params,
+    )
 
 
 def _pins_only(params):
-    _, stubs, _ = stack_geometry(params["table"], params["kind"], params["widths"], params["contacts"])
+    _, stubs, _, _ = _geometry(params)
     return _pins(params, stubs)
 
 

@@ -5,7 +5,7 @@ MACRO we_nand2_1
   CLASS CORE ;
   FOREIGN we_nand2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.840 BY 2.720 ;
+  SIZE 1.380 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO we_nand2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.595 1.020 0.785 1.360 ;
+        RECT 0.135 1.025 0.325 1.355 ;
     END
   END A
   PIN B
@@ -23,7 +23,7 @@ MACRO we_nand2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.055 1.020 1.245 1.360 ;
+        RECT 1.055 1.025 1.245 1.355 ;
     END
   END B
   PIN VGND
@@ -32,7 +32,7 @@ MACRO we_nand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.840 0.240 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
     END
   END VGND
   PIN VNB
@@ -40,7 +40,7 @@ MACRO we_nand2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 -0.240 1.840 0.240 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
     END
   END VNB
   PIN VPB
@@ -48,7 +48,7 @@ MACRO we_nand2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 2.030 2.910 ;
+        RECT -0.190 1.305 1.570 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -57,31 +57,29 @@ MACRO we_nand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 1.840 2.960 ;
+        RECT 0.000 2.480 1.380 2.960 ;
     END
   END VPWR
   PIN Y
-    ANTENNADIFFAREA 0.448500 ;
+    ANTENNADIFFAREA 0.382875 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.260 1.695 2.120 ;
+        RECT 0.605 0.470 0.775 1.910 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 1.840 0.085 ;
-      RECT 0.000 2.635 1.840 2.805 ;
-      RECT 0.375 0.000 0.545 0.715 ;
-      RECT 1.295 0.385 1.465 0.715 ;
-      RECT 1.295 0.385 1.695 0.715 ;
-      RECT 0.375 2.080 0.545 2.410 ;
-      RECT 0.835 2.080 1.005 2.720 ;
-      RECT 1.295 2.080 1.465 2.410 ;
-      RECT 1.295 2.080 1.695 2.410 ;
-    LAYER met1 ;
-      RECT 0.315 2.095 1.525 2.325 ;
+      RECT 0.000 -0.085 1.380 0.085 ;
+      RECT 0.000 2.635 1.380 2.805 ;
+      RECT 0.175 0.000 0.345 0.720 ;
+      RECT 0.175 2.090 0.345 2.720 ;
+      RECT 1.035 2.090 1.205 2.720 ;
+      RECT 1.035 0.390 1.205 0.720 ;
+      RECT 0.605 0.470 1.205 0.640 ;
+      RECT 0.605 2.090 0.775 2.420 ;
+      RECT 0.605 1.910 0.775 2.420 ;
   END
 END we_nand2_1
 END LIBRARY
