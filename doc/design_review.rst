@@ -149,3 +149,71 @@ Each was checked with the shortest run that could show it.
      - A trial build of we_oai21_1 passed drc, lvs, lef and abutment in
        ``signoff run --only``. ``tests/test_generate.py`` covers the refusals.
        we_nor3_1 and we_aoi211_1 stay on ``signoff/pending``.
+
+Review of the compact template
+------------------------------
+
+One reader who had no part in the change read the specification and the
+revised plan after we_nand2_1 and we_nor2_1 had landed at four sites. The
+change puts the gates on their own contacted pitch, so that a cell reaches
+the kit's site count, and widens the grid check to the GDS pin shapes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - The kit's site count cannot hold the three-input cells as they are
+       sized. we_nand3_1 has six NMOS gates in series (7 sites against the
+       kit's 4), we_nor3_1 nine PMOS gates, we_aoi211_1 twelve.
+     - high
+     - A cell is as wide as the fewest sites that hold its gate columns and
+       its Y crossing. The kit's count is reached with one finger per input,
+       and the README and the datasheet give both widths. A cell that cannot
+       reach it is a ``width:CELL`` row on ``signoff/pending`` with the rule
+       that stops it.
+     - The grid check holds every cell's width to its kit cell's, read from
+       the kit's LEF. we_nand2_1 and we_nor2_1 are 3 sites, as the kit's.
+       The three-input cells are not built yet.
+   * - R9
+     - Y cannot cross the contact row between three gate contacts on li1
+       (0.505 um of room against the 0.51 um that li.1 and twice li.3 need).
+     - high
+     - Y crosses on a vertical met1 strap, written to the LEF as an OBS, or
+       at a second contact height. No input pin sits on that column.
+     - Not built yet: we_aoi21_1 and we_oai21_1 come with the next issue.
+       Today the generator refuses a three-gate cell with a clear error
+       (``tests/test_generate.py::test_three_gates_cannot_cross_on_li1``).
+   * - R10
+     - The snap ignored finger count. The PMOS three-stack snapped to
+       3 x 0.425 um rather than 2 x 0.645 um, adding a third of drain
+       diffusion on Y to save 1% of gate width.
+     - medium
+     - Among buildable widths within 5% of the derived width, the snap takes
+       the fewest fingers and then the nearest. With none within 5% it takes
+       the nearest, the narrower on a tie, and the case is a listed miss.
+     - SIZING_TESTS
+   * - R11
+     - The contact row forbids a 1.00 um PMOS finger. Magic's full rules keep
+       a poly contact 0.235 um from P-diffusion (licon.9 with psdm.5a), and
+       the KLayout deck does not code the rule.
+     - low
+     - PMOS fingers are at most 0.975 um, with diffusion from y 1.51 to
+       2.485 um.
+     - ``tests/test_generate.py::test_finger_limits`` builds 0.975 um and
+       refuses 0.98 um. On a scratch copy, a NAND2 with one 0.975 um PMOS
+       and one 0.655 um NMOS finger per input passed drc, lvs, lef and
+       abutment under ``signoff run --only``, and the same cell with the
+       limit raised to 1.00 um failed Magic's licon.9 + psdm.5a at six
+       places. The trial cell was not committed.
+   * - R12
+     - The planned internal_power convention differed from the kit's, which
+       subtracts half of C_L VDD^2 on both edges.
+     - low
+     - Follow the kit's convention and state it in the Liberty header.
+     - Not built yet: characterisation comes with the Liberty issue.
