@@ -52,6 +52,9 @@ def write(layout, path, table=None):
     library = build_library(layout, table)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".gds.part")
+    # Open the part file here first. When gdstk cannot open it, it prints to stderr and
+    # raises an OSError that names no file.
+    partial.open("wb").close()
     library.write_gds(str(partial))
     partial.replace(path)
     return path

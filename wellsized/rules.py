@@ -19,11 +19,15 @@ def load(path=RULES):
     try:
         with path.open("rb") as handle:
             table = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise RuleError(f"{path}: not a readable rule table ({error})") from None
-    for section in ("template", "tracks", "well", "layers", "device", "rules", "pads", "wiring"):
+    except OSError as error:
+        raise RuleError(f"{path}: cannot read the rule table ({error.strerror})") from None
+    for section in ("kit", "template", "tracks", "well", "layers", "device", "rules", "pads", "wiring"):
         if section not in table:
             raise RuleError(f"{path}: section [{section}] is missing")
+        if not isinstance(table[section], dict):
+            raise RuleError(f"{path}: [{section}] is not a table")
     table["_path"] = str(path)
     return table
 
