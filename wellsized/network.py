@@ -5,6 +5,9 @@ import re
 from dataclasses import dataclass, field
 
 
+FIXED_PINS = ("Y", "VPWR", "VGND", "VPB", "VNB")
+
+
 class NetworkError(ValueError):
     pass
 
@@ -223,6 +226,12 @@ def _network(kind, tree, rail, prefix):
 
 
 def build(name, inputs, pull_down):
+    # Compare without case, because SPICE netlists ignore it.
+    taken = [pin for pin in inputs if pin.upper() in FIXED_PINS]
+    if taken:
+        raise NetworkError(
+            f"{name}: input {', '.join(taken)} takes the name of a fixed pin "
+            f"({', '.join(FIXED_PINS)})")
     tree = parse(pull_down, inputs)
     nmos = _network("nfet", tree, "VGND", "n")
     pmos = _network("pfet", tree.dual(), "VPWR", "p")
