@@ -5,9 +5,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from wellsized.generate import Cell, main  # noqa: E402
+from wellsized import build  # noqa: E402
+from wellsized.generate import Cell  # noqa: E402
 
 CELL = Cell(name="we_nor2_1", inputs=["A", "B"], pull_down="A | B", order=["A", "B"])
 
 if __name__ == "__main__":
-    main(CELL)
+    out = sys.argv[1] if len(sys.argv) > 1 else "build"
+    sys.exit(build.main(["--out", out, CELL.name]))
