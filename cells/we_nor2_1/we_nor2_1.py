@@ -1,5 +1,3 @@
-"""we_nor2_1: Y = !(A | B)."""
-
 import sys
 from pathlib import Path
 
@@ -12,4 +10,5 @@ CELL = Cell(name="we_nor2_1", inputs=["A", "B"], pull_down="A | B", order=["A", 
             kit="sky130_fd_sc_hd__nor2_1")
 
 if __name__ == "__main__":
-    sys.exit(build.main(["--out", sys.argv[1] if len(sys.argv) > 1 else "build", CELL.name]))
+    out = sys.argv[1] if len(sys.argv) > 1 else "build"
+    sys.exit(build.main(["--out", out, CELL.name]))
