@@ -10,7 +10,7 @@ from wellsized import network, rules
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("we_nand2_1", "we_nor2_1")
-CELL_LINE = 'CELL = Cell(name="we_nand2_1", inputs=["A", "B"], pull_down="A & B", order=["A", "B"])'
+CELL_LINE = 'CELL = Cell(name="we_nand2_1", inputs=["A", "B"], pull_down="A & B", order=["A", "B"],'
 
 
 @pytest.fixture
@@ -58,7 +58,7 @@ def assert_one_failure(result, project, failed, pattern):
     assert view_files(project, failed) == []
     for name in CELLS:
         if name != failed:
-            assert f"{name}: 1.84 x 2.72 um" in result.stdout.splitlines()
+            assert f"{name}: 1.38 x 2.72 um" in result.stdout.splitlines()
             assert len(view_files(project, name)) == 2
 
 
@@ -68,7 +68,7 @@ def test_clean_build(project):
     result = run(project)
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
-    assert result.stdout.splitlines() == [f"{name}: 1.84 x 2.72 um" for name in CELLS]
+    assert result.stdout.splitlines() == [f"{name}: 1.38 x 2.72 um" for name in CELLS]
     for name in CELLS:
         assert len(view_files(project, name)) == 2
     assert "stale" not in (project / "build" / "lef" / "we_nand2_1.lef").read_text()
@@ -86,7 +86,7 @@ def test_generator_as_script(project):
     result = subprocess.run([sys.executable, "cells/we_nor2_1/we_nor2_1.py", "views"],
                             cwd=project, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["we_nor2_1: 1.84 x 2.72 um"]
+    assert result.stdout.splitlines() == ["we_nor2_1: 1.38 x 2.72 um"]
     assert (project / "views" / "gds" / "we_nor2_1.gds").is_file()
 
 
@@ -100,7 +100,7 @@ def test_name_error(project):
 
 
 def test_syntax_error(project):
-    path, number = edit_generator(project, CELL_LINE.removesuffix(")"))
+    path, number = edit_generator(project, CELL_LINE.replace(", inputs", " inputs"))
     plant(project, "we_nand2_1")
     result = run(project)
     assert_one_failure(result, project, "we_nand2_1", re.escape(f"{path}:{number}: SyntaxError: ") + ".+")
@@ -110,8 +110,8 @@ def test_syntax_error(project):
     (('order=["A", "B"]', 'order=["A", "C"]'), "gate order ['A', 'C'] must name each input once"),
     (("A & B", "A & C"), "unknown input C in 'A & C'; the cell's inputs are A, B"),
     (('order=["A", "B"]', 'order=["A", "B"], sizes={"A": {"nfet": (1, 2.0), "pfet": (1, 2.0)}}'),
-     "nfet finger of 2.000 um is over the"),
-], ids=["GenerateError", "NetworkError", "TemplateError"])
+     "nfet A finger of 2.000 um is over"),
+], ids=["GenerateError", "NetworkError", "FingerTooWide"])
 def test_cell_error(project, change, message):
     path, _ = edit_generator(project, CELL_LINE.replace(*change))
     plant(project, "we_nand2_1")
@@ -194,7 +194,7 @@ def test_unwritable_view(project, kind, blocker):
     for name in failed:
         assert view_files(project, name) == []
     if blocker != "folder":
-        assert result.stdout.splitlines() == ["we_nor2_1: 1.84 x 2.72 um"]
+        assert result.stdout.splitlines() == ["we_nor2_1: 1.38 x 2.72 um"]
         assert len(view_files(project, "we_nor2_1")) == 2
 
 

@@ -1,5 +1,3 @@
-"""GDS output through gdstk; laygo2's own export needs gdspy."""
-
 from pathlib import Path
 
 import gdstk

@@ -1,5 +1,3 @@
-"""laygo2 placement and routing grids, from the rule table."""
-
 from laygo2.object.grid import Grid, OneDimGrid, PlacementGrid
 
 from . import rules

@@ -1,5 +1,3 @@
-"""LEF abstract of a cell, from the geometry the generator drew."""
-
 from pathlib import Path
 
 from . import rules

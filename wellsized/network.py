@@ -1,5 +1,3 @@
-"""Series-parallel networks of a static CMOS gate, from its pull-down expression."""
-
 import itertools
 import re
 from dataclasses import dataclass, field

@@ -1,5 +1,3 @@
-"""Rule table access."""
-
 import tomllib
 from pathlib import Path
 
