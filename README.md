@@ -11,7 +11,7 @@ make          # Python environment, sizing bench, GDS and LEF of every cell, all
 make check    # the above, the unit tests, then signoff run signoff/wegates.toml
 ```
 
-`make check` is the test command, and `.ci/run` calls it. `make views` copies the LEF files just built over the committed ones in `cells/`, for a developer to commit. Neither `make` nor `make check` writes outside `build/` and `.venv/`.
+`make check` is the test command, and `.ci/run` calls it. `make views` copies the LEF files just built over the committed ones in `cells/`, for a developer to commit. Neither `make` nor `make check` writes a tracked file. They write `build/` and `.venv/`, pip's editable install writes `wellsized.egg-info/`, and pytest writes `.pytest_cache/`, and `.gitignore` hides all four.
 
 ## Tools
 
@@ -25,7 +25,7 @@ make check    # the above, the unit tests, then signoff run signoff/wegates.toml
 | SKY130 PDK in `$PDK_ROOT` | sky130A: the combined models, the kit's rule decks and the sky130_fd_sc_hd cells that abutment places beside ours |
 | GNU make, patch | the build, and the planted fault patches |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failing item is on `signoff/pending` with its reason, and that list is printed at the end of every CI run.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and no cell is signed off before a run says so. `SIGNOFF OPEN`, which every run ends with today, means every failing item is on `signoff/pending` with its reason, and that list is printed at the end of every CI run.
 
 GDS is written with gdstk, because laygo2's own GDS export needs gdspy, which is no longer maintained.
 
@@ -33,26 +33,32 @@ GDS is written with gdstk, because laygo2's own GDS export needs gdspy, which is
 
 | Cell | Function | Width (sites) | Nearest kit cell | Kit width (sites) |
 |---|---|---|---|---|
-| we_nand2_1 | Y = !(A & B) | 4 | sky130_fd_sc_hd__nand2_1 | 3 |
-| we_nor2_1 | Y = !(A \| B) | 4 | sky130_fd_sc_hd__nor2_1 | 3 |
+| we_nand2_1 | Y = !(A & B) | 3 | sky130_fd_sc_hd__nand2_1 | 3 |
+| we_nor2_1 | Y = !(A \| B) | 3 | sky130_fd_sc_hd__nor2_1 | 3 |
 
-Widths are from `python -m wellsized.build` on the current rule table, and the kit widths from the kit's LEF. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
+Widths are from `python -m wellsized.build` at the commit that last changed this table, and the kit widths from the kit's LEF. The grid check holds each width to the kit's. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
 
 ## Cell template
 
-A cell has one gate column per site, with the gate on an li1 track, and two more sites: the left one keeps the diffusion clear of any neighbour, and the right one holds the output strip. NMOS diffusion stands on y = 0.235 um and PMOS diffusion hangs from y = 2.485 um, so every gate's poly runs the same length. Each input's poly pad sits on the li1 track row at y = 1.19 um, and its li1 pin is centred on that track crossing. The pads of neighbouring gates are stepped 0.02 um apart inside their pins, because 0.27 um pads on a 0.46 um pitch would otherwise miss poly.2 by 0.02 um. Source and drain contacts that carry a rail run on li1 to the li1 rail under the met1 rail. A net that a strip reaches at more than one contact is joined on a met1 track (y = 0.51 um in the NMOS strip, 2.21 or 1.87 um in the PMOS strip). The output Y ends both strips on the right and joins the output strip there, which is the Y pin.
+The gates stand on their own pitch, not on the li1 track columns: 0.43 um where a source/drain contact lies between two gates (poly.1a, twice licon.11 and licon.1), and 0.36 um over shared diffusion (poly.2). Diffusion ends 0.265 um beyond the outer gates (licon.11, licon.1 and licon.5a) and 0.135 um from the cell edge, so two gates with a contact between them fill exactly 3 sites. The gates are centred in the fewest whole sites that hold them. NMOS diffusion stands on y = 0.235 um and PMOS diffusion hangs from y = 2.485 um, so every gate's poly runs the same length. A PMOS finger is at most 0.975 um, because Magic's full rules keep a poly contact 0.235 um from P-diffusion.
 
-The generator takes the pull-down network as a series-parallel expression (`&` series, `|` parallel) and the gate order. In a series chain the first operand is nearest the rail. It refuses an order that is no Euler path of both networks, an order that does not end both strips on Y, an input whose NMOS and PMOS finger counts differ, and a finger under 0.42 um, each with an error naming the cell. It draws no diffusion break.
+The gate contacts share one row between the strips, licon from y = 1.105 to 1.275 um, with npc from cell edge to cell edge. Each gate's poly pad is set as near its pin's li1 track as poly.2 allows, and may reach sideways from its gate. Each input pin is an li1 rectangle centred on an li1 track crossing in that row. Where a gate contact lies more than half an li1 width off its track, a short li1 jog joins it to the pin and is written to the LEF as an OBS. Source and drain contacts stay li.3 clear of the rails and the contact row. Those that carry a rail run on li1 into the li1 rail under the met1 rail. A net other than Y that a strip reaches at more than one contact is joined on a met1 track (y = 0.51 um in the NMOS strip, 2.21 or 1.87 um in the PMOS strip).
+
+The output Y is one vertical li1 strip on an li1 track, which crosses the contact row between the gate contacts, and short li1 jogs reach the Y contacts that lie off that track. The strip's part centred on the contact row's track is the Y pin. Y may sit anywhere along a strip, so the parallel devices of a NAND2 or NOR2 share one drain on Y (VPWR-Y-VPWR, VGND-Y-VGND), which takes about half the output diffusion of Y at both ends. Among the orders that the gate order allows on each strip, the generator takes the pair with the fewest Y contacts, then the fewest contacts, that it can route.
+
+The generator takes the pull-down network as a series-parallel expression (`&` series, `|` parallel) and the gate order. In a series chain the first operand is nearest the rail. It refuses, each with one error naming the cell, an order that is no Euler path of both networks, an input named like a fixed pin, an input whose NMOS and PMOS finger counts differ, and a finger under 0.42 um or over the finger limit. It draws no diffusion break. With three gates in one contact row, Y has no li1 track between the contacts (0.505 um of room against the 0.51 um that li.1 and twice li.3 need), and the generator refuses such a cell with a clear error. The met1 strap that carries Y across that row is not drawn yet, so we_aoi21_1 and we_oai21_1 wait for it.
+
+A build that fails leaves neither GDS nor LEF of that cell in `build/`, prints one line naming the file at fault (the generator, the rule table or the view), and ends with a non-zero status.
 
 ### Where laygo2 is not used
 
 - GDS output is gdstk (see above).
-- Wells, implants, the npc layer, the areaid.standardc and prBoundary markers, the contact arrays and the stepped gate pads are drawn as plain rectangles at rule-table coordinates, because they do not lie on a routing grid. They are still laygo2 `Rect` objects in the design, written by `wellsized.gds`.
-- li1 and met1 wires are drawn as rectangles at the coordinates of the laygo2 track grids, and mcon cuts as plain rectangles, because a laygo2 `RoutingGrid` needs via templates of the kit that we do not have.
+- Wells, implants, the npc layer, the areaid.standardc and prBoundary markers, the contact arrays and the gate pads are drawn as plain rectangles at rule-table coordinates, because they do not lie on a routing grid. They are still laygo2 `Rect` objects in the design, written by `wellsized.gds`.
+- li1 and met1 wires are drawn as rectangles, the input pins and the Y strip at the coordinates of the laygo2 li1 track grid, and mcon cuts as plain rectangles, because a laygo2 `RoutingGrid` needs via templates of the kit that we do not have.
 
 ## Sign-off configuration
 
-`signoff/wegates.limits.toml` is the specification's part, an exact copy of the locked file, and is never edited here. `signoff/wegates.toml` includes it and lists the cells, views, the `[[rebuilt]]` LEF comparison, the own grid check as a `[[bench]]` with its `[[spec]]` row, and the planted faults. `signoff/pending` holds every item that does not pass yet, with its reason, and a row for every cell, corner, fault and proof of the specification that is not built yet.
+`signoff/wegates.limits.toml` is the specification's part, an exact copy of the locked file, and is never edited here. `signoff/wegates.toml` includes it and lists the cells, views, the `[[rebuilt]]` LEF comparison and the planted faults. The grid check reads geometry rather than a netlist, so it is no `[[bench]]`. It runs as `make grid`, and as the command of its fault's `[[fault]]` entry. `signoff/pending` holds every item that does not pass yet, with its reason, and a row for every cell, corner, fault and proof of the specification that is not built yet.
 
 ## CI timing
 
