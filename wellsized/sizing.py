@@ -21,6 +21,7 @@ DEVICES = ("nfet", "pfet")
 DEPTHS = (1, 2, 3)
 STACKS = (2, 3)
 MISS_PERCENT = 5.0                  # snapped width this far from derived is a sizing miss
+PASSES = 4                          # bench runs of the fixed point, at most
 BENCH_TIMEOUT = 120                 # seconds
 
 REQUIRED = {
@@ -110,20 +111,57 @@ def buildable_widths(rules, device):
     return [Snap(fingers, finger / NM, total / NM) for total, (fingers, finger) in sorted(totals.items())]
 
 
-def snap(width, rules, device):
-    """Nearest buildable width; a tie goes to the narrower one.
+def buildable(rules, device, fingers, finger_width):
+    """The device as a Snap, or a SizingError that names the rule it breaks."""
+    if device not in DEVICES:
+        raise ValueError(f"unknown device type {device!r}, expected one of {DEVICES}")
+    limit = rules["buildable"]["max_fingers"]
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= limit:
+        raise SizingError(f"{device}: {fingers!r} fingers, expected a whole number from 1 to {limit}")
+    if isinstance(finger_width, bool) or not isinstance(finger_width, (int, float)) \
+            or not math.isfinite(finger_width):
+        raise SizingError(f"{device}: finger width {finger_width!r} is not a number")
 
-    A derived width below w_min snaps up to w_min, which is the nearest
-    buildable width in that case, and a width past the widest buildable
-    one snaps down to it.
+    grid = _nm(rules["kit"]["grid"])
+    finger = _nm(finger_width)
+    if abs(finger_width * NM - finger) > 1e-6 or finger % grid:
+        raise SizingError(f"{device}: finger of {finger_width} um is off the {rules['kit']['grid']} um grid")
+    if finger < _nm(rules["device"]["w_min"]):
+        raise SizingError(f"{device}: finger of {finger_width} um is under w_min, "
+                          f"{rules['device']['w_min']} um")
+    if finger > _nm(rules["device"][f"{device}_finger_max"]):
+        raise SizingError(f"{device}: finger of {finger_width} um is over {device}_finger_max, "
+                          f"{rules['device'][f'{device}_finger_max']} um")
+    return Snap(fingers, finger / NM, fingers * finger / NM)
+
+
+def snap(width, rules, device):
+    """The buildable width for a derived one.
+
+    Among the buildable widths within MISS_PERCENT of the derived width the
+    one with the fewest fingers wins, then the nearest, then the narrower.
+    Where none lies that close, the nearest wins, the narrower on a tie, and
+    the result is a miss.
     """
     if isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width) or width <= 0:
         raise SizingError(f"cannot snap a {device} width of {width!r} um")
-    target = width * NM
+    return pick([(choice, width) for choice in buildable_widths(rules, device)])
+
+
+def pick(candidates):
+    """The snap rule over (Snap, derived width) pairs, each with its own derived width."""
+    if not candidates:
+        raise SizingError("no buildable width to choose from")
 
     # Distances are rounded to a femtometre so that float noise cannot break a tie.
-    return min(buildable_widths(rules, device),
-               key=lambda choice: (round(abs(choice.width * NM - target), 6), choice.width))
+    def distance(pair):
+        choice, derived = pair
+        return round(abs(choice.width - derived) * NM, 6)
+
+    near = [pair for pair in candidates if not is_miss(pair[1], pair[0].width)]
+    if near:
+        return min(near, key=lambda pair: (pair[0].fingers, distance(pair), pair[0].width))[0]
+    return min(candidates, key=lambda pair: (distance(pair), pair[0].width))[0]
 
 
 def is_miss(derived, snapped):
@@ -131,7 +169,8 @@ def is_miss(derived, snapped):
 
 
 def distance_percent(derived, snapped):
-    return abs(snapped - derived) / derived * 100
+    # Rounded so that a width exactly MISS_PERCENT away counts as within it.
+    return round(abs(snapped - derived) / derived * 100, 9)
 
 
 # BENCH
@@ -236,46 +275,85 @@ def _stack_factors(currents):
 # SIZING
 
 def measure(rules, run_dir=RUN_DIR):
-    """r, k_2 and k_3 with one fixed-point step, and the snapped widths."""
+    """r, the stack factors and the snapped widths, by a fixed point of the bench.
+
+    Every pass measures each stack at the finger width the previous pass
+    snapped it to, starting from w_min. A depth has settled when the k
+    measured at a finger width snaps back to that same finger width. The
+    passes stop once every depth has settled, or after PASSES.
+    """
     run_dir = Path(run_dir)
     unit = rules["device"]["w_min"]
     wide = rules["device"]["pfet_finger_max"]
+    widths = {device: {depth: unit for depth in STACKS} for device in DEVICES}
+    history = {device: {depth: [] for depth in STACKS} for device in DEVICES}
+    ratios = []
 
-    # First pass at the unit width
-    first_widths = {device: {depth: unit for depth in STACKS} for device in DEVICES}
-    first = run_bench(rules, _bench_widths(unit, first_widths), run_dir / "pass1")
-    first_k = _stack_factors(first)
+    # Fixed point
+    for number in range(1, PASSES + 1):
+        reference = unit if number == 1 else wide
+        currents = run_bench(rules, _bench_widths(reference, widths), run_dir / f"pass{number}")
+        if number <= 2:
+            ratios.append({"width": reference, "value": currents["nfet_ref"] / currents["pfet_ref"]})
 
-    # Second pass at the finger width each device is drawn with
-    second_widths = {device: {depth: snap(first_k[device][depth] * unit, rules, device).finger_width
-                              for depth in STACKS}
-                     for device in DEVICES}
-    second = run_bench(rules, _bench_widths(wide, second_widths), run_dir / "pass2")
-    second_k = _stack_factors(second)
+        factors = _stack_factors(currents)
+        for device in DEVICES:
+            for depth in STACKS:
+                history[device][depth].append({
+                    "width": widths[device][depth],
+                    "value": factors[device][depth],
+                    "snap": snap(factors[device][depth] * unit, rules, device),
+                })
 
+        moving = [(device, depth) for device in DEVICES for depth in STACKS
+                  if not _settled(history[device][depth][-1])]
+        if number >= 2 and not moving:
+            break
+        widths = {device: {depth: history[device][depth][-1]["snap"].finger_width for depth in STACKS}
+                  for device in DEVICES}
+
+    # Results
     results = {
         "bench": BENCH.relative_to(ROOT).as_posix(),
-        "r": [
-            {"width": unit, "value": first["nfet_ref"] / first["pfet_ref"]},
-            {"width": wide, "value": second["nfet_ref"] / second["pfet_ref"]},
-        ],
+        "passes": number,
+        "r": ratios,
         "k": {},
         "devices": {},
+        "misses": [],
     }
     for device in DEVICES:
-        results["k"][device] = {
-            str(depth): {
-                "value": second_k[device][depth],
-                "width": second_widths[device][depth],
-                "first_pass": {"value": first_k[device][depth], "width": unit},
-            }
-            for depth in STACKS
-        }
+        results["k"][device] = {}
         results["devices"][device] = {}
         for depth in DEPTHS:
-            factor = second_k[device][depth] if depth > 1 else 1.0
+            if depth == 1:
+                factor = 1.0
+                chosen = snap(unit, rules, device)
+            else:
+                passes = history[device][depth]
+                entry, chosen = _resolve(passes, unit)
+                factor = entry["value"]
+                settled = _settled(passes[-1])
+                results["k"][device][str(depth)] = {
+                    "value": factor,
+                    "width": entry["width"],
+                    "settled": settled,
+                    "passes": [{"width": item["width"], "value": item["value"],
+                                "snapped": _snap_record(item["snap"])} for item in passes],
+                }
+                if not settled:
+                    alternates = _alternates(passes)
+                    results["misses"].append({
+                        "device": device,
+                        "depth": depth,
+                        "kind": "unsettled",
+                        "widths": alternates,
+                        "chosen": _snap_record(chosen),
+                        "text": f"{device} k_{depth} did not settle in {len(passes)} passes and moves between "
+                                f"fingers of {' and '.join(f'{width:g}' for width in alternates)} um. "
+                                f"The snap rule chose {chosen.fingers} x {chosen.finger_width:g} um",
+                    })
+
             derived = factor * unit
-            chosen = snap(derived, rules, device)
             distance = distance_percent(derived, chosen.width)
             results["devices"][device][str(depth)] = {
                 "derived": derived,
@@ -285,7 +363,52 @@ def measure(rules, run_dir=RUN_DIR):
                 "distance_percent": distance,
                 "miss": is_miss(derived, chosen.width),
             }
+            if is_miss(derived, chosen.width):
+                results["misses"].append({
+                    "device": device,
+                    "depth": depth,
+                    "kind": "width",
+                    "derived": derived,
+                    "width": chosen.width,
+                    "distance_percent": distance,
+                    "text": f"{device} depth {depth} derives at {derived:.3f} um and is drawn at "
+                            f"{chosen.fingers} x {chosen.finger_width:g} um ({distance:.1f}% away)",
+                })
     return results
+
+
+def _settled(entry):
+    return _nm(entry["snap"].finger_width) == _nm(entry["width"])
+
+
+def _resolve(passes, unit):
+    """The pass whose k belongs to the drawn device, and that device.
+
+    A settled depth takes its last pass. Otherwise every pass after the
+    first measured the finger width of the snap before it, so that snap is
+    a candidate with its own k, and the snap rule picks among them. The k
+    reported is then always measured at the drawn finger width.
+    """
+    if _settled(passes[-1]):
+        return passes[-1], passes[-1]["snap"]
+
+    candidates = {}
+    for before, entry in zip(passes, passes[1:]):
+        candidates[before["snap"]] = entry
+    chosen = pick([(choice, entry["value"] * unit) for choice, entry in candidates.items()])
+    return candidates[chosen], chosen
+
+
+def _alternates(passes):
+    widths = []
+    for entry in passes[1:]:
+        if entry["width"] not in widths:
+            widths.append(entry["width"])
+    return widths
+
+
+def _snap_record(choice):
+    return {"width": choice.width, "fingers": choice.fingers, "finger_width": choice.finger_width}
 
 
 def sizing_section(results, rules):
@@ -294,9 +417,16 @@ def sizing_section(results, rules):
     lines = [
         "# SIZING",
         "# Energy-first sizing. Both unit devices are w_min, and a device in a",
-        "# series path of depth N is k_N x w_min, snapped to a buildable width.",
-        "# r and k are reference figures from benches/drive_ratio.sp through",
+        "# series path of depth N is k_N x w_min, snapped to the buildable width",
+        "# with the fewest fingers within 5%, then the nearest. Each k_N is",
+        "# measured at the finger width its depth is drawn with, r at w_min and",
+        "# at pfet_finger_max. Figures from benches/drive_ratio.sp through",
         "# python -m wellsized.sizing, at tt, 1.8 V, 25 C.",
+    ]
+    if results["misses"]:
+        lines.append("# Listed misses:")
+        lines += [f"#   {miss['text']}" for miss in results["misses"]]
+    lines += [
         "[sizing]",
         f"unit_nfet = {unit}",
         f"unit_pfet = {unit}",
@@ -319,8 +449,9 @@ def _summary(results):
     for device in DEVICES:
         for depth in STACKS:
             entry = results["k"][device][str(depth)]
-            lines.append(f"{device} k{depth} {entry['value']:.3f} at {entry['width']:g} um "
-                         f"(first pass {entry['first_pass']['value']:.3f})")
+            steps = ", ".join(f"{item['value']:.4f} at {item['width']:g}" for item in entry["passes"])
+            state = "settled" if entry["settled"] else "not settled"
+            lines.append(f"{device} k{depth} {entry['value']:.3f} at {entry['width']:g} um, {state} ({steps})")
     lines.append("device depth derived  width fingers x finger  distance")
     for device in DEVICES:
         for depth in DEPTHS:
@@ -328,6 +459,8 @@ def _summary(results):
             lines.append(f"{device:6} {depth:5} {entry['derived']:7.4f} {entry['width']:6g} "
                          f"{entry['fingers']:7} x {entry['finger_width']:<6g} {entry['distance_percent']:6.2f}%"
                          + ("  miss" if entry["miss"] else ""))
+    for miss in results["misses"]:
+        lines.append(f"miss: {miss['text']}")
     return "\n".join(lines)
 
 

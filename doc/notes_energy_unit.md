@@ -4,24 +4,30 @@ We size every gate for energy first. The unit NMOS and the unit PMOS are both 0.
 
 ## Drive figures
 
-The effective current of a device or stack is the mean of its drain current at (VGS = VDD, VDS = VDD/2) and at (VGS = VDD/2, VDS = VDD), with every gate of a stack tied and the stack between the rails. k_N is the effective current of one device over that of N in series at the same width. All figures are at tt, 1.8 V, 25 C, from the testbench `benches/drive_ratio.sp` run by `python -m wellsized.sizing`. Each k is measured at the finger width its device is drawn with, after one fixed-point step from 0.42 um.
+The effective current of a device or stack is the mean of its drain current at (VGS = VDD, VDS = VDD/2) and at (VGS = VDD/2, VDS = VDD), with every gate of a stack tied and the stack between the rails. k_N is the effective current of one device over that of N in series at the same width. All figures are at tt, 1.8 V, 25 C, from the testbench `benches/drive_ratio.sp` run by `python -m wellsized.sizing`.
+
+Each k is measured at the finger width its device is drawn with. The bench is run first at 0.42 um and then at the finger width each stack snapped to, until no snap changes, for at most four runs. A depth that does not settle is a listed miss. In the run below every depth settled on the third run, and the table gives the widths of that run.
 
 | Figure | NMOS | PMOS (hvt) | Measured at (um, NMOS / PMOS) |
 |---|---|---|---|
 | r | 3.83 | | 0.42 / 0.42 |
-| r | 4.20 | | 1.00 / 1.00 |
-| k_2 | 1.731 | 2.010 | 0.655 / 0.855 |
-| k_3 | 2.514 | 3.037 | 0.525 / 0.645 |
+| r | 4.18 | | 0.975 / 0.975 |
+| k_2 | 1.731 | 2.010 | 0.655 / 0.845 |
+| k_3 | 2.514 | 3.038 | 0.53 / 0.64 |
 
-The snapped widths are held in the `[sizing]` section of the rule table.
+The second r is taken at 0.975 um, the widest PMOS finger the template draws. An NMOS finger stops at 0.655 um, so the NMOS current at 0.975 um is a model point and not a drawn device.
+
+The snap takes the buildable width with the fewest fingers within 5 % of the derived width, and then the nearest of those, because every extra finger adds a drain and a gate column of switched capacitance. Where no width lies within 5 %, the nearest is taken, the narrower on a tie, and the device is a listed miss. The snapped widths are held in the `[sizing]` section of the rule table.
 
 | Depth | NMOS width (um) | NMOS fingers | PMOS width (um) | PMOS fingers |
 |---|---|---|---|---|
 | 1 | 0.42 | 1 | 0.42 | 1 |
 | 2 | 0.655 | 1 | 0.845 | 1 |
-| 3 | 1.06 | 2 | 1.275 | 3 |
+| 3 | 1.06 | 2 | 1.28 | 2 |
 
-The depth-2 NMOS is a sizing miss. It derives at 0.727 um and the nearest buildable width is one 0.655 um finger (9.9 % narrow), because the next one up is two 0.42 um fingers at 0.84 um.
+The PMOS three-stack derives at 1.276 um. It is drawn as 2 x 0.64 um, although 3 x 0.425 um (1.275 um) is nearer, because the third finger would cost a drain and a gate column to save less than 1 % of gate width.
+
+The depth-2 NMOS is the only sizing miss. It derives at 0.727 um and the nearest buildable width is one 0.655 um finger (9.9 % narrow), because the next one up is two 0.42 um fingers at 0.84 um.
 
 ## NOR2 at fanout one
 
