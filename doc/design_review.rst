@@ -69,10 +69,15 @@ First review
        effective current.
      - medium
      - r and k_N are measured from effective currents by
-       ``benches/drive_ratio.sp``, at the finger width each device is drawn
-       with, and snapped by ``wellsized.sizing``.
-     - ``tests/test_sizing.py``: the rule table's widths against a fresh bench
-       run, and r from two DC points against the bench's figure.
+       ``benches/drive_ratio.sp``, and snapped by ``wellsized.sizing``. The
+       module measures again at each snapped finger until the snap no longer
+       moves (three bench runs today), so every k is measured at the finger
+       width its depth is drawn with.
+     - ``tests/test_sizing.py``: the rule table's widths and figures against
+       a fresh bench run, r from two DC points against the bench's figure,
+       and each k against a second calculation, in which a deck of single
+       devices is swept and the stack is solved by bisection in Python
+       (within 0.5%, so a doubled k fails).
    * - R7
      - The sky130hd flow maps the comparator onto the kit's half adders
        despite ``DONT_USE_CELLS``.
@@ -145,7 +150,7 @@ Each was checked with the shortest run that could show it.
        (A2, A1, B1) draws it on unbroken strips. The generator refuses an
        order that is no Euler path, and an input whose NMOS and PMOS finger
        counts differ, with a clear error. It draws no diffusion break yet, so
-       we_nor3_1 (three PMOS fingers against one NMOS) is still refused.
+       we_nor3_1 (two PMOS fingers against one NMOS) is still refused.
      - A trial build of we_oai21_1 passed drc, lvs, lef and abutment in
        ``signoff run --only``. ``tests/test_generate.py`` covers the refusals.
        we_nor3_1 and we_aoi211_1 stay on ``signoff/pending``.
@@ -169,8 +174,9 @@ the kit's site count, and widens the grid check to the GDS pin shapes.
      - Covered by
    * - R8
      - The kit's site count cannot hold the three-input cells as they are
-       sized. we_nand3_1 has six NMOS gates in series (7 sites against the
-       kit's 4), we_nor3_1 nine PMOS gates, we_aoi211_1 twelve.
+       sized. As the reader worked it, we_nand3_1 had six NMOS gates in
+       series (7 sites against the kit's 4), we_nor3_1 nine PMOS gates and
+       we_aoi211_1 twelve. With the snap of R10, we_nor3_1 has six.
      - high
      - A cell is as wide as the fewest sites that hold its gate columns and
        its Y crossing. The kit's count is reached with one finger per input,
@@ -197,7 +203,13 @@ the kit's site count, and widens the grid check to the GDS pin shapes.
      - Among buildable widths within 5% of the derived width, the snap takes
        the fewest fingers and then the nearest. With none within 5% it takes
        the nearest, the narrower on a tie, and the case is a listed miss.
-     - SIZING_TESTS
+     - ``tests/test_sizing.py``: the PMOS three-stack (1.2755 um) snaps to
+       2 x 0.64 um although 3 x 0.425 um is nearer, fewer fingers win with
+       the nearer three-finger width on either side, NMOS 0.727 um has no
+       width within 5% and snaps to 0.655 um as a miss, and the band's edge
+       is tried just inside and just outside on both sides of the NMOS gap.
+       The rule table's ``[sizing]`` section now holds 2 x 0.64 um for
+       PMOS depth 3.
    * - R11
      - The contact row forbids a 1.00 um PMOS finger. Magic's full rules keep
        a poly contact 0.235 um from P-diffusion (licon.9 with psdm.5a), and
