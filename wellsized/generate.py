@@ -21,6 +21,7 @@ class Cell:
     pull_down: str
     order: list
     sizes: dict = field(default_factory=dict)   # gate -> {"nfet": (fingers, um), "pfet": ...}
+    kit: str = ""                               # nearest kit macro, as sky130_fd_sc_hd__nand2_1
 
 
 @dataclass
