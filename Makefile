@@ -38,7 +38,7 @@ test: | $(VENV)/.installed
 	$(PY) -m pytest -q tests
 
 grid: layout
-	$(PY) -m wellsized.checks.grid --build build $(CELLS)
+	$(PY) -m wellsized.checks.grid --build build --pending signoff/pending $(CELLS)
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

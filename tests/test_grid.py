@@ -1,3 +1,5 @@
+import dataclasses
+import os
 import re
 import runpy
 import shutil
@@ -28,9 +30,36 @@ def build(table, folder, name="we_nand2_1"):
     return layout, gds_path, lef_path
 
 
-def run_cli(folder, *cells):
-    return subprocess.run([sys.executable, "-m", "wellsized.checks.grid", "--build", str(folder), *cells],
-                          cwd=ROOT, capture_output=True, text=True)
+def kit_lef(folder, widths):
+    """A kit LEF holding one macro of each given width (database units)."""
+    lines = ["VERSION 5.7 ;", '  NOWIREEXTENSIONATPIN ON ;']
+    for macro, width in widths.items():
+        lines += [f"MACRO {macro}", "  CLASS CORE ;", f"  SIZE {width / rules.NM:.3f} BY 2.720 ;",
+                  "  PIN A", "    DIRECTION INPUT ;", "  END A", f"END {macro}"]
+    path = folder / "kit.lef"
+    path.write_text("\n".join(lines + ["END LIBRARY"]) + "\n")
+    return path
+
+
+def kit_as_built(folder, *cells):
+    """A kit LEF whose cell for each function is exactly as wide as the built cell."""
+    widths = {}
+    for name in cells:
+        width = grid.read_lef(folder / "lef" / f"{name}.lef")[name].size[0]
+        widths[grid.kit_cell(name)] = int(width * rules.NM)
+    return kit_lef(folder, widths)
+
+
+def run_cli(folder, *cells, kit=None):
+    kit = kit or kit_as_built(folder, *cells)
+    return subprocess.run([sys.executable, "-m", "wellsized.checks.grid", "--build", str(folder),
+                           "--kit-lef", str(kit), *cells], cwd=ROOT, capture_output=True, text=True)
+
+
+def run_main(capsys, *args):
+    status = grid.main([str(arg) for arg in args])
+    out, err = capsys.readouterr()
+    return status, out.splitlines(), err.splitlines()
 
 
 def pin_block(text, name):
@@ -60,6 +89,52 @@ def edit_top(path, change):
     library.write_gds(str(path))
 
 
+def move_pin_shape(table, path, name, dx=0, dy=0, layer="li1"):
+    """Moves the GDS pin shape holding a label, and the label, by dx and dy (database units)."""
+    shape_layer = rules.layer(table, f"{layer}_pin")
+    label_layer = rules.layer(table, f"{layer}_label")
+
+    def move(top):
+        label = next(label for label in top.labels
+                     if label.text == name and (label.layer, label.texttype) == label_layer)
+        x, y = label.origin
+        shape = next(polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == shape_layer
+                     and polygon.contain(label.origin))
+        shape.translate(dx / rules.NM, dy / rules.NM)
+        label.origin = (x + dx / rules.NM, y + dy / rules.NM)
+
+    edit_top(path, move)
+
+
+def move_template(top, suffix, dx, dy):
+    reference = next(ref for ref in top.references if ref.cell.name.endswith(suffix))
+    reference.origin = (reference.origin[0] + dx / rules.NM, reference.origin[1] + dy / rules.NM)
+
+
+def move_lef_pin(layout, path, name, dx=0, dy=0):
+    rect = layout.pins[name]["rects"][0]
+    edit_lef(path, rect_line(rect), rect_line(shifted(rect, dx, dy)), pin=name)
+
+
+def resize(table, layout, gds_path, lef_path, width):
+    """Sets the cell width in the LEF SIZE, rails and prBoundary, and in the GDS rails and rail pin shapes."""
+    edit_lef(lef_path, f"SIZE {layout.width / rules.NM:.3f} BY", f"SIZE {width / rules.NM:.3f} BY")
+    for rail in ("VGND", "VPWR"):
+        x0, y0, _, y1 = layout.pins[rail]["rects"][0]
+        edit_lef(lef_path, rect_line((x0, y0, layout.width, y1)), rect_line((x0, y0, width, y1)), pin=rail)
+    layers = {rules.layer(table, name) for name in ("met1", "met1_pin", "prboundary")}
+
+    def change(top):
+        for polygon in list(top.polygons):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if (polygon.layer, polygon.datatype) in layers and round(x1 * rules.NM) == layout.width and x0 == 0:
+                top.remove(polygon)
+                top.add(gdstk.rectangle((0, y0), (width / rules.NM, y1),
+                                        layer=polygon.layer, datatype=polygon.datatype))
+
+    edit_top(gds_path, change)
+
+
 # CLEAN CELLS
 @pytest.mark.parametrize("name", CELLS)
 def test_real_cells_pass(table, tmp_path, name):
@@ -76,14 +151,38 @@ def test_cli_prints_one_figure(table, tmp_path):
     assert result.stderr == ""
 
 
+def test_cli_as_make_grid(table, tmp_path):
+    for name in CELLS:
+        build(table, tmp_path, name)
+    result = subprocess.run([sys.executable, "-m", "wellsized.checks.grid", "--build", str(tmp_path),
+                             "--pending", "signoff/pending", *CELLS], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[-1] == "errors = 0"
+    assert all(line.startswith("listed miss: ") for line in lines[:-1])
+    assert result.stderr == ""
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the cells are 4 sites until the compact template lands, "
+                          "and their kit cells are 3")
+@pytest.mark.parametrize("name", CELLS)
+def test_real_cells_meet_kit_width(table, tmp_path, name):
+    _, _, lef_path = build(table, tmp_path, name)
+    kit = grid.kit_cell(name)
+    kit_width = grid.KitLef(grid.kit_lef_path(None)).width(kit)
+    assert grid.check_kit_width(lef_path, name, kit, kit_width, table) is None
+
+
 # PLANTED ERRORS
 def test_pin_off_track(table, tmp_path):
     layout, gds_path, lef_path = build(table, tmp_path)
     rect = layout.pins["A"]["rects"][0]
     edit_lef(lef_path, rect_line(rect), rect_line(shifted(rect, dx=5)))
     errors = grid.check_cell(gds_path, lef_path, table)
-    assert len(errors) == 1
-    assert "pin A" in errors[0] and "li1 track" in errors[0]
+    assert len(errors) == 2
+    assert str(lef_path) in errors[0] and "pin A" in errors[0] and "li1 track" in errors[0]
+    assert str(gds_path) in errors[1] and "pin A shape" in errors[1] and "equals no LEF li1 RECT" in errors[1]
 
 
 def test_pin_off_manufacturing_grid(table, tmp_path):
@@ -136,8 +235,9 @@ def test_lef_rail_wrong_width(table, tmp_path):
     rect = layout.pins["VGND"]["rects"][0]
     edit_lef(lef_path, rect_line(rect), rect_line((rect[0], rect[1] + 40, rect[2], rect[3] - 40)), pin="VGND")
     errors = grid.check_cell(gds_path, lef_path, table)
-    assert len(errors) == 1
+    assert len(errors) == 2
     assert "VGND rail" in errors[0]
+    assert "pin VGND shape" in errors[1] and "equals no LEF met1 RECT" in errors[1]
 
 
 def test_gds_rail_wrong_width(table, tmp_path):
@@ -158,7 +258,7 @@ def test_gds_rail_wrong_width(table, tmp_path):
 
 
 @pytest.mark.parametrize("rail_first", [False, True])
-def test_two_errors_in_either_order(table, tmp_path, rail_first):
+def test_two_lef_edits_in_either_order(table, tmp_path, rail_first):
     layout, gds_path, lef_path = build(table, tmp_path)
     rail = layout.pins["VGND"]["rects"][0]
     pin = layout.pins["A"]["rects"][0]
@@ -171,14 +271,400 @@ def test_two_errors_in_either_order(table, tmp_path, rail_first):
         lef_path.write_text(text)
         assert text.index("PIN VGND") < text.index("PIN A")
     errors = grid.check_cell(gds_path, lef_path, table)
-    assert len(errors) == 2
-    assert any("pin A" in error for error in errors)
-    assert any("VGND rail" in error for error in errors)
+    assert len(errors) == 4
+    assert sum("pin A" in error and "li1 track" in error for error in errors) == 1
+    assert sum("VGND rail" in error for error in errors) == 1
+    assert sum("pin A shape" in error and "equals no LEF" in error for error in errors) == 1
+    assert sum("pin VGND shape" in error and "equals no LEF" in error for error in errors) == 1
 
     result = run_cli(tmp_path, "we_nand2_1")
     assert result.returncode == 1
-    assert result.stdout.splitlines() == ["errors = 2"]
-    assert len(result.stderr.splitlines()) == 2
+    assert result.stdout.splitlines() == ["errors = 4"]
+    assert len(result.stderr.splitlines()) == 4
+
+
+# GDS PIN SHAPES
+@pytest.mark.parametrize("name, dx", [("A", -165), ("B", -125), ("Y", -360)])
+def test_gds_pin_shape_off_track(table, tmp_path, name, dx):
+    _, gds_path, lef_path = build(table, tmp_path)
+    move_pin_shape(table, gds_path, name, dx=dx)
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 2
+    assert all(error.startswith(f"{gds_path}: pin {name} shape") for error in errors)
+    assert "off every li1 track crossing" in errors[0]
+    assert "equals no LEF li1 RECT" in errors[1]
+
+
+def test_gds_pin_shape_off_track_in_y(table, tmp_path):
+    _, gds_path, lef_path = build(table, tmp_path)
+    move_pin_shape(table, gds_path, "A", dy=rules.nm(table, "tracks", "li1_y_pitch") // 2)
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 2
+    assert "pin A shape" in errors[0] and "off every li1 track crossing" in errors[0]
+    assert "pin A shape" in errors[1] and "equals no LEF li1 RECT" in errors[1]
+
+
+@pytest.mark.parametrize("rail, dy", [("VGND", -5), ("VPWR", 5)])
+def test_gds_rail_pin_shape_off_lef(table, tmp_path, rail, dy):
+    _, gds_path, lef_path = build(table, tmp_path)
+    move_pin_shape(table, gds_path, rail, dy=dy, layer="met1")
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 1
+    assert f"pin {rail} shape" in errors[0] and "equals no LEF met1 RECT" in errors[0]
+
+
+def test_pin_shape_without_label(table, tmp_path):
+    _, gds_path, lef_path = build(table, tmp_path)
+    edit_top(gds_path, lambda top: top.remove(*[label for label in top.labels if label.text == "A"]))
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 2
+    assert "li1 pin shape 0.595 1.020 0.785 1.360 holds no li1 label" in errors[0]
+    assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[1]
+
+
+def test_label_without_pin_shape(table, tmp_path):
+    layout, gds_path, lef_path = build(table, tmp_path)
+    shape_layer = rules.layer(table, "li1_pin")
+    box = tuple(value / rules.NM for value in layout.pins["A"]["rects"][0])
+
+    def strip(top):
+        top.remove(*[polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == shape_layer
+                     and polygon.bounding_box() == (box[:2], box[2:])])
+
+    edit_top(gds_path, strip)
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 2
+    assert "li1 label A at (0.690, 1.190) lies in no li1 pin shape" in errors[0]
+    assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[1]
+
+
+@pytest.mark.parametrize("step, caught", [(0, False), (5, True)])
+def test_label_on_pin_shape_corner(table, tmp_path, step, caught):
+    layout, gds_path, lef_path = build(table, tmp_path)
+    x1, y1 = (value / rules.NM for value in layout.pins["A"]["rects"][0][2:])
+
+    def move(top):
+        label = next(label for label in top.labels if label.text == "A")
+        label.origin = (x1 + step / rules.NM, y1)
+
+    edit_top(gds_path, move)
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert bool(errors) is caught
+    if caught:
+        assert any("label A at (0.790, 1.360) lies in no li1 pin shape" in error for error in errors)
+
+
+def test_pin_shape_with_two_labels(table, tmp_path):
+    _, gds_path, lef_path = build(table, tmp_path)
+    label_layer = rules.layer(table, "li1_label")
+    edit_top(gds_path, lambda top: top.add(gdstk.Label("B", (0.69, 1.10), layer=label_layer[0],
+                                                       texttype=label_layer[1])))
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 2
+    assert "holds labels A, B, expected one" in errors[0]
+    assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[1]
+
+
+def test_pin_shape_not_rectangle(table, tmp_path):
+    layout, gds_path, lef_path = build(table, tmp_path)
+    shape_layer = rules.layer(table, "li1_pin")
+    x0, y0, x1, y1 = (value / rules.NM for value in layout.pins["A"]["rects"][0])
+
+    def bend(top):
+        shape = next(polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == shape_layer
+                     and polygon.bounding_box() == ((x0, y0), (x1, y1)))
+        top.remove(shape)
+        top.add(gdstk.Polygon([(x0, y0), (x1, y0), (x1, y1 - 0.1), (x0 + 0.1, y1 - 0.1), (x0 + 0.1, y1), (x0, y1)],
+                              layer=shape_layer[0], datatype=shape_layer[1]))
+
+    edit_top(gds_path, bend)
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 3
+    assert "li1 pin shape within 0.595 1.020 0.785 1.360 is not a rectangle" in errors[0]
+    assert "li1 label A" in errors[1] and "lies in no li1 pin shape" in errors[1]
+    assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[2]
+
+
+def test_pin_shape_of_unknown_pin(table, tmp_path):
+    _, gds_path, lef_path = build(table, tmp_path)
+
+    def rename(top):
+        next(label for label in top.labels if label.text == "A").text = "C"
+
+    edit_top(gds_path, rename)
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 2
+    assert "li1 pin shape of C has no LEF li1 RECT of a pin C to match" in errors[0]
+    assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[1]
+
+
+@pytest.mark.parametrize("extra_first", [False, True])
+def test_pin_shape_matches_either_lef_rect(table, tmp_path, extra_first):
+    layout, gds_path, lef_path = build(table, tmp_path)
+    rect = layout.pins["A"]["rects"][0]
+    extra = rect_line(shifted(rect, dy=rules.nm(table, "tracks", "li1_y_pitch")))
+    lines = [extra, rect_line(rect)] if extra_first else [rect_line(rect), extra]
+    edit_lef(lef_path, rect_line(rect), "\n        ".join(lines), pin="A")
+    assert pin_block(lef_path.read_text(), "A").count("RECT ") == 2
+    assert grid.check_cell(gds_path, lef_path, table) == []
+
+
+# ONE GRID STEP AND WHOLE PITCHES
+@pytest.mark.parametrize("dx, dy", [(5, 0), (0, 5)])
+def test_template_one_step_off(table, tmp_path, dx, dy):
+    _, gds_path, lef_path = build(table, tmp_path)
+    edit_top(gds_path, lambda top: move_template(top, "_pfet", dx, dy))
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 1
+    assert "we_nand2_1_pfet" in errors[0] and "off the placement grid" in errors[0]
+
+
+def test_template_whole_site(table, tmp_path):
+    _, gds_path, lef_path = build(table, tmp_path)
+    edit_top(gds_path, lambda top: move_template(top, "_nfet", rules.nm(table, "template", "site"), 0))
+    assert grid.check_cell(gds_path, lef_path, table) == []
+
+
+@pytest.mark.parametrize("dx, dy", [(5, 0), (0, -5)])
+def test_pin_one_step_off(table, tmp_path, dx, dy):
+    layout, gds_path, lef_path = build(table, tmp_path)
+    move_lef_pin(layout, lef_path, "B", dx, dy)
+    move_pin_shape(table, gds_path, "B", dx, dy)
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 2
+    assert errors[0].startswith(f"{lef_path}:") and "pin B" in errors[0] and "li1 track" in errors[0]
+    assert errors[1].startswith(f"{gds_path}: pin B shape") and "li1 track" in errors[1]
+
+
+@pytest.mark.parametrize("dx, dy", [(-460, 0), (0, 340)])
+def test_pin_whole_pitch(table, tmp_path, dx, dy):
+    layout, gds_path, lef_path = build(table, tmp_path)
+    assert (abs(dx), abs(dy)) in ((rules.nm(table, "tracks", "li1_x_pitch"), 0),
+                                  (0, rules.nm(table, "tracks", "li1_y_pitch")))
+    move_lef_pin(layout, lef_path, "A", dx, dy)
+    move_pin_shape(table, gds_path, "A", dx, dy)
+    assert grid.check_cell(gds_path, lef_path, table) == []
+
+
+@pytest.mark.parametrize("step", [5, -5])
+def test_width_one_step(table, tmp_path, step):
+    layout, gds_path, lef_path = build(table, tmp_path)
+    resize(table, layout, gds_path, lef_path, layout.width + step)
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 1
+    assert "not a whole number of 0.460 um sites" in errors[0]
+
+
+@pytest.mark.parametrize("rail, dy", [("VGND", 5), ("VPWR", -5)])
+def test_rail_one_step(table, tmp_path, rail, dy):
+    layout, gds_path, lef_path = build(table, tmp_path)
+    met1 = rules.layer(table, "met1")
+    rect = layout.pins[rail]["rects"][0]
+    box = tuple(value / rules.NM for value in rect)
+    edit_lef(lef_path, rect_line(rect), rect_line(shifted(rect, dy=dy)), pin=rail)
+    move_pin_shape(table, gds_path, rail, dy=dy, layer="met1")
+
+    def move(top):
+        drawn = next(polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == met1
+                     and polygon.bounding_box() == (box[:2], box[2:]))
+        drawn.translate(0, dy / rules.NM)
+
+    edit_top(gds_path, move)
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 2
+    assert f"{rail} rail" in errors[0] and str(lef_path) in errors[0]
+    assert f"{rail} rail met1 spans" in errors[1] and str(gds_path) in errors[1]
+
+
+# KIT WIDTH
+def test_kit_lef_widths():
+    kit = grid.KitLef(grid.kit_lef_path(None))
+    assert kit.width("sky130_fd_sc_hd__nand2_1") == 1380
+    assert kit.width("sky130_fd_sc_hd__nor2_1") == 1380
+    assert [grid.kit_cell(name) for name in CELLS] == ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1"]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_three_site_cell_meets_kit(table, tmp_path, capsys, name):
+    layout, gds_path, lef_path = build(table, tmp_path, name)
+    resize(table, layout, gds_path, lef_path, 3 * rules.nm(table, "template", "site"))
+    assert grid.check_cell(gds_path, lef_path, table) == []
+    assert run_main(capsys, "--build", tmp_path, name) == (0, ["errors = 0"], [])
+
+
+@pytest.mark.parametrize("step", [-460, -5, 5, 460])
+def test_width_against_kit(table, tmp_path, capsys, step):
+    layout, _, lef_path = build(table, tmp_path)
+    kit = kit_lef(tmp_path, {"sky130_fd_sc_hd__nand2_1": layout.width + step})
+    status, out, err = run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "we_nand2_1")
+    assert (status, out) == (1, ["errors = 1"])
+    assert len(err) == 1
+    assert err[0].startswith(f"{lef_path}:8: width {layout.width / rules.NM:.3f} um")
+    assert f"differs from sky130_fd_sc_hd__nand2_1, {(layout.width + step) / rules.NM:.3f} um" in err[0]
+
+
+def test_width_listed_miss(table, tmp_path, capsys):
+    layout, _, _ = build(table, tmp_path)
+    kit = kit_lef(tmp_path, {"sky130_fd_sc_hd__nand2_1": layout.width - 460})
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\nwidth:we_nand2_1   one site past the kit cell\n")
+    status, out, err = run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, "we_nand2_1")
+    assert (status, err) == (0, [])
+    assert len(out) == 2 and out[-1] == "errors = 0"
+    assert out[0].startswith("listed miss: ") and "differs from sky130_fd_sc_hd__nand2_1" in out[0]
+
+
+@pytest.mark.parametrize("listed", CELLS)
+def test_width_listed_miss_beside_error(table, tmp_path, capsys, listed):
+    widths = {}
+    for name in CELLS:
+        layout, _, _ = build(table, tmp_path, name)
+        widths[grid.kit_cell(name)] = layout.width + 460
+    kit = kit_lef(tmp_path, widths)
+    pending = tmp_path / "pending"
+    pending.write_text(f"width:{listed} reason\n")
+    status, out, err = run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, *CELLS)
+    other = next(name for name in CELLS if name != listed)
+    assert status == 1
+    assert len(out) == 2 and out[0].startswith(f"listed miss: {tmp_path / 'lef' / listed}.lef") and out[1] == "errors = 1"
+    assert len(err) == 1 and err[0].startswith(f"{tmp_path / 'lef' / other}.lef")
+
+
+def test_stale_width_row(table, tmp_path, capsys):
+    build(table, tmp_path)
+    kit = kit_as_built(tmp_path, "we_nand2_1")
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n\nwidth:we_nand2_1   one site past the kit cell\n")
+    status, out, err = run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, "we_nand2_1")
+    assert (status, out) == (1, ["errors = 1"])
+    assert err == [f"{pending}:3: width:we_nand2_1 is listed, but we_nand2_1 is as wide as "
+                   f"sky130_fd_sc_hd__nand2_1; remove the row"]
+
+
+def test_width_row_of_cell_not_checked(table, tmp_path, capsys):
+    build(table, tmp_path)
+    kit = kit_as_built(tmp_path, "we_nand2_1")
+    pending = tmp_path / "pending"
+    pending.write_text("width:we_nor2_1 reason\n")
+    assert run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending,
+                    "we_nand2_1") == (0, ["errors = 0"], [])
+
+
+# KIT AND PENDING INPUT
+@pytest.mark.parametrize("unset", [True, False])
+def test_no_pdk_root(table, tmp_path, capsys, monkeypatch, unset):
+    build(table, tmp_path)
+    if unset:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", "")
+    assert run_main(capsys, "--build", tmp_path, "we_nand2_1") == (
+        2, [], ["grid check: PDK_ROOT is not set, so the kit LEF cannot be found; set it or give --kit-lef"])
+
+
+def test_no_pdk_root_in_cli(table, tmp_path):
+    build(table, tmp_path)
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, "-m", "wellsized.checks.grid", "--build", str(tmp_path), "we_nand2_1"],
+                            cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert (result.returncode, result.stdout) == (2, "")
+    assert len(result.stderr.splitlines()) == 1 and "PDK_ROOT is not set" in result.stderr
+
+
+def test_kit_lef_missing(table, tmp_path, capsys, monkeypatch):
+    build(table, tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    missing = tmp_path / "pdk" / grid.KIT_LEF
+    assert run_main(capsys, "--build", tmp_path, "we_nand2_1") == (
+        2, [], [f"grid check: {missing}: kit LEF not found"])
+    assert run_main(capsys, "--build", tmp_path, "--kit-lef", tmp_path / "none.lef", "we_nand2_1") == (
+        2, [], [f"grid check: {tmp_path / 'none.lef'}: kit LEF not found"])
+
+
+@pytest.mark.parametrize("kit, says", [("nokit", "kit LEF has no MACRO nokit"),
+                                       ("", "cell we_nand2_1 names no kit cell in its Cell field kit"),
+                                       ("  ", "cell we_nand2_1 names no kit cell in its Cell field kit")])
+def test_kit_cell_unusable(table, tmp_path, capsys, monkeypatch, kit, says):
+    build(table, tmp_path)
+    load_cell = grid.build.load_cell
+    monkeypatch.setattr(grid.build, "load_cell", lambda name: dataclasses.replace(load_cell(name), kit=kit))
+    status, out, err = run_main(capsys, "--build", tmp_path, "we_nand2_1")
+    assert (status, out, len(err)) == (2, [], 1)
+    assert err[0].startswith("grid check: ") and err[0].endswith(says)
+
+
+@pytest.mark.parametrize("size, says", [
+    ("  SIZE 1.380 BY ;", ":5: expected SIZE WIDTH BY HEIGHT ;"),
+    ("  SIZE wide BY 2.720 ;", ":5: SIZE values must be numbers"),
+    ("  SIZE 1.380 BY 2.720", ":5: expected SIZE WIDTH BY HEIGHT ;"),
+    ("  SIZE 0 BY 2.720 ;", ":5: SIZE width of sky130_fd_sc_hd__nand2_1 must be positive"),
+    ("", ": MACRO sky130_fd_sc_hd__nand2_1 has no SIZE"),
+])
+def test_garbled_kit_size(tmp_path, size, says):
+    path = kit_lef(tmp_path, {"sky130_fd_sc_hd__nand2_1": 1380})
+    path.write_text(path.read_text().replace("  SIZE 1.380 BY 2.720 ;", size))
+    with pytest.raises(grid.CheckError) as caught:
+        grid.KitLef(path).width("sky130_fd_sc_hd__nand2_1")
+    assert str(caught.value) == f"{path}{says}"
+
+
+NAND2 = "MACRO sky130_fd_sc_hd__nand2_1\n  CLASS CORE ;\n"
+NOR2 = "MACRO sky130_fd_sc_hd__nor2_1\n  SIZE 1.380 BY 2.720 ;\nEND sky130_fd_sc_hd__nor2_1\n"
+
+
+@pytest.mark.parametrize("text, says", [
+    (NAND2 + NOR2 + "END LIBRARY\n", ":3: MACRO sky130_fd_sc_hd__nand2_1 has no END before the next MACRO"),
+    (NOR2 + NAND2 + "END LIBRARY\n", ": file ends inside MACRO sky130_fd_sc_hd__nand2_1"),
+    (NOR2 + (NAND2 + "  SIZE 1.380 BY 2.720 ;\nEND sky130_fd_sc_hd__nand2_1\n") * 2,
+     ": MACRO sky130_fd_sc_hd__nand2_1 is defined 2 times"),
+    (NOR2, ": kit LEF has no MACRO sky130_fd_sc_hd__nand2_1"),
+])
+def test_garbled_kit_macros(tmp_path, text, says):
+    path = tmp_path / "kit.lef"
+    path.write_text(text)
+    with pytest.raises(grid.CheckError) as caught:
+        grid.KitLef(path).width("sky130_fd_sc_hd__nand2_1")
+    assert str(caught.value) == f"{path}{says}"
+
+
+def test_unreadable_kit_lef(tmp_path):
+    path = tmp_path / "kit.lef"
+    path.write_bytes(b"MACRO \xff\xfe\n")
+    with pytest.raises(grid.CheckError, match="cannot read kit LEF"):
+        grid.KitLef(path)
+
+
+def test_garbled_kit_lef_in_cli(table, tmp_path, capsys):
+    build(table, tmp_path)
+    kit = kit_as_built(tmp_path, "we_nand2_1")
+    kit.write_text(kit.read_text().replace(" BY 2.720 ;", " BY 2.720"))
+    assert run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "we_nand2_1") == (
+        2, [], [f"grid check: {kit}:5: expected SIZE WIDTH BY HEIGHT ;"])
+
+
+@pytest.mark.parametrize("rows, says", [
+    ("width: reason\n", ":1: width row names no cell"),
+    ("width:we_nand2_1 a\n# note\nwidth:we_nand2_1 b\n", ":3: width:we_nand2_1 is listed twice"),
+])
+def test_garbled_pending(table, tmp_path, capsys, rows, says):
+    build(table, tmp_path)
+    kit = kit_as_built(tmp_path, "we_nand2_1")
+    pending = tmp_path / "pending"
+    pending.write_text(rows)
+    assert run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, "we_nand2_1") == (
+        2, [], [f"grid check: {pending}{says}"])
+
+
+def test_pending_missing(table, tmp_path, capsys):
+    build(table, tmp_path)
+    kit = kit_as_built(tmp_path, "we_nand2_1")
+    pending = tmp_path / "pending"
+    assert run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, "we_nand2_1") == (
+        2, [], [f"grid check: {pending}: pending list not found"])
+    pending.write_bytes(b"width:we_nand2_1 \xff\n")
+    status, out, err = run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, "we_nand2_1")
+    assert (status, out, len(err)) == (2, [], 1)
+    assert err[0].startswith(f"grid check: {pending}: cannot read pending list")
 
 
 # UNREADABLE INPUT
@@ -210,6 +696,7 @@ def test_missing_top_cell(table, tmp_path):
 
 def test_garbled_lef(table, tmp_path):
     _, gds_path, lef_path = build(table, tmp_path)
+    kit = kit_as_built(tmp_path, "we_nand2_1")
     lines = lef_path.read_text().splitlines()
     number = lines.index("  PIN B") + 1
     lines.insert(number, "    RECT 0.1 oops ;")
@@ -217,7 +704,7 @@ def test_garbled_lef(table, tmp_path):
     with pytest.raises(grid.CheckError, match=re.escape(f"{lef_path}:{number + 1}: cannot parse")):
         grid.check_cell(gds_path, lef_path, table)
 
-    result = run_cli(tmp_path, "we_nand2_1")
+    result = run_cli(tmp_path, "we_nand2_1", kit=kit)
     assert result.returncode == 2
     assert result.stdout == ""
     assert f"we_nand2_1.lef:{number + 1}" in result.stderr
@@ -228,6 +715,8 @@ def test_lef_without_size(table, tmp_path):
     edit_lef(lef_path, f"  SIZE {layout.width / rules.NM:.3f} BY {layout.height / rules.NM:.3f} ;\n", "")
     with pytest.raises(grid.CheckError, match="has no SIZE"):
         grid.check_cell(gds_path, lef_path, table)
+    with pytest.raises(grid.CheckError, match="MACRO we_nand2_1 has no SIZE"):
+        grid.check_kit_width(lef_path, "we_nand2_1", "sky130_fd_sc_hd__nand2_1", 1380, table)
 
 
 def test_truncated_lef(table, tmp_path):
@@ -249,19 +738,22 @@ def test_offset_patch_is_caught(tmp_path):
             subprocess.run([sys.executable, f"cells/{name}/{name}.py", "build"],
                            cwd=tmp_path, check=True, capture_output=True)
 
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+
     def figure(name):
-        result = subprocess.run([sys.executable, "-m", "wellsized.checks.grid", name],
+        result = subprocess.run([sys.executable, "-m", "wellsized.checks.grid", "--pending", "signoff/pending", name],
                                 cwd=tmp_path, capture_output=True, text=True)
-        count = int(result.stdout.removeprefix("errors = "))
+        count = int(result.stdout.splitlines()[-1].removeprefix("errors = "))
         assert result.returncode == (1 if count else 0), result.stderr
-        return count
+        return count, result.stderr
 
     rebuild()
-    assert figure("we_nand2_1") == 0
+    assert figure("we_nand2_1") == (0, "")
 
     patch = ["patch", "-p1", "-i", "tests/faults/grid_offset.patch"]
     subprocess.run([*patch, "--dry-run"], cwd=tmp_path, check=True, capture_output=True)
     subprocess.run(patch, cwd=tmp_path, check=True, capture_output=True)
     rebuild()
-    assert figure("we_nand2_1") > 0
-    assert figure("we_nor2_1") == 0
+    count, errors = figure("we_nand2_1")
+    assert count > 0 and "off the placement grid" in errors
+    assert figure("we_nor2_1") == (0, "")

@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
@@ -6,7 +7,9 @@ from pathlib import Path
 
 import gdstk
 
-from .. import grids, rules
+from .. import build, generate, grids, rules
+
+KIT_LEF = Path("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")   # under $PDK_ROOT
 
 
 class CheckError(ValueError):
@@ -273,10 +276,9 @@ def check_cell(gds_path, lef_path, table):
         if not shapes:
             errors.append(f"{lef_path}: signal pin {pin.name} has no li1 RECT")
         for _, *values, line in shapes:
-            x0, y0, x1, y1 = (units.nm(value, f"{lef_path}:{line}: pin {pin.name} RECT") for value in values)
-            if (x0 + x1) % 2 or (y0 + y1) % 2 or not grids.on_grid(li1_tracks, (x0 + x1) // 2, (y0 + y1) // 2):
-                errors.append(f"{lef_path}:{line}: pin {pin.name} is centred at "
-                              f"({(x0 + x1) / 2 / rules.NM:.4f}, {(y0 + y1) / 2 / rules.NM:.4f}), "
+            box = tuple(units.nm(value, f"{lef_path}:{line}: pin {pin.name} RECT") for value in values)
+            if not _on_crossing(li1_tracks, box):
+                errors.append(f"{lef_path}:{line}: pin {pin.name} is centred at {_centre(box)}, "
                               f"off every li1 track crossing")
 
     # RAILS
@@ -300,7 +302,84 @@ def check_cell(gds_path, lef_path, table):
         drawn = _rail_cover(metal, expected, units, f"{gds_path}: {pin_name} met1")
         if drawn:
             errors.append(f"{gds_path}: {pin_name} {drawn}, expected met1 covering exactly {_box(expected)}")
+
+    # GDS PIN SHAPES
+    # A pin shape belongs to the pin whose label lies inside it. It must equal one LEF RECT of that
+    # pin on its own layer, and on li1 be centred on a track crossing. A LEF pin needs one pin shape
+    # rather than one per RECT, because the generator draws the pin shape on the first RECT only.
+    for layer in ("li1", "met1"):
+        labelled = _pin_shapes(top, table, layer, units, gds_path, errors)
+        for pin_name, boxes in labelled.items():
+            pin = macro.pins.get(pin_name)
+            rects = {_exact(values) for rect_layer, *values, _ in (pin.rects if pin else []) if rect_layer == layer}
+            if not rects:
+                errors.append(f"{gds_path}: {layer} pin shape of {pin_name} has no LEF {layer} RECT "
+                              f"of a pin {pin_name} to match")
+            for box in boxes:
+                if layer == "li1" and not _on_crossing(li1_tracks, box):
+                    errors.append(f"{gds_path}: pin {pin_name} shape {_box(box)} is centred at {_centre(box)}, "
+                                  f"off every li1 track crossing")
+                if rects and box not in rects:
+                    errors.append(f"{gds_path}: pin {pin_name} shape {_box(box)} on {layer} equals no "
+                                  f"LEF {layer} RECT of {pin_name}")
+        for pin in macro.pins.values():
+            if pin.name not in labelled and any(rect[0] == layer for rect in pin.rects):
+                errors.append(f"{gds_path}: pin {pin.name} has LEF {layer} RECTs but no {layer} pin shape")
     return errors
+
+
+def _pin_shapes(top, table, layer, units, gds_path, errors):
+    """Pin shapes on one layer by the label they hold, as boxes in database units."""
+    shape_layer = rules.layer(table, f"{layer}_pin")
+    label_layer = rules.layer(table, f"{layer}_label")
+    polygons = top.get_polygons(depth=0, layer=shape_layer[0], datatype=shape_layer[1])
+    labels = [(label.text, tuple(round(value * rules.NM) for value in label.origin))
+              for label in top.get_labels(depth=0, layer=label_layer[0], texttype=label_layer[1])]
+
+    boxes = []
+    for polygon in polygons:
+        box = _rectangle(polygon, units, f"{gds_path}: {layer} pin shape")
+        if box is None:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            errors.append(f"{gds_path}: {layer} pin shape within {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} "
+                          f"is not a rectangle")
+        else:
+            boxes.append(box)
+
+    def inside(point, box):
+        return box[0] <= point[0] <= box[2] and box[1] <= point[1] <= box[3]
+
+    by_pin = {}
+    for box in boxes:
+        names = sorted({text for text, point in labels if inside(point, box)})
+        if not names:
+            errors.append(f"{gds_path}: {layer} pin shape {_box(box)} holds no {layer} label")
+        elif len(names) > 1:
+            errors.append(f"{gds_path}: {layer} pin shape {_box(box)} holds labels {', '.join(names)}, "
+                          f"expected one")
+        else:
+            by_pin.setdefault(names[0], []).append(box)
+    for text, point in labels:
+        if not any(inside(point, box) for box in boxes):
+            errors.append(f"{gds_path}: {layer} label {text} at ({_um(point[0])}, {_um(point[1])}) "
+                          f"lies in no {layer} pin shape")
+    return by_pin
+
+
+def _exact(values):
+    return tuple(Decimal(value) * rules.NM for value in values)
+
+
+def _on_crossing(tracks, box):
+    x0, y0, x1, y1 = box
+    if (x0 + x1) % 2 or (y0 + y1) % 2:
+        return False
+    return grids.on_grid(tracks, (x0 + x1) // 2, (y0 + y1) // 2)
+
+
+def _centre(box):
+    x0, y0, x1, y1 = box
+    return f"({(x0 + x1) / 2 / rules.NM:.4f}, {(y0 + y1) / 2 / rules.NM:.4f})"
 
 
 def _rectangle(polygon, units, what):
@@ -336,24 +415,146 @@ def _rail_cover(polygons, box, units, what):
     return f"rail met1 spans {lower[0]:.3f} {lower[1]:.3f} {upper[0]:.3f} {upper[1]:.3f}{gaps}"
 
 
+# KIT WIDTH
+class KitLef:
+    """Macro widths of the kit LEF, read from each macro's SIZE only."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise CheckError(f"{self.path}: kit LEF not found")
+        try:
+            self.lines = self.path.read_text().splitlines()
+        except (OSError, UnicodeDecodeError) as error:
+            raise CheckError(f"{self.path}: cannot read kit LEF ({error})") from None
+        self.starts = {}
+        for index, line in enumerate(self.lines):
+            tokens = line.split("#", 1)[0].split()
+            if len(tokens) == 2 and tokens[0] == "MACRO":
+                self.starts.setdefault(tokens[1], []).append(index)
+
+    def width(self, name):
+        """Width of one macro in database units."""
+        starts = self.starts.get(name, [])
+        if not starts:
+            raise CheckError(f"{self.path}: kit LEF has no MACRO {name}")
+        if len(starts) > 1:
+            raise CheckError(f"{self.path}: MACRO {name} is defined {len(starts)} times")
+        for index in range(starts[0] + 1, len(self.lines)):
+            where = f"{self.path}:{index + 1}"
+            tokens = self.lines[index].split("#", 1)[0].split()
+            if tokens == ["END", name]:
+                break
+            if tokens[:1] == ["MACRO"]:
+                raise CheckError(f"{where}: MACRO {name} has no END before the next MACRO")
+            if tokens[:1] == ["SIZE"]:
+                if len(tokens) != 5 or tokens[2] != "BY":
+                    raise CheckError(f"{where}: expected SIZE WIDTH BY HEIGHT ;")
+                width, _ = _numbers(["SIZE", tokens[1], tokens[3], tokens[4]], 2, where)
+                if width <= 0:
+                    raise CheckError(f"{where}: SIZE width of {name} must be positive")
+                return width * rules.NM
+        else:
+            raise CheckError(f"{self.path}: file ends inside MACRO {name}")
+        raise CheckError(f"{self.path}: MACRO {name} has no SIZE")
+
+
+def kit_lef_path(option):
+    if option is not None:
+        return option
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise CheckError("PDK_ROOT is not set, so the kit LEF cannot be found; set it or give --kit-lef")
+    return Path(root) / KIT_LEF
+
+
+def kit_cell(name):
+    cell = build.load_cell(name)
+    kit = getattr(cell, "kit", "")
+    if not isinstance(kit, str) or not kit.strip():
+        generator = rules.ROOT / "cells" / name / f"{name}.py"
+        raise CheckError(f"{generator}: cell {name} names no kit cell in its Cell field kit")
+    return kit.strip()
+
+
+def check_kit_width(lef_path, name, kit, kit_width, table):
+    """The width error of one cell against the kit cell of its function, or None."""
+    macro = read_lef(lef_path).get(name)
+    if macro is None:
+        raise CheckError(f"{lef_path}: MACRO {name} is missing")
+    if macro.size is None:
+        raise CheckError(f"{lef_path}: MACRO {name} has no SIZE")
+    width_um, _, line = macro.size
+    width = width_um * rules.NM
+    if width == kit_width:
+        return None
+    site = rules.nm(table, "template", "site")
+    return (f"{lef_path}:{line}: width {_um(width)} um ({_sites(width, site)}) differs from "
+            f"{kit}, {_um(kit_width)} um ({_sites(kit_width, site)})")
+
+
+def _sites(width, site):
+    count = width / site
+    return f"{int(count)} sites" if count == int(count) else f"{count:.2f} sites"
+
+
+def read_pending(path):
+    """width:CELL rows of the pending list, by cell, with their line numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: pending list not found")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: cannot read pending list ({error})") from None
+    rows = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or not words[0].startswith("width:"):
+            continue
+        cell = words[0].removeprefix("width:")
+        if not cell:
+            raise CheckError(f"{path}:{number}: width row names no cell")
+        if cell in rows:
+            raise CheckError(f"{path}:{number}: width:{cell} is listed twice")
+        rows[cell] = number
+    return rows
+
+
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wellsized.checks.grid",
                                      description="Grid check of built cells.")
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
     parser.add_argument("--rules", type=Path, default=rules.RULES, help="rule table")
+    parser.add_argument("--kit-lef", type=Path, help=f"kit LEF (default $PDK_ROOT/{KIT_LEF})")
+    parser.add_argument("--pending", type=Path, help="pending list, whose width:CELL rows list width misses")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     args = parser.parse_args(argv)
 
     try:
         table = rules.load(args.rules)
-        errors = []
+        kit_lef = KitLef(kit_lef_path(args.kit_lef))
+        pending = read_pending(args.pending) if args.pending else {}
+        errors, misses = [], []
         for cell in args.cells:
-            errors += check_cell(args.build / "gds" / f"{cell}.gds", args.build / "lef" / f"{cell}.lef", table)
-    except (CheckError, rules.RuleError) as error:
+            gds_path, lef_path = args.build / "gds" / f"{cell}.gds", args.build / "lef" / f"{cell}.lef"
+            errors += check_cell(gds_path, lef_path, table)
+            kit = kit_cell(cell)
+            error = check_kit_width(lef_path, cell, kit, kit_lef.width(kit), table)
+            if error and cell in pending:
+                misses.append(error)
+            elif error:
+                errors.append(error)
+            elif cell in pending:
+                errors.append(f"{args.pending}:{pending[cell]}: width:{cell} is listed, but {cell} is as wide "
+                              f"as {kit}; remove the row")
+    except (CheckError, rules.RuleError, generate.GenerateError) as error:
         print(f"grid check: {error}", file=sys.stderr)
         return 2
 
+    for miss in misses:
+        print(f"listed miss: {miss}")
     for error in errors:
         print(error, file=sys.stderr)
     print(f"errors = {len(errors)}")
