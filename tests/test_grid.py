@@ -82,6 +82,11 @@ def shifted(rect, dx=0, dy=0):
     return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
 
 
+def same_box(polygon, box):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return all(abs(a - b) < 1e-6 for a, b in zip((x0, y0, x1, y1), box))
+
+
 def edit_top(path, change):
     library = gdstk.read_gds(str(path))
     top = next(cell for cell in library.cells if cell.name == path.stem)
@@ -244,7 +249,7 @@ def test_gds_rail_wrong_width(table, tmp_path):
 
     def narrow(top):
         rail = next(polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == met1
-                    and polygon.bounding_box() == ((x0, y0), (x1, y1)))
+                    and same_box(polygon, (x0, y0, x1, y1)))
         top.remove(rail)
         top.add(gdstk.rectangle((x0, y0 + 0.05), (x1, y1), layer=met1[0], datatype=met1[1]))
 
@@ -311,11 +316,12 @@ def test_gds_rail_pin_shape_off_lef(table, tmp_path, rail, dy):
 
 
 def test_pin_shape_without_label(table, tmp_path):
-    _, gds_path, lef_path = build(table, tmp_path)
+    layout, gds_path, lef_path = build(table, tmp_path)
     edit_top(gds_path, lambda top: top.remove(*[label for label in top.labels if label.text == "A"]))
     errors = grid.check_cell(gds_path, lef_path, table)
     assert len(errors) == 2
-    assert "li1 pin shape 0.595 1.020 0.785 1.360 holds no li1 label" in errors[0]
+    box = " ".join(f"{value / rules.NM:.3f}" for value in layout.pins["A"]["rects"][0])
+    assert f"li1 pin shape {box} holds no li1 label" in errors[0]
     assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[1]
 
 
@@ -326,12 +332,13 @@ def test_label_without_pin_shape(table, tmp_path):
 
     def strip(top):
         top.remove(*[polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == shape_layer
-                     and polygon.bounding_box() == (box[:2], box[2:])])
+                     and same_box(polygon, box)])
 
     edit_top(gds_path, strip)
     errors = grid.check_cell(gds_path, lef_path, table)
     assert len(errors) == 2
-    assert "li1 label A at (0.690, 1.190) lies in no li1 pin shape" in errors[0]
+    centre = ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    assert f"li1 label A at ({centre[0]:.3f}, {centre[1]:.3f}) lies in no li1 pin shape" in errors[0]
     assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[1]
 
 
@@ -348,13 +355,14 @@ def test_label_on_pin_shape_corner(table, tmp_path, step, caught):
     errors = grid.check_cell(gds_path, lef_path, table)
     assert bool(errors) is caught
     if caught:
-        assert any("label A at (0.790, 1.360) lies in no li1 pin shape" in error for error in errors)
+        assert any(f"label A at ({x1 + 0.005:.3f}, {y1:.3f}) lies in no li1 pin shape" in error for error in errors)
 
 
 def test_pin_shape_with_two_labels(table, tmp_path):
-    _, gds_path, lef_path = build(table, tmp_path)
+    layout, gds_path, lef_path = build(table, tmp_path)
     label_layer = rules.layer(table, "li1_label")
-    edit_top(gds_path, lambda top: top.add(gdstk.Label("B", (0.69, 1.10), layer=label_layer[0],
+    x0, y0, x1, y1 = (value / rules.NM for value in layout.pins["A"]["rects"][0])
+    edit_top(gds_path, lambda top: top.add(gdstk.Label("B", ((x0 + x1) / 2, y0 + 0.05), layer=label_layer[0],
                                                        texttype=label_layer[1])))
     errors = grid.check_cell(gds_path, lef_path, table)
     assert len(errors) == 2
@@ -369,7 +377,7 @@ def test_pin_shape_not_rectangle(table, tmp_path):
 
     def bend(top):
         shape = next(polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == shape_layer
-                     and polygon.bounding_box() == ((x0, y0), (x1, y1)))
+                     and same_box(polygon, (x0, y0, x1, y1)))
         top.remove(shape)
         top.add(gdstk.Polygon([(x0, y0), (x1, y0), (x1, y1 - 0.1), (x0 + 0.1, y1 - 0.1), (x0 + 0.1, y1), (x0, y1)],
                               layer=shape_layer[0], datatype=shape_layer[1]))
@@ -377,7 +385,7 @@ def test_pin_shape_not_rectangle(table, tmp_path):
     edit_top(gds_path, bend)
     errors = grid.check_cell(gds_path, lef_path, table)
     assert len(errors) == 3
-    assert "li1 pin shape within 0.595 1.020 0.785 1.360 is not a rectangle" in errors[0]
+    assert f"li1 pin shape within {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} is not a rectangle" in errors[0]
     assert "li1 label A" in errors[1] and "lies in no li1 pin shape" in errors[1]
     assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[2]
 
@@ -463,7 +471,7 @@ def test_rail_one_step(table, tmp_path, rail, dy):
 
     def move(top):
         drawn = next(polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == met1
-                     and polygon.bounding_box() == (box[:2], box[2:]))
+                     and same_box(polygon, box))
         drawn.translate(0, dy / rules.NM)
 
     edit_top(gds_path, move)
