@@ -132,7 +132,7 @@ Each was checked with the shortest run that could show it.
      - ``tests/test_generate.py::test_antenna_areas_by_hand`` holds the areas
        to a hand calculation. ``tests/test_antenna_net.py`` routes about
        300 um of met1 to input A of we_nand2_1, and OpenROAD's
-       ``check_antennas`` flags it (ratio 1322 against 400). The same net on
+       ``check_antennas`` flags it (ratio 1320 against 400 with the three-site cell). The same net on
        a copy of the LEF without the antenna lines is not flagged.
    * - S4
      - ngspice's default gmin (1e-12 S) adds picoamps per junction and can
