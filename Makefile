@@ -8,8 +8,10 @@ CELLS := $(sort $(notdir $(wildcard cells/we_*)))
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard wellsized/*.py) rules/sky130_hd.toml
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
+FANOUT_CELLS := we_nand2_1 we_nor2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 
-.PHONY: all layout sizing check test grid signoff views clean
+.PHONY: all layout sizing extracted fanout-energy check test grid signoff views clean
 .DELETE_ON_ERROR:
 
 all: sizing layout
@@ -33,6 +35,13 @@ layout: $(GDS) $(LEF)
 build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.py $(SOURCES) | $(VENV)/.installed
 	$(PY) -m wellsized.build $*
 
+# EXTRACTED NETLISTS AND FANOUT ENERGY
+extracted: layout
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_CELLS)
+
+fanout-energy: extracted
+	$(PY) -m wellsized.fanout_energy $(FANOUT_CELLS)
+
 # TESTS AND SIGN-OFF
 test: | $(VENV)/.installed
 	$(PY) -m pytest -q tests
@@ -44,6 +53,7 @@ signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
 check: all
+	$(MAKE) extracted
 	$(MAKE) test
 	$(MAKE) grid
 	$(MAKE) signoff

@@ -1,0 +1,188 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import rules as rule_table
+from . import sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "fanout4_energy.sp"
+EXTRACTED = ROOT / "build" / "extracted"
+RUN_DIR = ROOT / "build" / "fanout_energy"
+
+DRIVER = "sky130_fd_sc_hd__inv_1"
+CELL_PORTS = ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y")
+DRIVER_PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+LEVEL_B = {"nand2": 1, "nor2": 0}   # non-controlling level of input B, in VDD
+LOAD = 1e-15                        # F, beside the four copies
+SETTLED = 0.01                      # of VDD, from the rail before each input edge
+BENCH_TIMEOUT = 120                 # seconds
+RESULTS = ("ecycle_fj", "erise_fj", "efall_fj", "leak_fj", "low_level", "high_level")
+
+
+class FanoutError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Energy:
+    cell: str
+    cycle: float                    # fJ, leakage removed
+    rise: float                     # fJ, half with the rising output
+    fall: float                     # fJ, half with the falling output
+    leak: float                     # fJ, removed over the whole cycle
+
+
+# INPUTS
+
+def level_b(cell):
+    match = re.search(r"(?:^|_)(nand2|nor2)_\d+$", cell)
+    if not match:
+        raise FanoutError(f"{cell}: no non-controlling level known for this cell (only NAND2 and NOR2 cells)")
+    return LEVEL_B[match.group(1)]
+
+
+def netlist(extracted, cell, ports):
+    path = Path(extracted) / f"{cell}.spice"
+    if not path.is_file():
+        raise FanoutError(f"{path}: extracted netlist not found "
+                          f"(signoff extract signoff/wegates.toml {cell}, from the repository root after make)")
+    header = re.search(rf"^\.subckt[ \t]+{re.escape(cell)}[ \t]+(.*)$", path.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not header:
+        raise FanoutError(f"{path}: no .subckt {cell} line")
+    found = tuple(port.upper() for port in header.group(1).split())
+    if found != ports:
+        raise FanoutError(f"{path}: ports are {' '.join(found)}, expected {' '.join(ports)}")
+    return path
+
+
+def models_path():
+    table = rule_table.load()
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FanoutError(f"{BENCH}: PDK_ROOT is not set, so the SKY130 models cannot be found")
+    path = Path(root) / table["kit"]["pdk"] / table["kit"]["models"]
+    if not path.is_file():
+        raise FanoutError(f"{BENCH}: SKY130 models not found at {path} (from PDK_ROOT and [kit] pdk, models)")
+    return path
+
+
+# RUN COPY
+
+def _set_netlists(text, cell, cell_path, driver_path, bench):
+    pattern = re.compile(r"^\.include[ \t]+(\S+)[ \t]*$", re.MULTILINE | re.IGNORECASE)
+    stems = [Path(path.strip('"')).stem for path in pattern.findall(text)]
+    if len(stems) != 2 or stems.count(DRIVER) != 1:
+        raise FanoutError(f"{bench}: expected two .include lines, one of them for {DRIVER}")
+
+    def include(match):
+        path = driver_path if Path(match.group(1).strip('"')).stem == DRIVER else cell_path
+        return f'.include "{path}"'
+
+    text = pattern.sub(include, text)
+
+    placed = re.compile(r"^(xcell[ \t].*[ \t])\S+[ \t]*$", re.MULTILINE | re.IGNORECASE)
+    if len(placed.findall(text)) != 1:
+        raise FanoutError(f"{bench}: expected exactly one xcell line, in the wrapper of the cell")
+    return placed.sub(lambda match: match.group(1) + cell, text)
+
+
+def run_copy(cell, extracted, load, bench):
+    level = level_b(cell)
+    cell_path = netlist(extracted, cell, CELL_PORTS)
+    driver_path = netlist(extracted, DRIVER, DRIVER_PORTS)
+    try:
+        text = sizing._set_parameters(bench.read_text(), {"level_b": level, "cload": load}, bench)
+        text = sizing._set_models(text, models_path(), bench)
+    except sizing.BenchError as error:
+        raise FanoutError(str(error)) from None
+    return _set_netlists(text, cell, cell_path.resolve(), driver_path.resolve(), bench)
+
+
+# BENCH
+
+def run_cell(cell, extracted=EXTRACTED, run_dir=None, load=LOAD, bench=BENCH):
+    """One ngspice run of the fanout-four bench on one cell, in its own folder."""
+    bench = Path(bench)
+    run_dir = Path(run_dir) if run_dir else RUN_DIR / cell
+    if not bench.is_file():
+        raise FanoutError(f"{bench}: deck not found")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise FanoutError(f"{bench}: ngspice is not on PATH")
+
+    text = run_copy(cell, extracted, load, bench)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / bench.name
+    deck.write_text(text)
+
+    log = deck.with_suffix(".log")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, env=environment,
+                                capture_output=True, text=True, timeout=BENCH_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise FanoutError(f"{cell}: ngspice did not finish within {BENCH_TIMEOUT} s, in {run_dir}") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise FanoutError(f"{cell}: ngspice exited with status {result.returncode}, see {log}")
+
+    values = {}
+    for match in re.finditer(r"^(\w+) = (\S+)\s*$", result.stdout, re.MULTILINE):
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            pass
+    missing = [name for name in RESULTS if name not in values]
+    if missing:
+        raise FanoutError(f"{cell}: ngspice printed no value for {', '.join(missing)}, see {log}")
+    bad = [name for name in RESULTS if not math.isfinite(values[name])]
+    if bad:
+        raise FanoutError(f"{cell}: ngspice printed no finite value for {', '.join(bad)}, see {log}")
+
+    # Output settled at both levels
+    if not values["low_level"] < SETTLED:
+        raise FanoutError(f"{cell}: output low at {values['low_level']:.4f} VDD before the rising input edge, "
+                          f"not within {SETTLED} VDD of VGND, see {log}")
+    if not values["high_level"] > 1 - SETTLED:
+        raise FanoutError(f"{cell}: output high at {values['high_level']:.4f} VDD before the falling input edge, "
+                          f"not within {SETTLED} VDD of VPWR, see {log}")
+
+    return Energy(cell, values["ecycle_fj"], values["erise_fj"], values["efall_fj"], values["leak_fj"])
+
+
+# REPORT
+
+def table(results):
+    lines = [f"{'cell':32} {'cycle (fJ)':>10} {'rising (fJ)':>11} {'falling (fJ)':>12} {'leakage (fJ)':>12}"]
+    for result in results:
+        lines.append(f"{result.cell:32} {result.cycle:10.2f} {result.rise:11.2f} {result.fall:12.2f} "
+                     f"{result.leak:12.3f}")
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m wellsized.fanout_energy",
+                                     description="Energy per cycle of extracted NAND2 and NOR2 cells at fanout four.")
+    parser.add_argument("--extracted", default=str(EXTRACTED),
+                        help="folder of CELL.spice from signoff extract (default build/extracted)")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    options = parser.parse_args(arguments)
+
+    results = []
+    try:
+        for cell in options.cells:
+            results.append(run_cell(cell, Path(options.extracted)))
+    except FanoutError as error:
+        raise SystemExit(f"wellsized.fanout_energy: {error}") from None
+    print(table(results))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
