@@ -61,7 +61,7 @@ MACRO we_nand2_1
     END
   END VPWR
   PIN Y
-    ANTENNADIFFAREA 0.382875 ;
+    ANTENNADIFFAREA 0.291175 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT

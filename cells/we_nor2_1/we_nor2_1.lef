@@ -61,7 +61,7 @@ MACRO we_nor2_1
     END
   END VPWR
   PIN Y
-    ANTENNADIFFAREA 0.459825 ;
+    ANTENNADIFFAREA 0.341525 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
