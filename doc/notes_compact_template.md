@@ -1,6 +1,6 @@
 # Compact cell template
 
-We are redrawing the cell template so that the gates stand on their own contacted pitch of 0.43 um rather than one to a 0.46 um site. A short li1 jog takes each gate contact to its pin. we_nand2_1 and we_nor2_1 then come down from 4 sites (1.84 um) to the kit's 3 sites (1.38 um). This note compares both cells before and after the change with the nearest kit cells, on width, wiring capacitance and energy at fanout four.
+The cell template now puts the gates on their own contacted pitch of 0.43 um rather than one to a 0.46 um site, and a short li1 jog takes a gate contact that lies off its track to its pin. we_nand2_1 and we_nor2_1 come down from 4 sites (1.84 um) to the kit's 3 sites (1.38 um), and their parallel devices now share one drain on Y. This note compares both cells before and after the change with the nearest kit cells, on width, wiring capacitance and energy at fanout four.
 
 ## Results
 
@@ -11,7 +11,7 @@ Width is in unithd sites of 0.46 um. wiring_fF is signoff's figure for our cells
 | Cell | Width (sites) | wiring_fF | Energy per cycle (fJ) |
 |---|---|---|---|
 | we_nand2_1, before | 4 | 2.18263 | 35.57 |
-| we_nand2_1, after | after | after | after |
+| we_nand2_1, after | 3 | 1.84255 | 35.16 |
 | sky130_fd_sc_hd__nand2_1 | 3 | 1.97431 | 43.67 |
 
 ### NOR2
@@ -19,13 +19,14 @@ Width is in unithd sites of 0.46 um. wiring_fF is signoff's figure for our cells
 | Cell | Width (sites) | wiring_fF | Energy per cycle (fJ) |
 |---|---|---|---|
 | we_nor2_1, before | 4 | 2.16201 | 37.70 |
-| we_nor2_1, after | after | after | after |
+| we_nor2_1, after | 3 | 1.83505 | 37.32 |
 | sky130_fd_sc_hd__nor2_1 | 3 | 1.91705 | 46.07 |
 
-We read the figures before the change as follows:
+We read the figures as follows:
 
-- we_nand2_1 draws 18.5 % less energy per cycle than the kit's nand2_1, and we_nor2_1 18.2 % less than nor2_1. Almost all of the energy is drawn in the rising half, where Y charges four load inputs. Input A of we_nand2_1 has 1.075 um of gate width and that of we_nor2_1 1.265 um, against 1.65 um on both kit cells.
-- Our wiring capacitance is 0.21 fF (NAND2) and 0.24 fF (NOR2) above the kit's, on a cell one site wider.
+- The compact template takes a quarter off the area of both cells, 0.34 fF (NAND2) and 0.33 fF (NOR2) off the wiring capacitance, and about 1 % off the energy per cycle (35.57 to 35.16 fJ, and 37.70 to 37.32 fJ). Most of the energy charges the four load inputs, which the template does not change.
+- Our wiring capacitance is now 0.13 fF (NAND2) and 0.08 fF (NOR2) below the kit's, where it was 0.21 fF and 0.24 fF above it on a cell one site wider.
+- Against the kit, we_nand2_1 draws 19.5 % less energy per cycle than nand2_1, and we_nor2_1 19.0 % less than nor2_1. Almost all of the energy is drawn in the rising half, where Y charges four load inputs. Input A of we_nand2_1 has 1.075 um of gate width and that of we_nor2_1 1.265 um, against 1.65 um on both kit cells.
 - In we_nand2_1 input A drives the NMOS next to VGND and B the one next to Y. The kit's nand2_1 has them the other way round. With B held high, our stack node is charged at every rising output and discharged at every falling one, while the kit's stays at VGND. Our figure includes that charge.
 
 ## Testbench
@@ -57,7 +58,8 @@ An extra 20 fF on Y must add 20 fF x (1.8 V)^2 = 64.8 fJ per cycle, all of it in
 | wiring_fF, before | `signoff run signoff/wegates.toml` on commit 4be5819, figure CELL.wiring_fF of its report |
 | wiring_fF, kit | the Cw capacitors summed over the kit cell's netlist from `signoff extract` on commit 4be5819 (the same sum over our netlists gives the before figures exactly) |
 | Energy per cycle, before and kit | `.venv/bin/python -m wellsized.fanout_energy --extracted DIR we_nand2_1 we_nor2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1` at commit 4514fa4 |
+| Width, after | `python -m wellsized.build` through `make` on commit 2a44510, 1.38 um for both cells |
+| wiring_fF, after | `signoff run signoff/wegates.toml` on commit 2a44510, figure CELL.wiring_fF of its report |
+| Energy per cycle, after | `make fanout-energy` on commit 2a44510 (the kit rows repeat to the digit) |
 
 DIR holds the netlists that `signoff extract signoff/wegates.toml we_nand2_1 we_nor2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1` writes on commit 4be5819.
-
-The after rows come from the commit of the new template. There `make` prints each cell's width, `signoff run signoff/wegates.toml` gives wiring_fF, and `make fanout-energy` extracts the cells and the kit cells into `build/extracted` and prints the energy table.
