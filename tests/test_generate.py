@@ -1,6 +1,6 @@
 import pytest
 
-from wellsized import build, generate, rules
+from wellsized import build, generate, rules, templates
 
 
 def cell(name, inputs, expression, order, sizes=None):
@@ -90,11 +90,62 @@ def test_no_euler_path_is_refused(table):
         generate.generate(aoi22, table)
 
 
-def test_three_gates_cannot_cross_on_li1(table):
-    # Y has no li1 track through a row of three gate contacts; the met1 strap is not drawn yet
-    aoi21 = cell("we_aoi21_1", ["A1", "A2", "B1"], "(A1 & A2) | B1", ["B1", "A1", "A2"])
-    with pytest.raises(generate.GenerateError, match="we_aoi21_1: no strip order routes.*Y finds no li1 track"):
-        generate.generate(aoi21, table)
+def test_three_gates_cross_on_li1(table):
+    # The pads take the ends of their room, so Y finds a gap in a row of three gate contacts
+    aoi21 = cell("we_test_aoi21", ["A1", "A2", "B1"], "(A2 & A1) | B1", ["B1", "A1", "A2"])
+    layout = generate.generate(aoi21, table)
+    low, high = templates.row_li(table)
+    inputs = [box for name in ("A1", "A2", "B1") for box in layout.pins[name]["rects"]]
+    crossing = [rect for rect in layout.design.rects.values()
+                if rect.layer[0] == "li1" and rect.netname == "Y" and rect.xy[0][1] <= low and rect.xy[1][1] >= high]
+    assert crossing
+    for rect in crossing:
+        (x0, _), (x1, _) = rect.xy
+        assert all(x1 + 170 <= box[0] or box[2] + 170 <= x0 for box in inputs)
+    assert len(layout.pins["Y"]["rects"]) == 1
+
+
+def test_width_step_widens_pitch(table):
+    # The 0.42 um B1 finger beside 0.655 um fingers keeps poly.7 (0.25 um) and poly.4 (0.075 um)
+    aoi21 = cell("we_test_aoi21", ["A1", "A2", "B1"], "(A2 & A1) | B1", ["B1", "A1", "A2"])
+    layout = generate.generate(aoi21, table)
+    assert layout.gate_x[1] - layout.gate_x[0] >= 150 + 250 + 75
+    assert layout.width == 5 * rules.nm(table, "template", "site")
+    flags = {"nfet": [True, True, False], "pfet": [True, True, False]}
+    pitch = lambda widths: (lambda x: x[1] - x[0])(generate.place_gates(table, flags, widths)[0])
+    assert pitch({"nfet": [420, 655], "pfet": [845, 845]}) == 475
+    assert pitch({"nfet": [655, 420], "pfet": [845, 845]}) == 475
+    assert pitch({"nfet": [655, 655], "pfet": [845, 420]}) == 475
+    assert pitch({"nfet": [655, 655], "pfet": [845, 845]}) == 430
+
+
+def test_inner_net_takes_one_contact_at_the_rail_end(table):
+    widths, gate_x = [655, 655], [475, 905]
+    for kind in ("nfet", "pfet"):
+        shapes, stubs, spans, _ = templates.stack_geometry(table, kind, widths, [True, templates.FAR, True], gate_x)
+        full, _, _, _ = templates.stack_geometry(table, kind, widths, [True, True, True], gate_x)
+        middle = [shape for shape in shapes if shape[0] == "licon" and shape[1] < 690 < shape[3]]
+        assert len(middle) == 1
+        every = [shape for shape in full if shape[0] == "licon" and shape[1] < 690 < shape[3]]
+        if kind == "nfet":
+            assert middle[0][2] <= min(shape[2] for shape in every)
+        else:
+            assert middle[0][4] >= max(shape[4] for shape in every)
+
+
+def test_obstructions_clear_of_pins(table):
+    for name in build.cell_names():
+        layout = generate.generate(build.load_cell(name), table)
+        for layer, *box in layout.obstructions:
+            for pin in layout.pins.values():
+                if pin["layer"] == layer:
+                    assert not any(generate._overlap(box, rect) for rect in pin["rects"]), (name, box)
+
+
+@pytest.mark.parametrize("gap, clear", [(165, False), (170, True)])
+def test_one_net_keeps_its_spacing(table, gap, clear):
+    shapes = [generate.Shape("li1", (0, 0, 170, 340), "Y"), generate.Shape("li1", (170 + gap, 0, 340 + gap, 340), "Y")]
+    assert generate._clear(table, shapes[:1], shapes[1:]) is clear
 
 
 def test_order_must_name_each_input(table):

@@ -114,7 +114,8 @@ def strip_walks(cell, net, columns):
 
 
 def contacted(nets, rail):
-    return [name in (rail, "Y") or nets.count(name) > 1 for name in nets]
+    """Full contacts on a rail or Y, one licon on an inner net that recurs, none elsewhere."""
+    return [True if name in (rail, "Y") else templates.FAR if nets.count(name) > 1 else False for name in nets]
 
 
 def _choices(cell, gate, columns):
@@ -123,7 +124,7 @@ def _choices(cell, gate, columns):
     for nfet in strip_walks(cell, gate.nmos, columns):
         for pfet in strip_walks(cell, gate.pmos, columns):
             outputs = nfet.count("Y") + pfet.count("Y")
-            contacts = sum(contacted(nfet, "VGND")) + sum(contacted(pfet, "VPWR"))
+            contacts = sum(map(bool, contacted(nfet, "VGND") + contacted(pfet, "VPWR")))
             pairs.append((outputs, contacts, {"nfet": nfet, "pfet": pfet}))
     pairs.sort(key=lambda pair: pair[:2])
     return [pair[2] for pair in pairs]
@@ -141,21 +142,43 @@ def _gap(a, b):
     return -1
 
 
-def _conflicts(shapes, layer, space):
-    """Pairs of shapes of different nets on one layer that short or sit closer than space."""
-    found = []
-    mine = [shape for shape in shapes if shape.layer == layer]
-    for a, b in itertools.combinations(mine, 2):
-        if a.net == b.net and a.net is not None:
-            continue
-        gap = _gap(a.box, b.box)
-        if gap < space:
-            found.append((a, b, gap))
-    return found
+def _overlap(a, b):
+    return max(0, min(a[2], b[2]) - max(a[0], b[0])) * max(0, min(a[3], b[3]) - max(a[1], b[1]))
 
 
 def _um(value):
     return f"{value / rules.NM:.3f}"
+
+
+SPACES = (("li1", "li_space"), ("poly", "poly_space"), ("met1", "met1_space"))
+
+
+def _check(table, shapes, new=None):
+    """Raises RouteError where two nets short, or two shapes sit closer than their layer's spacing."""
+    for layer, key in SPACES:
+        space = rules.nm(table, "rules", key)
+        mine = [shape for shape in shapes if shape.layer == layer]
+        fresh = mine if new is None else [shape for shape in new if shape.layer == layer]
+        others = mine if new is None else mine + fresh
+        for a in fresh:
+            for b in others:
+                if a is b:
+                    continue
+                gap = _gap(a.box, b.box)
+                # Shapes of one net may overlap, but not stand apart by less than the spacing
+                if a.net == b.net and a.net is not None and gap < 0:
+                    continue
+                if gap < space:
+                    raise RouteError(f"{layer} of {a.net} at {' '.join(map(_um, a.box))} and of {b.net} at "
+                                     f"{' '.join(map(_um, b.box))} are under {_um(space)} um apart")
+
+
+def _clear(table, shapes, new):
+    try:
+        _check(table, shapes, new)
+    except RouteError:
+        return False
+    return True
 
 
 # LAYOUT
@@ -169,28 +192,24 @@ def generate(cell, table=None):
 
     failures = []
     for sequences in _choices(cell, gate, columns):
-        try:
-            return _draw(cell, table, gate, sizes, columns, sequences)
-        except RouteError as error:
-            failures.append(f"strips {'-'.join(sequences['nfet'])} / {'-'.join(sequences['pfet'])}: {error}")
+        flags = {"nfet": contacted(sequences["nfet"], "VGND"), "pfet": contacted(sequences["pfet"], "VPWR")}
+        widths = {kind: [sizes[name, kind][1] for name in columns] for kind in ("nfet", "pfet")}
+        for gate_x, width in placements(table, flags, widths):
+            try:
+                return _draw(cell, table, gate, sizes, columns, sequences, flags, gate_x, width)
+            except RouteError as error:
+                failures.append(f"strips {'-'.join(sequences['nfet'])} / {'-'.join(sequences['pfet'])} "
+                                f"with gates at {' '.join(map(_um, gate_x))} um: {error}")
     raise GenerateError(f"{cell.name}: no strip order routes; " + "; ".join(failures))
 
 
-def _draw(cell, table, gate, sizes, columns, sequences):
-    flags = {"nfet": contacted(sequences["nfet"], "VGND"), "pfet": contacted(sequences["pfet"], "VPWR")}
-    gate_x, width = place_gates(table, flags)
+def _draw(cell, table, gate, sizes, columns, sequences, flags, gate_x, width):
     shapes = []
     stacks, stubs = _stacks(cell, table, sizes, columns, sequences, flags, gate_x, shapes)
     _rails(table, width, shapes)
     _source_drain(cell, table, sequences, stubs, shapes)
-    y_track = _output(table, width, sequences, stubs, shapes, gate_x)
-    _contact_row(cell, table, width, columns, gate_x, y_track, shapes)
-    for layer, space in (("li1", "li_space"), ("poly", "poly_space"), ("met1", "met1_space")):
-        found = _conflicts(shapes, layer, rules.nm(table, "rules", space))
-        if found:
-            a, b, _ = found[0]
-            raise RouteError(f"{layer} of {a.net} at {' '.join(map(_um, a.box))} and of {b.net} at "
-                             f"{' '.join(map(_um, b.box))} are under {_um(rules.nm(table, 'rules', space))} um apart")
+    _check(table, shapes)
+    _route(cell, table, width, columns, gate_x, sequences, stubs, shapes)
     _wells(table, width, shapes)
 
     design = laygo2.object.database.Design(name=cell.name, libname="wellsized")
@@ -201,32 +220,43 @@ def _draw(cell, table, gate, sizes, columns, sequences):
         design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[shape.layer, "drawing"], netname=shape.net))
     pins = _pins(table, width, shapes)
     _labels(table, design, pins)
-    pin_boxes = {(pin["layer"], *box) for pin in pins.values() for box in pin["rects"]}
-    obstructions = [(shape.layer, *shape.box) for shape in shapes
-                    if shape.layer in ("li1", "met1") and (shape.layer, *shape.box) not in pin_boxes]
     devices = [(kind, name, *sizes[name, kind]) for kind in ("nfet", "pfet") for name in cell.order]
     origins = [(instance.cellname, tuple(int(v) for v in instance.xy)) for instance in stacks]
-    return Layout(cell, gate, design, width, rules.nm(table, "template", "height"), pins, obstructions,
-                  origins, devices, _antenna(table, cell, columns, sizes, sequences, gate_x),
-                  sequences, gate_x)
+    return Layout(cell, gate, design, width, rules.nm(table, "template", "height"), pins,
+                  _obstructions(shapes, pins), origins, devices,
+                  _antenna(table, cell, columns, sizes, sequences, gate_x), sequences, gate_x)
 
 
 # GATE PLACEMENT
-def place_gates(table, flags):
-    """Gate centres on their own pitch, and the cell width in whole sites."""
+def place_gates(table, flags, widths=None):
+    """Gate centres on their own pitch, centred in the fewest whole sites."""
+    return next(placements(table, flags, widths))
+
+
+def placements(table, flags, widths=None):
+    """Gate centres, with the slack of the last site centred, then at either end, then between two gates."""
     site = rules.nm(table, "template", "site")
     half = rules.nm(table, "device", "l") // 2
     edge = rules.nm(table, "rules", "edge_diff_space")
+    grid = rules.nm(table, "kit", "grid")
     steps = templates.pitch(table)
     count = len(flags["nfet"]) - 1
     gate_x = [edge + steps.end + half]
     for column in range(1, count):
         joined = flags["nfet"][column] or flags["pfet"][column]
-        gate_x.append(gate_x[-1] + (steps.contacted if joined else steps.plain))
+        stepped = widths and any(widths[kind][column - 1] != widths[kind][column] for kind in widths)
+        gate_x.append(gate_x[-1] + max(steps.contacted if joined else steps.plain, steps.stepped if stepped else 0))
     need = gate_x[-1] + half + steps.end + edge
     width = -(-need // site) * site
-    shift = (width - need) // 2 // 5 * 5
-    return [x + shift for x in gate_x], width
+    slack = width - need
+    options = [[slack // 2 // grid * grid] * count, [slack] * count, [0] * count]
+    options += [[0] * gap + [slack] * (count - gap) for gap in range(1, count)]
+    seen = set()
+    for shifts in options:
+        placed = [x + shift for x, shift in zip(gate_x, shifts)]
+        if tuple(placed) not in seen:
+            seen.add(tuple(placed))
+            yield placed, width
 
 
 # STACKS
@@ -300,142 +330,257 @@ def _source_drain(cell, table, sequences, stubs, shapes):
                                          max(xs) + mcon + met1_end, y + mcon + met1_side), name))
 
 
-# OUTPUT
-def _output(table, width, sequences, stubs, shapes, gate_x):
-    """Joins every Y contact through one vertical li1 strip on an li1 track, which is the Y pin.
+# GATE CONTACT ROW AND OUTPUT
+@dataclass
+class Row:
+    licon: int
+    bottom: int                     # licon bottom
+    pad: int                        # half the poly pad along the row
+    poly: tuple                     # poly pad bottom and top
+    li: tuple                       # li1 bottom and top
+    half_li: int
+    li_space: int
+    poly_space: int
+    half_gate: int
+    grid: int
 
-    The strip crosses the contact row between the gate contacts, and short
-    li1 jogs reach the Y contacts that lie off its track.
+
+def _row(table):
+    licon = rules.nm(table, "rules", "licon")
+    return Row(licon=licon, bottom=rules.nm(table, "contact_row", "licon_bottom"),
+               pad=licon // 2 + rules.nm(table, "rules", "licon_poly_enclosure"),
+               poly=templates.row_poly(table), li=templates.row_li(table),
+               half_li=rules.nm(table, "rules", "li_width") // 2,
+               li_space=rules.nm(table, "rules", "li_space"),
+               poly_space=rules.nm(table, "rules", "poly_space"),
+               half_gate=rules.nm(table, "device", "l") // 2,
+               grid=rules.nm(table, "kit", "grid"))
+
+
+def _route(cell, table, width, columns, gate_x, sequences, stubs, shapes):
+    """Gate contacts with their pins, then the Y strip through a gap that they leave in the row.
+
+    Each plan gives every gate a pin track and a pad, nearest its track or
+    pushed to either end of its room, and plans with the shortest jogs are
+    tried first. The first plan whose row leaves Y a way through wins.
     """
-    tracks = grids.li1(table)
+    row = _row(table)
     site = rules.nm(table, "template", "site")
-    half = rules.nm(table, "rules", "li_width") // 2
-    licon = rules.nm(table, "rules", "licon")
+    li_tracks = grids.li1(table)
+    tracks = [int(li_tracks[k, 0][0]) for k in range(width // site)]
+    outputs = {kind: [(column, stubs[kind, column]) for column, name in enumerate(sequences[kind]) if name == "Y"]
+               for kind in ("nfet", "pfet")}
+    centres = [(box[0] + box[2]) // 2 for kind in outputs for _, box in outputs[kind]]
+
+    for plan in _pad_plans(row, width, gate_x, tracks):
+        trial = _row_shapes(row, columns, plan)
+        if not _clear(table, shapes, trial):
+            continue
+        base = shapes + trial
+        for x in _strip_positions(table, row, width, plan, tracks, centres):
+            output = _output(table, row, x, outputs, base)
+            if output is None:
+                continue
+            pin = _output_pin(table, row, output, base, width, tracks)
+            if pin is None:
+                continue
+            shapes.extend(trial + pin)
+            npc = rules.nm(table, "rules", "npc_licon_enclosure")
+            shapes.append(Shape("npc", (0, row.bottom - npc, width, row.bottom + row.licon + npc)))
+            return
+    raise RouteError(f"the {len(gate_x)} gate contacts leave Y no li1 path through the contact row")
+
+
+def _pad_plans(row, width, gate_x, tracks):
+    """Pad centre, pin track, poly span and li1 span of every gate, shortest jogs first."""
+    plans = []
+
+    def extend(index, assigned, placed, last_poly, last_li):
+        if index == len(gate_x):
+            plans.append(list(placed))
+            return
+        left, right = gate_x[index] - row.half_gate, gate_x[index] + row.half_gate
+        low = row.poly_space // 2 + row.pad
+        high = width - row.poly_space // 2 - row.pad
+        if index > 0:
+            low = max(low, gate_x[index - 1] + row.half_gate + row.poly_space + row.pad)
+        if index + 1 < len(gate_x):
+            high = min(high, gate_x[index + 1] - row.half_gate - row.poly_space - row.pad)
+        if last_poly is not None:
+            low = max(low, last_poly + row.poly_space + row.pad)
+        low, high = -(-low // row.grid) * row.grid, high // row.grid * row.grid
+        track = assigned[index]
+        for centre in dict.fromkeys((min(max(track, low), high), low, high)):
+            if not low <= centre <= high:
+                continue
+            offset = abs(centre - track)
+            if offset > row.half_li:
+                span = (min(centre, track) - row.half_li, max(centre, track) + row.half_li)
+            else:
+                span = (track - offset - row.half_li, track + offset + row.half_li)
+            if last_li is not None and span[0] - last_li < row.li_space:
+                continue
+            poly = (min(centre - row.pad, left), max(centre + row.pad, right))
+            placed.append((centre, track, poly, span))
+            extend(index + 1, assigned, placed, poly[1], span[1])
+            placed.pop()
+
+    for assigned in itertools.combinations(tracks, len(gate_x)):
+        extend(0, assigned, [], None, None)
+    plans.sort(key=lambda plan: sum(abs(centre - track) for centre, track, _, _ in plan))
+    return plans
+
+
+def _row_shapes(row, columns, plan):
+    out = []
+    for index, (centre, track, poly, span) in enumerate(plan):
+        name = columns[index]
+        out.append(Shape("poly", (poly[0], row.poly[0], poly[1], row.poly[1]), f"gate{index}"))
+        out.append(Shape("licon", (centre - row.licon // 2, row.bottom, centre + row.licon // 2,
+                                   row.bottom + row.licon), name))
+        pin = (track - row.half_li, row.li[0], track + row.half_li, row.li[1])
+        if abs(centre - track) > row.half_li:
+            jog = (span[0], row.li[0], pin[0], row.li[1]) if centre < track else \
+                  (pin[2], row.li[0], span[1], row.li[1])
+            out.append(Shape("li1", jog, name))
+        else:
+            pin = (span[0], row.li[0], span[1], row.li[1])
+        out.append(Shape("li1", pin, name, pin=True))
+    return out
+
+
+def _strip_positions(table, row, width, plan, tracks, centres):
+    """Left edges for the Y strip in the row's gaps: on a track first, then over a Y contact, then at a gap's ends."""
+    edge = rules.nm(table, "rules", "edge_li_space")
+    strip = 2 * row.half_li
+    bounds = [(None, edge - row.li_space)] + [(span[0], span[1]) for _, _, _, span in plan] + \
+             [(width - edge + row.li_space, None)]
+    found = []
+    for (_, left), (right, _) in zip(bounds, bounds[1:]):
+        low, high = left + row.li_space, right - row.li_space - strip
+        if low > high:
+            continue
+        low, high = -(-low // row.grid) * row.grid, high // row.grid * row.grid
+        near = lambda x: sum(abs(x + row.half_li - c) for c in centres)
+        on_track = sorted((t - row.half_li for t in tracks if low <= t - row.half_li <= high), key=near)
+        on_column = sorted((c - row.half_li for c in centres if low <= c - row.half_li <= high), key=near)
+        found.append((0, on_track))
+        found.append((1, on_column))
+        found.append((2, sorted((low, high), key=near)))
+    ordered = []
+    for rank in (0, 1, 2):
+        for group_rank, group in found:
+            if group_rank == rank:
+                ordered.extend(group)
+    return list(dict.fromkeys(ordered))
+
+
+def _output(table, row, x, outputs, base):
+    """The Y strip from x, reaching every Y contact straight or by a jog, or None."""
+    x1 = x + 2 * row.half_li
     li_end = rules.nm(table, "rules", "li_licon_enclosure_end")
-    pin_y = rules.nm(table, "contact_row", "licon_bottom") + licon // 2
-    outputs = [(kind, column, stubs[kind, column]) for kind in ("nfet", "pfet")
-               for column, name in enumerate(sequences[kind]) if name == "Y"]
-    centres = [(box[0] + box[2]) // 2 for _, _, box in outputs]
-    candidates = sorted((int(tracks[k, 0][0]) for k in range(width // site)),
-                        key=lambda x: (sum(abs(x - c) for c in centres), x))
-
-    failures = []
-    for x in candidates:
-        trial = []
-        low, high = pin_y, pin_y
-        for kind, column, (x0, y0, x1, y1) in outputs:
-            trial.append(Shape("li1", (x0, y0, x1, y1), "Y"))
-            if x0 <= x - half and x + half <= x1:
-                reach = (y0, y1)
+    height = rules.nm(table, "template", "height")
+    rail = rules.nm(table, "template", "li_rail_half")
+    low, high = row.li
+    new = [Shape("li1", tuple(box), "Y") for kind in outputs for _, box in outputs[kind]]
+    for kind in ("nfet", "pfet"):
+        for _, box in outputs[kind]:
+            if box[0] < x1 and box[2] > x:
+                low, high = (min(low, box[1]), high) if kind == "nfet" else (low, max(high, box[3]))
+                continue
+            if kind == "nfet":
+                levels = (box[1] + li_end, box[3] - li_end - row.licon,
+                          row.li[0] - row.li_space - row.licon, rail + row.li_space)
             else:
-                # A jog at the contact's first licon row, the stub's end away from the contact row
-                jog_y = y0 + li_end if kind == "nfet" else y1 - li_end - licon
-                trial.append(Shape("li1", (min(x - half, x0), jog_y, max(x + half, x1), jog_y + licon), "Y"))
-                reach = (jog_y, jog_y + licon)
-            low, high = (min(low, reach[0]), high) if kind == "nfet" else (low, max(high, reach[1]))
-        reach = min(pin_y - low, high - pin_y)
-        pin = (x - half, pin_y - reach, x + half, pin_y + reach)
-        trial.append(Shape("li1", pin, "Y", pin=True))
+                levels = (box[3] - li_end - row.licon, box[1] + li_end,
+                          row.li[1] + row.li_space, height - rail - row.li_space - row.licon)
+            for y in dict.fromkeys(levels):
+                jog = Shape("li1", (min(x, box[0]), y, max(x1, box[2]), y + row.licon), "Y")
+                stub = Shape("li1", (box[0], min(box[1], y), box[2], max(box[3], y + row.licon)), "Y")
+                reach = (min(low, y), high) if kind == "nfet" else (low, max(high, y + row.licon))
+                strip = Shape("li1", (x, reach[0], x1, reach[1]), "Y")
+                if _clear(table, base, new + [jog, stub, strip]):
+                    new += [jog, stub]
+                    low, high = reach
+                    break
+            else:
+                return None
+    strip = Shape("li1", (x, low, x1, high), "Y")
+    if not _clear(table, base, new + [strip]):
+        return None
+    return new + [strip]
+
+
+def _output_pin(table, row, output, base, width, tracks):
+    """The Y pin: the strip's part centred on the contact row where the strip is on a track,
+    else the li1 rectangle on a track crossing that adds least li1 to Y."""
+    strip = output[-1]
+    x0, low, x1, high = strip.box
+    centre = row.bottom + row.licon // 2
+    if (x0 + x1) // 2 in tracks:
+        reach = min(centre - low, high - centre)
+        pin = (x0, centre - reach, x1, centre + reach)
+        pieces = [Shape("li1", pin, "Y", pin=True)]
         if low < pin[1]:
-            trial.append(Shape("li1", (x - half, low, x + half, pin[1]), "Y"))
+            pieces.append(Shape("li1", (x0, low, x1, pin[1]), "Y"))
         if high > pin[3]:
-            trial.append(Shape("li1", (x - half, pin[3], x + half, high), "Y"))
-        others = [shape for shape in shapes if shape.layer == "li1"]
-        found = _conflicts(others + trial, "li1", rules.nm(table, "rules", "li_space"))
-        if not found:
-            shapes.extend(trial)
-            return x
-        failures.append(_um(x))
-    raise RouteError(f"Y finds no li1 track that reaches its contacts clear of the other wiring "
-                     f"(tried x = {', '.join(failures)} um)")
+            pieces.append(Shape("li1", (x0, pin[3], x1, high), "Y"))
+        return output[:-1] + pieces
 
-
-# GATE CONTACT ROW
-def _contact_row(cell, table, width, columns, gate_x, y_track, shapes):
-    """Poly pads, gate contacts and input pins, one per gate, each pin centred on an li1 track crossing."""
-    tracks = grids.li1(table)
-    site = rules.nm(table, "template", "site")
-    half_gate = rules.nm(table, "device", "l") // 2
-    licon = rules.nm(table, "rules", "licon")
-    along = rules.nm(table, "rules", "licon_poly_enclosure")
-    npc = rules.nm(table, "rules", "npc_licon_enclosure")
-    poly_space = rules.nm(table, "rules", "poly_space")
-    li_space = rules.nm(table, "rules", "li_space")
-    half_li = rules.nm(table, "rules", "li_width") // 2
-    grid = rules.nm(table, "kit", "grid")
-    bottom = rules.nm(table, "contact_row", "licon_bottom")
-    li_low, li_high = templates.row_li(table)
-    poly_low, poly_high = templates.row_poly(table)
-    pad = licon // 2 + along
-    free = [int(tracks[k, 0][0]) for k in range(width // site)]
-    free = [x for x in free if abs(x - y_track) >= 2 * half_li + li_space]
-
-    def plan(assigned):
-        """Pad centres nearest their tracks, left to right, or None."""
-        placed, last_poly, last_li = [], None, None
-        for index, track in enumerate(assigned):
-            left, right = gate_x[index] - half_gate, gate_x[index] + half_gate
-            low = poly_space // 2 + pad
-            high = width - poly_space // 2 - pad
-            if index > 0:
-                low = max(low, gate_x[index - 1] + half_gate + poly_space + pad)
-            if index + 1 < len(gate_x):
-                high = min(high, gate_x[index + 1] - half_gate - poly_space - pad)
-            if last_poly is not None:
-                low = max(low, last_poly + poly_space + pad)
-            if last_li is not None:
-                low = max(low, last_li + li_space + half_li)
-            if low > high:
-                return None
-            centre = min(max(track, low), high)
-            centre -= centre % grid
-            if centre < low:
-                centre += grid
-            if centre > high:
-                return None
-            poly = (min(centre - pad, left), max(centre + pad, right))
-            reach = max(half_li, abs(centre - track) + half_li)
-            if abs(centre - track) > half_li:
-                li_span = (min(centre - half_li, track - half_li), max(centre + half_li, track + half_li))
-            else:
-                li_span = (track - reach, track + reach)
-            placed.append((centre, track, poly, li_span))
-            last_poly, last_li = poly[1], li_span[1]
-        return placed
-
+    li_tracks = grids.li1(table)
+    height = rules.nm(table, "template", "height")
+    rows = [int(li_tracks[0, j][1]) for j in range(1, height // rules.nm(table, "tracks", "li1_y_pitch"))]
+    boxes = [shape.box for shape in output]
     best = None
-    for assigned in itertools.combinations(free, len(gate_x)):
-        placed = plan(assigned)
-        if placed is None:
-            continue
-        trial = []
-        for index, (centre, track, poly, li_span) in enumerate(placed):
-            _row_shapes(trial, columns[index], index, centre, track, poly, li_span,
-                        (poly_low, poly_high), (li_low, li_high), bottom, licon, half_li)
-        if _conflicts([s for s in shapes if s.layer in ("li1", "poly")] + trial, "li1", li_space) or \
-                _conflicts([s for s in shapes if s.layer == "poly"] + trial, "poly", poly_space):
-            continue
-        cost = sum(abs(centre - track) for centre, track, _, _ in placed)
-        if best is None or cost < best[0]:
-            best = (cost, trial)
+    for x in tracks:
+        for y in rows:
+            box = (x - row.half_li, y - 2 * row.half_li, x + row.half_li, y + 2 * row.half_li)
+            if not any(_overlap(box, other) for other in boxes):
+                continue
+            added = _area(box) - _area(box, holes=None, within=boxes)
+            candidate = Shape("li1", box, "Y", pin=True)
+            if not _clear(table, base + output, [candidate]):
+                continue
+            rank = (added, abs(y - centre) + abs(x - (x0 + x1) // 2))
+            if best is None or rank < best[0]:
+                best = (rank, candidate)
     if best is None:
-        raise RouteError(f"the {len(gate_x)} gate contacts find no li1 tracks in the contact row beside "
-                         f"the Y strip at x = {_um(y_track)} um")
-    shapes.extend(best[1])
-    shapes.append(Shape("npc", (0, bottom - npc, width, bottom + licon + npc)))
+        return None
+    return output + [best[1]]
 
 
-def _row_shapes(out, name, index, centre, track, poly, li_span, poly_rows, li_rows, bottom, licon, half_li):
-    out.append(Shape("poly", (poly[0], poly_rows[0], poly[1], poly_rows[1]), f"gate{index}"))
-    out.append(Shape("licon", (centre - licon // 2, bottom, centre + licon // 2, bottom + licon), name))
-    if abs(centre - track) > half_li:
-        pin = (track - half_li, li_rows[0], track + half_li, li_rows[1])
-        jog = (li_span[0], li_rows[0], pin[0], li_rows[1]) if centre < track else \
-              (pin[2], li_rows[0], li_span[1], li_rows[1])
-        out.append(Shape("li1", jog, name))
-    else:
-        pin = (li_span[0], li_rows[0], li_span[1], li_rows[1])
-    out.append(Shape("li1", pin, name, pin=True))
+def _cells(boxes, holes=()):
+    """Rectangles covering the union of boxes less the union of holes, on a compressed grid."""
+    xs = sorted({v for box in list(boxes) + list(holes) for v in (box[0], box[2])})
+    ys = sorted({v for box in list(boxes) + list(holes) for v in (box[1], box[3])})
+    inside = lambda px, py, group: any(b[0] <= px < b[2] and b[1] <= py < b[3] for b in group)
+    runs = []
+    for j in range(len(ys) - 1):
+        start = None
+        for i in range(len(xs)):
+            filled = i < len(xs) - 1 and inside(xs[i], ys[j], boxes) and not inside(xs[i], ys[j], holes)
+            if filled and start is None:
+                start = xs[i]
+            elif not filled and start is not None:
+                runs.append([start, ys[j], xs[i], ys[j + 1]])
+                start = None
+    merged = []
+    for run in runs:
+        for other in merged:
+            if other[0] == run[0] and other[2] == run[2] and other[3] == run[1]:
+                other[3] = run[3]
+                break
+        else:
+            merged.append(run)
+    return [tuple(box) for box in merged]
+
+
+def _area(box, holes=None, within=None):
+    if within is None:
+        return (box[2] - box[0]) * (box[3] - box[1])
+    clipped = [(max(box[0], b[0]), max(box[1], b[1]), min(box[2], b[2]), min(box[3], b[3])) for b in within]
+    clipped = [b for b in clipped if b[0] < b[2] and b[1] < b[3]]
+    return sum(_area(b) for b in _cells(clipped))
 
 
 # WELL, IMPLANTS, MARKERS
@@ -470,6 +615,21 @@ def _pins(table, width, shapes):
                    "direction": "INOUT", "use": "POWER"}
     pins["VNB"] = {"layer": "pwell", "rects": [(0, -half, width, half)], "direction": "INOUT", "use": "GROUND"}
     return pins
+
+
+def _obstructions(shapes, pins):
+    """li1 and met1 outside the pin rectangles. A shape that overlaps a pin is cut into rectangles around it."""
+    found = []
+    for layer in ("li1", "met1"):
+        holes = [box for pin in pins.values() if pin["layer"] == layer for box in pin["rects"]]
+        for shape in shapes:
+            if shape.layer != layer or shape.box in holes:
+                continue
+            if any(_overlap(shape.box, hole) for hole in holes):
+                found += [(layer, *box) for box in _cells([shape.box], holes)]
+            else:
+                found.append((layer, *shape.box))
+    return list(dict.fromkeys(found))
 
 
 def _labels(table, design, pins):

@@ -11,11 +11,15 @@ class TemplateError(ValueError):
     pass
 
 
+FAR = "far"                         # a contact flag: one licon, at the end of the column away from the contact row
+
+
 @dataclass
 class Pitch:
     contacted: int                  # gate to gate with a source/drain contact between
     plain: int                      # gate to gate over shared diffusion
     end: int                        # outer gate edge to the diffusion end
+    stepped: int                    # gate to gate where the diffusion changes width between them
 
 
 def pitch(table):
@@ -26,6 +30,7 @@ def pitch(table):
         contacted=length + 2 * gate_space + licon,
         plain=length + rules.nm(table, "rules", "poly_space"),
         end=gate_space + licon + rules.nm(table, "rules", "licon_diff_enclosure"),
+        stepped=length + rules.nm(table, "rules", "diff_extension") + rules.nm(table, "rules", "poly_diff_space"),
     )
 
 
@@ -49,7 +54,8 @@ def column_x(table, gate_x):
     """Centre of each source/drain column, from the gate centres."""
     half = rules.nm(table, "device", "l") // 2
     offset = half + rules.nm(table, "rules", "licon_gate_space") + rules.nm(table, "rules", "licon") // 2
-    inner = [(gate_x[i - 1] + gate_x[i]) // 2 for i in range(1, len(gate_x))]
+    grid = rules.nm(table, "kit", "grid")
+    inner = [(gate_x[i - 1] + gate_x[i]) // 2 // grid * grid for i in range(1, len(gate_x))]
     return [gate_x[0] - offset, *inner, gate_x[-1] + offset]
 
 
@@ -89,6 +95,8 @@ def stack_geometry(table, kind, widths, contacts, gate_x):
                 f"{finger_max / rules.NM:.3f} um that fits between the rail and the contact row")
     for index in range(1, n):
         need = steps.contacted if contacts[index] else steps.plain
+        if widths[index - 1] != widths[index]:
+            need = max(need, steps.stepped)
         if gate_x[index] - gate_x[index - 1] < need:
             raise TemplateError(
                 f"{kind} gates {index - 1} and {index} are {(gate_x[index] - gate_x[index - 1]) / rules.NM:.3f} um "
@@ -112,9 +120,15 @@ def stack_geometry(table, kind, widths, contacts, gate_x):
     columns = column_x(table, gate_x)
     end = licon // 2 + along
     shapes = []
+    overhang = rules.nm(table, "rules", "diff_extension")
     for index, (low, high) in enumerate(spans):
         x0 = columns[index] - (end if index == 0 else 0)
         x1 = columns[index + 1] + (end if index == n - 1 else 0)
+        # A finger wider than its neighbour keeps poly.7's overhang past its gate, and poly.4 to the neighbour's gate
+        if index > 0 and spans[index - 1][1] - spans[index - 1][0] < high - low:
+            x0 = min(x0, gate_x[index] - half_gate - overhang)
+        if index < n - 1 and spans[index + 1][1] - spans[index + 1][0] < high - low:
+            x1 = max(x1, gate_x[index] + half_gate + overhang)
         shapes.append(("diff", x0, low, x1, high))
         shapes.append(("poly", gate_x[index] - half_gate, poly_span[0], gate_x[index] + half_gate, poly_span[1]))
 
@@ -131,8 +145,13 @@ def stack_geometry(table, kind, widths, contacts, gate_x):
             raise TemplateError(
                 f"{kind} source/drain {column} has no room for a contact "
                 f"between y {low / rules.NM:.3f} and {high / rules.NM:.3f} um")
+        if contacted == FAR:
+            # One contact at the rail end, to leave the strip's inner side to the output wiring
+            count = 1
+            start = low if kind == "nfet" else high - licon
+        else:
+            start = low + ((high - low - count * licon - (count - 1) * licon_space) // 2) // 5 * 5
         span = count * licon + (count - 1) * licon_space
-        start = low + ((high - low - span) // 2) // 5 * 5
         x = columns[column]
         for k in range(count):
             y = start + k * (licon + licon_space)
