@@ -190,11 +190,33 @@ the kit's site count, and widens the grid check to the GDS pin shapes.
      - Y cannot cross the contact row between three gate contacts on li1
        (0.505 um of room against the 0.51 um that li.1 and twice li.3 need).
      - high
-     - Y crosses on a vertical met1 strap, written to the LEF as an OBS, or
-       at a second contact height. No input pin sits on that column.
-     - Not built yet: we_aoi21_1 and we_oai21_1 come with the next issue.
-       Today the generator refuses a three-gate cell with a clear error
-       (``tests/test_generate.py::test_three_gates_cannot_cross_on_li1``).
+     - The plan's fix was a vertical met1 strap, or a second contact height.
+       Working the case in the generator showed a third way. With the outer
+       pads pushed to the ends of their room, and the gates set apart by
+       the slack of the last site, the gap in the row is at least 0.51 um,
+       so Y crosses on li1 and no met1 strap is drawn. The generator searches
+       pad positions, slack and strip positions for such a gap.
+     - ``tests/test_generate.py::test_three_gates_cross_on_li1``. On a
+       scratch copy, trial generators of we_aoi21_1 (``(A2 & A1) | B1``,
+       order B1 A1 A2) and we_oai21_1 (``B1 & (A1 | A2)``, order B1 A2 A1)
+       with hand-written CDL passed drc, lvs, lef, abutment, original and
+       pex under ``signoff run --only``, together with we_nand2_1 and
+       we_nor2_1. The trial cells were not committed. They are 5 sites wide,
+       against the kit's 4, because of the width step in the next row.
+   * - R9a
+     - Found while working R9. A 0.42 um finger beside a wider one in the
+       same strip (B1 of we_aoi21_1 in the NMOS strip, B1 of we_oai21_1 in
+       the PMOS strip) failed Magic's poly.7 (0.25 um of diffusion beyond
+       the wider gate), and widening the diffusion to meet it failed poly.4
+       against the narrower gate.
+     - high
+     - A gate pitch of 0.475 um where the diffusion changes width
+       (poly.1a, poly.7 and poly.4). Three gates with one such step need
+       1.855 um, 0.015 um more than 4 sites, so these cells are 5 sites as
+       sized today.
+     - ``tests/test_generate.py::test_width_step_widens_pitch`` and the
+       trial run above. Reaching 4 sites is left to the issue that draws
+       the two cells, which is on ``signoff/pending``.
    * - R10
      - The snap ignored finger count. The PMOS three-stack snapped to
        3 x 0.425 um rather than 2 x 0.645 um, adding a third of drain
