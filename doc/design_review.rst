@@ -203,20 +203,6 @@ the kit's site count, and widens the grid check to the GDS pin shapes.
        pex under ``signoff run --only``, together with we_nand2_1 and
        we_nor2_1. The trial cells were not committed. They are 5 sites wide,
        against the kit's 4, because of the width step in the next row.
-   * - R9a
-     - Found while working R9. A 0.42 um finger beside a wider one in the
-       same strip (B1 of we_aoi21_1 in the NMOS strip, B1 of we_oai21_1 in
-       the PMOS strip) failed Magic's poly.7 (0.25 um of diffusion beyond
-       the wider gate), and widening the diffusion to meet it failed poly.4
-       against the narrower gate.
-     - high
-     - A gate pitch of 0.475 um where the diffusion changes width
-       (poly.1a, poly.7 and poly.4). Three gates with one such step need
-       1.855 um, 0.015 um more than 4 sites, so these cells are 5 sites as
-       sized today.
-     - ``tests/test_generate.py::test_width_step_widens_pitch`` and the
-       trial run above. Reaching 4 sites is left to the issue that draws
-       the two cells, which is on ``signoff/pending``.
    * - R10
      - The snap ignored finger count. The PMOS three-stack snapped to
        3 x 0.425 um rather than 2 x 0.645 um, adding a third of drain
@@ -251,3 +237,33 @@ the kit's site count, and widens the grid check to the GDS pin shapes.
      - low
      - Follow the kit's convention and state it in the Liberty header.
      - Not built yet: characterisation comes with the Liberty issue.
+
+Found while building the template
+---------------------------------
+
+This case was not found by a reader. It came from the trial run of the
+two three-gate cells under signoff's drc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Found while working R9. A 0.42 um finger beside a wider one in the
+       same strip (B1 of we_aoi21_1 in the NMOS strip, B1 of we_oai21_1 in
+       the PMOS strip) failed Magic's poly.7 (0.25 um of diffusion beyond
+       the wider gate), and widening the diffusion to meet it failed poly.4
+       against the narrower gate.
+     - high
+     - A gate pitch of 0.475 um where the diffusion changes width
+       (poly.1a, poly.7 and poly.4). Three gates with one such step need
+       1.855 um, 0.015 um more than 4 sites, so these cells are 5 sites as
+       sized today.
+     - ``tests/test_generate.py::test_width_step_widens_pitch`` and the
+       trial run above. Reaching 4 sites is left to the issue that draws
+       the two cells, which is on ``signoff/pending``.
