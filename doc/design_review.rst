@@ -254,11 +254,13 @@ two three-gate cells under signoff's drc.
      - Fix
      - Covered by
    * - C1
-     - Found while working R9. A 0.42 um finger beside a wider one in the
-       same strip (B1 of we_aoi21_1 in the NMOS strip, B1 of we_oai21_1 in
-       the PMOS strip) failed Magic's poly.7 (0.25 um of diffusion beyond
-       the wider gate), and widening the diffusion to meet it failed poly.4
-       against the narrower gate.
+     - A 0.42 um finger beside a wider one in the same strip, at the
+       contacted pitch. In we_aoi21_1 the B1 NMOS beside 0.655 um fingers
+       failed Magic's poly.7 (0.25 um of diffusion beyond the wider gate).
+       The same step in the PMOS strip of we_oai21_1 passed both decks, but
+       poly.7 is written for diffusion of either type. Widening the
+       diffusion to meet poly.7 then failed poly.4 against the narrower
+       gate in both cells.
      - high
      - A gate pitch of 0.475 um where the diffusion changes width
        (poly.1a, poly.7 and poly.4). Three gates with one such step need
