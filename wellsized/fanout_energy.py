@@ -2,14 +2,12 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import rules as rule_table
-from . import sizing
+from . import sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "fanout4_energy.sp"
@@ -113,35 +111,11 @@ def run_cell(cell, extracted=EXTRACTED, run_dir=None, load=LOAD, bench=BENCH):
     run_dir = Path(run_dir) if run_dir else RUN_DIR / cell
     if not bench.is_file():
         raise FanoutError(f"{bench}: deck not found")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise FanoutError(f"{bench}: ngspice is not on PATH")
-
     text = run_copy(cell, extracted, load, bench)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    deck = run_dir / bench.name
-    deck.write_text(text)
-
-    log = deck.with_suffix(".log")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, env=environment,
-                                capture_output=True, text=True, timeout=BENCH_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise FanoutError(f"{cell}: ngspice did not finish within {BENCH_TIMEOUT} s, in {run_dir}") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise FanoutError(f"{cell}: ngspice exited with status {result.returncode}, see {log}")
-
-    values = {}
-    for match in re.finditer(r"^(\w+) = (\S+)\s*$", result.stdout, re.MULTILINE):
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            pass
-    missing = [name for name in RESULTS if name not in values]
-    if missing:
-        raise FanoutError(f"{cell}: ngspice printed no value for {', '.join(missing)}, see {log}")
+        values, log = spice.run(text, run_dir, bench.name, BENCH_TIMEOUT, cell, RESULTS)
+    except spice.SpiceError as error:
+        raise FanoutError(str(error)) from None
     bad = [name for name in RESULTS if not math.isfinite(values[name])]
     if bad:
         raise FanoutError(f"{cell}: ngspice printed no finite value for {', '.join(bad)}, see {log}")

@@ -2,13 +2,12 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import rules as rule_table
+from . import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = rule_table.RULES
@@ -220,38 +219,14 @@ def run_bench(rules, widths, run_dir=RUN_DIR, bench=BENCH):
     run_dir = Path(run_dir)
     if not bench.is_file():
         raise BenchError(f"{bench}: deck not found")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise BenchError(f"{bench}: ngspice is not on PATH")
-
     text = _set_parameters(bench.read_text(), {**widths, "l": rules["device"]["l"]}, bench)
     text = _set_models(text, models_path(rules), bench)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    deck = run_dir / bench.name
-    deck.write_text(text)
-
-    log = deck.with_suffix(".log")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, env=environment,
-                                capture_output=True, text=True, timeout=BENCH_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{bench}: ngspice did not finish within {BENCH_TIMEOUT} s") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{bench}: ngspice exited with status {result.returncode}, see {log}")
-
-    values = {}
-    for match in re.finditer(r"^(\w+) = (\S+)\s*$", result.stdout, re.MULTILINE):
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            pass
     expected = [f"{device}_ref" for device in DEVICES]
     expected += [f"{device}_{kind}{depth}" for device in DEVICES for kind in ("single", "stack") for depth in STACKS]
-    missing = [name for name in expected if name not in values]
-    if missing:
-        raise BenchError(f"{bench}: ngspice printed no value for {', '.join(missing)}, see {log}")
+    try:
+        values, log = spice.run(text, run_dir, bench.name, BENCH_TIMEOUT, bench, expected)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
     bad = [name for name in expected if not values[name] > 0]
     if bad:
         raise BenchError(f"{bench}: non-positive current for {', '.join(bad)}, see {log}")

@@ -1,0 +1,47 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class SpiceError(Exception):
+    pass
+
+
+def run(text, run_dir, name, timeout, label, wanted):
+    """Runs one deck in batch mode on one thread, in its own folder.
+
+    Returns the values of the `name = value` lines it prints, and its log.
+    Fails, naming label, when ngspice is missing, exits non-zero, runs past
+    timeout seconds, or prints no value for a name in wanted.
+    """
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError(f"{label}: ngspice is not on PATH")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / name
+    deck.write_text(text)
+
+    log = deck.with_suffix(".log")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{label}: ngspice did not finish within {timeout} s, in {run_dir}") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"{label}: ngspice exited with status {result.returncode}, see {log}")
+
+    values = {}
+    for match in re.finditer(r"^(\w+) = (\S+)\s*$", result.stdout, re.MULTILINE):
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            pass
+    missing = [key for key in wanted if key not in values]
+    if missing:
+        raise SpiceError(f"{label}: ngspice printed no value for {', '.join(missing)}, see {log}")
+    return values, log
