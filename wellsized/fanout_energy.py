@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -61,14 +60,10 @@ def netlist(extracted, cell, ports):
 
 
 def models_path():
-    table = rule_table.load()
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FanoutError(f"{BENCH}: PDK_ROOT is not set, so the SKY130 models cannot be found")
-    path = Path(root) / table["kit"]["pdk"] / table["kit"]["models"]
-    if not path.is_file():
-        raise FanoutError(f"{BENCH}: SKY130 models not found at {path} (from PDK_ROOT and [kit] pdk, models)")
-    return path
+    try:
+        return spice.models(rule_table.load(), BENCH)
+    except spice.SpiceError as error:
+        raise FanoutError(str(error)) from None
 
 
 # RUN COPY

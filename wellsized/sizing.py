@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -175,13 +174,10 @@ def distance_percent(derived, snapped):
 # BENCH
 
 def models_path(rules):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError(f"{BENCH}: PDK_ROOT is not set, so the SKY130 models cannot be found")
-    path = Path(root) / rules["kit"]["pdk"] / rules["kit"]["models"]
-    if not path.is_file():
-        raise BenchError(f"{BENCH}: SKY130 models not found at {path} (from PDK_ROOT and [kit] pdk, models)")
-    return path
+    try:
+        return spice.models(rules, BENCH)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def _set_parameters(text, values, bench):

@@ -45,3 +45,14 @@ def run(text, run_dir, name, timeout, label, wanted):
     if missing:
         raise SpiceError(f"{label}: ngspice printed no value for {', '.join(missing)}, see {log}")
     return values, log
+
+
+def models(table, label):
+    """The combined SKY130 model library under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError(f"{label}: PDK_ROOT is not set, so the SKY130 models cannot be found")
+    path = Path(root) / table["kit"]["pdk"] / table["kit"]["models"]
+    if not path.is_file():
+        raise SpiceError(f"{label}: SKY130 models not found at {path} (from PDK_ROOT and [kit] pdk, models)")
+    return path
