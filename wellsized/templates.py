@@ -80,6 +80,7 @@ def stack_geometry(table, kind, widths, contacts, gate_x):
     height = rules.nm(table, "template", "height")
     w_min = rules.nm(table, "device", "w_min")
     finger_max = rules.nm(table, "device", f"{kind}_finger_max")
+    grid = rules.nm(table, "kit", "grid")
     row_bottom, row_top = row_li(table)
     poly_bottom, poly_top = row_poly(table)
     steps = pitch(table)
@@ -150,7 +151,7 @@ def stack_geometry(table, kind, widths, contacts, gate_x):
             count = 1
             start = low if kind == "nfet" else high - licon
         else:
-            start = low + ((high - low - count * licon - (count - 1) * licon_space) // 2) // 5 * 5
+            start = low + ((high - low - count * licon - (count - 1) * licon_space) // 2) // grid * grid
         span = count * licon + (count - 1) * licon_space
         x = columns[column]
         for k in range(count):
