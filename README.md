@@ -8,18 +8,18 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make          # Python environment, sizing bench, GDS and LEF of every cell, all under build/
-make check    # the above, the unit tests, then signoff run signoff/wegates.toml
+make check    # the above, the extracted netlists, the unit tests, the grid check, then signoff run signoff/wegates.toml
 ```
 
-`make check` is the test command, and `.ci/run` calls it. `make views` copies the LEF files just built over the committed ones in `cells/`, for a developer to commit. Neither `make` nor `make check` writes a tracked file. They write `build/` and `.venv/`, pip's editable install writes `wellsized.egg-info/`, and pytest writes `.pytest_cache/`, and `.gitignore` hides all four.
+`make check` is the test command, and `.ci/run` calls it. `make views` copies the LEF files just built over the committed ones in `cells/`, for a developer to commit. `make fanout-energy`, outside `make check`, runs the fanout-four energy bench on our cells and the kit's (see the note "Compact cell template"). Neither `make` nor `make check` writes a tracked file. They write `build/` and `.venv/`, pip's editable install writes `wellsized.egg-info/`, and pytest writes `.pytest_cache/`, and `.gitignore` hides all four.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | Python 3.11 with venv | the `wellsized` package, laygo2 0.6.9, gdstk, numpy, PyYAML, matplotlib, pytest (installed by `make` from `pyproject.toml`) |
-| ngspice 45 | the sizing bench |
-| `signoff` | sign-off: DRC (KLayout and Magic), abutment, LVS (Magic and Netgen), extraction, LEF, committed views and the planted faults |
+| ngspice 45 | the sizing bench, the stack-factor and drive-ratio hand checks, and the fanout-four energy bench |
+| `signoff` | sign-off: DRC (KLayout and Magic), abutment, LVS (Magic and Netgen), extraction, LEF, committed views and the planted faults; `signoff extract` writes the netlists that the energy bench simulates |
 | Magic, Netgen, KLayout | run by `signoff` |
 | OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | the long-net antenna test, with the sky130hd technology LEF |
 | SKY130 PDK in `$PDK_ROOT` | sky130A: the combined models, the kit's rule decks and the sky130_fd_sc_hd cells that abutment places beside ours |
