@@ -269,3 +269,66 @@ two three-gate cells under signoff's drc.
      - ``tests/test_generate.py::test_width_step_widens_pitch`` and the
        trial run above. Reaching 4 sites is left to the issue that draws
        the two cells, which is on ``signoff/pending``.
+
+Review of the template change
+-----------------------------
+
+One reader who had no part in the change read the specification, the plan
+and the changed generator, and built trial cells on a scratch copy under
+``signoff run --only drc,lvs,lef,abutment,original,pex``: both trial
+three-gate cells, every order of the AOI21 and OAI21 functions, NAND3, NOR3,
+AOI22, OAI22 and AOI211 in their orders, two-finger inputs, and 120 cells of
+random orders and widths up to both finger limits. The generator's spacing
+aid let no DRC error through in any of them. Four faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The fingers of one input were never joined. A NAND2 with two 0.42 um
+       NMOS and PMOS fingers on A built without error and failed lvs (three
+       devices of each type against two) and lef (PIN A off its net), because
+       each finger had its own gate contact and pin rectangle.
+     - high
+     - The fingers of one input share one gate contact, whose poly pad
+       spans their gates across the contact row.
+     - ``tests/test_generate.py::test_fingers_of_one_input_share_a_pad``.
+       On the reader's copy, the three two-finger trial cells then passed
+       drc, lvs, lef, abutment, original and pex.
+   * - V2
+     - A finger count of 0 or 1.5, in a cell's sizes or in the rule table,
+       crashed in the LEF writer or with a division by zero, and the error
+       named the generator where the rule table was at fault.
+     - low
+     - The count must be a whole number of at least 1, checked where it is
+       read, with the error naming the cell or the rule table.
+     - ``test_finger_count_must_be_whole`` (0, 1.5 and True) and
+       ``test_rule_table_finger_count_must_be_whole``.
+   * - V3
+     - ANTENNADIFFAREA left out the poly.7 overhang that a wider finger
+       keeps at a width step, so it was up to 18% under the drawn Y
+       diffusion.
+     - low
+     - The figure is now the drawn diffusion of every Y source/drain,
+       taken from the stack template's own shapes.
+     - ``test_output_diffusion_at_a_width_step_by_hand`` (0.419175 um2 by
+       hand for the AOI21 trial, which the reader's GDS measure also gave).
+       The committed cells' figures did not change.
+   * - V4
+     - Some Euler orders of the central functions were refused, for example
+       ``(A2 & A1) | B1`` in the order A1 A2 B1, whose NMOS strip
+       Y-n1-VGND-Y has no li1 path between its two Y contacts.
+     - low
+     - Y is joined on a met1 track where a strip reaches it more than once,
+       as the inner nets are, and the li1 strip then needs only one of
+       those contacts.
+     - ``test_output_joined_on_met1_where_a_strip_reaches_it_twice``. On
+       the reader's copy that order and the OAI21 order A1 A2 B1 then passed
+       drc, lvs, lef, abutment, original and pex with hand-written CDL.
+

@@ -196,3 +196,47 @@ def test_failed_build_leaves_no_view(tmp_path, table, monkeypatch):
         build.build("we_nand2_1", out, bare)
     assert not stale.exists()
     assert not (out / "lef" / "we_nand2_1.lef").exists()
+
+
+def test_fingers_of_one_input_share_a_pad(table):
+    nand2 = cell("we_test_nand2", ["A", "B"], "A & B", ["A", "B"],
+                 {"A": {"nfet": (2, 0.42), "pfet": (2, 0.42)}, "B": {"nfet": (1, 0.655), "pfet": (1, 0.42)}})
+    layout = generate.generate(nand2, table)
+    assert len(layout.pins["A"]["rects"]) == 1
+    low, high = templates.row_poly(table)
+    row_poly = [rect for rect in layout.design.rects.values()
+                if rect.layer[0] == "poly" and rect.netname == "A" and rect.xy[0][1] == low and rect.xy[1][1] == high]
+    assert len(row_poly) == 1
+    (x0, _), (x1, _) = row_poly[0].xy
+    assert x0 <= layout.gate_x[0] - 75 and x1 >= layout.gate_x[1] + 75
+
+
+@pytest.mark.parametrize("fingers", [0, 1.5, True])
+def test_finger_count_must_be_whole(table, fingers):
+    nand2 = cell("we_test_nand2", ["A", "B"], "A & B", ["A", "B"], {"A": {"nfet": (fingers, 0.42), "pfet": (1, 0.42)}})
+    with pytest.raises(generate.GenerateError, match=r"we_test_nand2: nfet A has .* fingers, where a whole number"):
+        generate.generate(nand2, table)
+
+
+def test_rule_table_finger_count_must_be_whole(table):
+    broken = {**table, "sizing": {**table["sizing"], "nfet_depth2": {"width": 0.655, "fingers": 0}}}
+    with pytest.raises(generate.GenerateError, match=r"\[sizing\] nfet_depth2 fingers must be a whole number"):
+        generate.generate(build.load_cell("we_nand2_1"), broken)
+
+
+def test_output_diffusion_at_a_width_step_by_hand(table):
+    # NMOS Y between B1 (0.42 um) and A1 (0.655 um) at the 0.475 um pitch: 0.325 um of the narrow
+    # finger, and the wide finger's 0.25 um overhang above it. PMOS Y at the strip end: 0.265 um of 0.845 um.
+    aoi21 = cell("we_test_aoi21", ["A1", "A2", "B1"], "(A2 & A1) | B1", ["B1", "A1", "A2"])
+    layout = generate.generate(aoi21, table)
+    assert layout.sequences["nfet"].index("Y") == 1 and layout.sequences["pfet"].index("Y") == 0
+    hand = 0.42 * 0.325 + (0.655 - 0.42) * 0.25 + 0.265 * 0.845
+    assert layout.antenna["Y"] == ("diff", pytest.approx(hand))
+
+
+def test_output_joined_on_met1_where_a_strip_reaches_it_twice(table):
+    # NMOS Y-n1-VGND-Y has no li1 path between its two Y contacts past the VGND contact
+    aoi21 = cell("we_test_aoi21", ["A1", "A2", "B1"], "(A2 & A1) | B1", ["A1", "A2", "B1"])
+    layout = generate.generate(aoi21, table)
+    assert layout.sequences["nfet"] == ["Y", "n1", "VGND", "Y"]
+    assert any(rect.layer[0] == "met1" and rect.netname == "Y" for rect in layout.design.rects.values())

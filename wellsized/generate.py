@@ -60,9 +60,11 @@ def device_size(table, kind, depth):
         raise GenerateError(f"{table['_path']}: [sizing] {key} is missing")
     entry = sizing[key]
     try:
-        fingers, width = int(entry["fingers"]), float(entry["width"])
+        fingers, width = entry["fingers"], float(entry["width"])
     except (KeyError, TypeError, ValueError):
         raise GenerateError(f"{table['_path']}: [sizing] {key} needs width and fingers") from None
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise GenerateError(f"{table['_path']}: [sizing] {key} fingers must be a whole number of at least 1")
     return fingers, width / fingers
 
 
@@ -72,6 +74,9 @@ def _sizes(table, cell, gate):
     for name in cell.inputs:
         for kind, net in (("nfet", gate.nmos), ("pfet", gate.pmos)):
             fingers, finger = cell.sizes.get(name, {}).get(kind) or device_size(table, kind, net.devices[name].depth)
+            if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+                raise GenerateError(f"{cell.name}: {kind} {name} has {fingers!r} fingers, "
+                                    f"where a whole number of at least 1 is needed")
             finger_nm = rules.to_nm(table, finger, f"{cell.name} {kind} {name} finger")
             if finger_nm < w_min:
                 raise GenerateError(
@@ -276,7 +281,7 @@ def _stacks(cell, table, sizes, columns, sequences, flags, gate_x, shapes):
             stubs[kind, column] = list(box)
         for layer, x0, y0, x1, y1 in templates.stack_geometry(table, kind, params["widths"], flags[kind], gate_x)[0]:
             if layer == "poly":
-                shapes.append(Shape("poly", (x0, y0, x1, y1), f"gate{gate_x.index((x0 + x1) // 2)}"))
+                shapes.append(Shape("poly", (x0, y0, x1, y1), columns[gate_x.index((x0 + x1) // 2)]))
     return instances, stubs
 
 
@@ -306,7 +311,7 @@ def _source_drain(cell, table, sequences, stubs, shapes):
               "pfet": [rules.to_nm(table, y, "[wiring] pmos_met1_y") for y in rules.value(table, "wiring", "pmos_met1_y")]}
     for kind, rail in (("nfet", "VGND"), ("pfet", "VPWR")):
         nets = sequences[kind]
-        shared = [name for name in dict.fromkeys(nets) if name not in (rail, "Y") and nets.count(name) > 1]
+        shared = [name for name in dict.fromkeys(nets) if name != rail and nets.count(name) > 1]
         if len(shared) > len(tracks[kind]):
             raise RouteError(f"{kind} nets {', '.join(shared)} each need a met1 join, and the strip has "
                              f"{len(tracks[kind])} track(s) for them")
@@ -372,13 +377,14 @@ def _route(cell, table, width, columns, gate_x, sequences, stubs, shapes):
                for kind in ("nfet", "pfet")}
     centres = [(box[0] + box[2]) // 2 for kind in outputs for _, box in outputs[kind]]
 
-    for plan in _pad_plans(row, width, gate_x, tracks):
-        trial = _row_shapes(row, columns, plan)
+    groups = _groups(columns)
+    for plan in _pad_plans(row, width, gate_x, groups, tracks):
+        trial = _row_shapes(row, groups, plan)
         if not _clear(table, shapes, trial):
             continue
         base = shapes + trial
         for x in _strip_positions(table, row, width, plan, tracks, centres):
-            output = _output(table, row, x, outputs, base)
+            output = _output(table, row, x, outputs, sequences, base)
             if output is None:
                 continue
             pin = _output_pin(table, row, output, base, width, tracks)
@@ -388,24 +394,41 @@ def _route(cell, table, width, columns, gate_x, sequences, stubs, shapes):
             npc = rules.nm(table, "rules", "npc_licon_enclosure")
             shapes.append(Shape("npc", (0, row.bottom - npc, width, row.bottom + row.licon + npc)))
             return
-    raise RouteError(f"the {len(gate_x)} gate contacts leave Y no li1 path through the contact row")
+    raise RouteError(f"the gate contacts of {len(groups)} inputs leave Y no li1 path through the contact row "
+                     f"to every strip")
 
 
-def _pad_plans(row, width, gate_x, tracks):
-    """Pad centre, pin track, poly span and li1 span of every gate, shortest jogs first."""
+def _groups(columns):
+    """Input, first and last gate column of each run of fingers of one input."""
+    found = []
+    for index, name in enumerate(columns):
+        if found and found[-1][0] == name:
+            found[-1][2] = index
+        else:
+            found.append([name, index, index])
+    return [tuple(group) for group in found]
+
+
+def _pad_plans(row, width, gate_x, groups, tracks):
+    """Pad centre, pin track, poly span and li1 span of every input, shortest jogs first.
+
+    The fingers of one input share one pad, whose poly joins their gates
+    across the contact row.
+    """
     plans = []
 
     def extend(index, assigned, placed, last_poly, last_li):
-        if index == len(gate_x):
+        if index == len(groups):
             plans.append(list(placed))
             return
-        left, right = gate_x[index] - row.half_gate, gate_x[index] + row.half_gate
+        _, first, last = groups[index]
+        left, right = gate_x[first] - row.half_gate, gate_x[last] + row.half_gate
         low = row.poly_space // 2 + row.pad
         high = width - row.poly_space // 2 - row.pad
         if index > 0:
-            low = max(low, gate_x[index - 1] + row.half_gate + row.poly_space + row.pad)
-        if index + 1 < len(gate_x):
-            high = min(high, gate_x[index + 1] - row.half_gate - row.poly_space - row.pad)
+            low = max(low, gate_x[groups[index - 1][2]] + row.half_gate + row.poly_space + row.pad)
+        if index + 1 < len(groups):
+            high = min(high, gate_x[groups[index + 1][1]] - row.half_gate - row.poly_space - row.pad)
         if last_poly is not None:
             low = max(low, last_poly + row.poly_space + row.pad)
         low, high = -(-low // row.grid) * row.grid, high // row.grid * row.grid
@@ -425,17 +448,16 @@ def _pad_plans(row, width, gate_x, tracks):
             extend(index + 1, assigned, placed, poly[1], span[1])
             placed.pop()
 
-    for assigned in itertools.combinations(tracks, len(gate_x)):
+    for assigned in itertools.combinations(tracks, len(groups)):
         extend(0, assigned, [], None, None)
     plans.sort(key=lambda plan: sum(abs(centre - track) for centre, track, _, _ in plan))
     return plans
 
 
-def _row_shapes(row, columns, plan):
+def _row_shapes(row, groups, plan):
     out = []
-    for index, (centre, track, poly, span) in enumerate(plan):
-        name = columns[index]
-        out.append(Shape("poly", (poly[0], row.poly[0], poly[1], row.poly[1]), f"gate{index}"))
+    for (name, _, _), (centre, track, poly, span) in zip(groups, plan):
+        out.append(Shape("poly", (poly[0], row.poly[0], poly[1], row.poly[1]), name))
         out.append(Shape("licon", (centre - row.licon // 2, row.bottom, centre + row.licon // 2,
                                    row.bottom + row.licon), name))
         pin = (track - row.half_li, row.li[0], track + row.half_li, row.li[1])
@@ -475,8 +497,11 @@ def _strip_positions(table, row, width, plan, tracks, centres):
     return list(dict.fromkeys(ordered))
 
 
-def _output(table, row, x, outputs, base):
-    """The Y strip from x, reaching every Y contact straight or by a jog, or None."""
+def _output(table, row, x, outputs, sequences, base):
+    """The Y strip from x, reaching the Y contacts straight or by a jog, or None.
+
+    A strip whose Y contacts are joined on met1 needs only one of them.
+    """
     x1 = x + 2 * row.half_li
     li_end = rules.nm(table, "rules", "li_licon_enclosure_end")
     height = rules.nm(table, "template", "height")
@@ -484,9 +509,15 @@ def _output(table, row, x, outputs, base):
     low, high = row.li
     new = [Shape("li1", tuple(box), "Y") for kind in outputs for _, box in outputs[kind]]
     for kind in ("nfet", "pfet"):
-        for _, box in outputs[kind]:
+        boxes = sorted((box for _, box in outputs[kind]), key=lambda box: not (box[0] < x1 and box[2] > x))
+        joined = sequences[kind].count("Y") > 1
+        reached = 0
+        for box in boxes:
+            if joined and reached:
+                break
             if box[0] < x1 and box[2] > x:
                 low, high = (min(low, box[1]), high) if kind == "nfet" else (low, max(high, box[3]))
+                reached += 1
                 continue
             if kind == "nfet":
                 levels = (box[1] + li_end, box[3] - li_end - row.licon,
@@ -502,9 +533,13 @@ def _output(table, row, x, outputs, base):
                 if _clear(table, base, new + [jog, stub, strip]):
                     new += [jog, stub]
                     low, high = reach
+                    reached += 1
                     break
             else:
-                return None
+                if not joined:
+                    return None
+        if not reached:
+            return None
     strip = Shape("li1", (x, low, x1, high), "Y")
     if not _clear(table, base, new + [strip]):
         return None
@@ -642,25 +677,24 @@ def _labels(table, design, pins):
 
 # ANTENNA AREAS
 def _antenna(table, cell, columns, sizes, sequences, gate_x):
-    """Gate area on each input and drain diffusion on the output, in um2."""
+    """Gate area on each input, and on the output the drawn diffusion of every Y source/drain, in um2."""
     length = rules.value(table, "device", "l")
     half = rules.nm(table, "device", "l") // 2
-    end = rules.nm(table, "rules", "licon") // 2 + rules.nm(table, "rules", "licon_diff_enclosure")
     areas = {name: ("gate", 0.0) for name in cell.inputs}
-    diff = 0.0
+    diff = 0
     for kind in ("nfet", "pfet"):
-        widths = [sizes[name, kind][1] / rules.NM for name in columns]
+        widths = [sizes[name, kind][1] for name in columns]
         for index, name in enumerate(columns):
-            areas[name] = ("gate", areas[name][1] + widths[index] * length)
-        centres = templates.column_x(table, gate_x)
+            areas[name] = ("gate", areas[name][1] + widths[index] / rules.NM * length)
+        flags = contacted(sequences[kind], "VGND" if kind == "nfet" else "VPWR")
+        shapes, _, _, _ = templates.stack_geometry(table, kind, widths, flags, gate_x)
+        diffusion = [shape[1:] for shape in shapes if shape[0] == "diff"]
         for column, net in enumerate(sequences[kind]):
             if net != "Y":
                 continue
-            if column > 0:
-                stop = centres[column] + (end if column == len(columns) else 0)
-                diff += widths[column - 1] * (stop - gate_x[column - 1] - half) / rules.NM
-            if column < len(columns):
-                start = centres[column] - (end if column == 0 else 0)
-                diff += widths[column] * (gate_x[column] - half - start) / rules.NM
-    areas["Y"] = ("diff", diff)
+            left = gate_x[column - 1] + half if column > 0 else min(box[0] for box in diffusion)
+            right = gate_x[column] - half if column < len(columns) else max(box[2] for box in diffusion)
+            clipped = [(max(box[0], left), box[1], min(box[2], right), box[3]) for box in diffusion]
+            diff += sum(_area(box) for box in _cells([box for box in clipped if box[0] < box[2]]))
+    areas["Y"] = ("diff", diff / rules.NM ** 2)
     return areas
