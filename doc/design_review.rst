@@ -279,7 +279,10 @@ and the changed generator, and built trial cells on a scratch copy under
 three-gate cells, every order of the AOI21 and OAI21 functions, NAND3, NOR3,
 AOI22, OAI22 and AOI211 in their orders, two-finger inputs, and 120 cells of
 random orders and widths up to both finger limits. The generator's spacing
-aid let no DRC error through in any of them. Four faults were shown.
+aid let no DRC error through in any of them. Four faults were shown. After
+the fixes below, the same copy rebuilt 204 of the reader's trial cells with
+the fixed generator, and all passed drc, lvs and lef in one
+``signoff run --only drc,lvs,lef``.
 
 .. list-table::
    :header-rows: 1
