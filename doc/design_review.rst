@@ -320,8 +320,9 @@ the fixed generator, and all passed drc, lvs and lef in one
      - low
      - The figure is now the drawn diffusion of every Y source/drain,
        taken from the stack template's own shapes.
-     - ``test_output_diffusion_at_a_width_step_by_hand`` (0.419175 um2 by
-       hand for the AOI21 trial, which the reader's GDS measure also gave).
+     - ``test_output_diffusion_at_a_width_step_by_hand`` (0.419175 um2 from a
+       hand calculation for the AOI21 trial, which the reader's GDS measure
+       also gave).
        The committed cells' figures did not change.
    * - V4
      - Some Euler orders of the central functions were refused, for example

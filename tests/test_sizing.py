@@ -113,7 +113,7 @@ def test_buildable_rejects_nonsense(rules):
         with pytest.raises(sizing.SizingError, match="is not a number"):
             sizing.buildable(rules, "nfet", 1, width)
     with pytest.raises(ValueError, match="unknown device type"):
-        sizing.buildable(rules, "nokit", 1, 0.42)
+        sizing.buildable(rules, "nofet", 1, 0.42)
 
 
 # SNAP RULE
@@ -333,7 +333,7 @@ def test_r_by_hand(rules, fresh, tmp_path):
     assert nfet / pfet == pytest.approx(reported["value"], rel=0.02)
 
 
-# STACKS BY HAND
+# STACKS SOLVED FROM SINGLE DEVICES
 # No stack is simulated here. A deck of single devices sweeps the voltage on
 # one terminal (.dc, bodies on their rail), and the stack is solved in Python
 # by bisection for the internal nodes at which every device carries the same
