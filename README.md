@@ -79,7 +79,7 @@ Measured on a clean clone of commit 14c25ff with an empty HOME, on this project'
 | `signoff run`, whole, with its fault | `build/signoff` | 31 s | 20 min |
 | Total | `.ci/run` | 4 min 30 s | 60 min |
 
-The unit tests are 31 s over their row. Most of their time goes to ngspice (the sizing fixed point and the stack-factor, drive-ratio and fanout-energy hand checks, each loading the models once) and to about forty builds run as separate processes, each of which spends 1.8 s importing laygo2 and the matplotlib it pulls in. The whole run stays far inside its 60 minutes, so we leave the tests as they are.
+The unit tests are 31 s over their row. Most of their time goes to ngspice (the sizing fixed point and the stack-factor, drive-ratio and fanout-energy hand checks, each loading the models once) and to about forty builds run as separate processes, each of which spends about 1.7 s importing laygo2 and the matplotlib it pulls in. The whole run stays far inside its 60 minutes, so we leave the tests as they are.
 
 ### Budget for the parts not built yet
 
