@@ -36,7 +36,7 @@ GDS is written with gdstk, because laygo2's own GDS export needs gdspy, which is
 | we_nand2_1 | Y = !(A & B) | 3 | sky130_fd_sc_hd__nand2_1 | 3 |
 | we_nor2_1 | Y = !(A \| B) | 3 | sky130_fd_sc_hd__nor2_1 | 3 |
 
-Widths are from `python -m wellsized.build` at the commit that last changed this table, and the kit widths from the kit's LEF. The grid check holds each width to the kit's. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
+Widths are from `python -m wellsized.build` in the CI run on commit 2eb4610, and the kit widths from the kit's LEF. The grid check holds each width to the kit's. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
 
 ## Cell template
 

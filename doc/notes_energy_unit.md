@@ -6,7 +6,7 @@ We size every gate for energy first. The unit NMOS and the unit PMOS are both 0.
 
 The effective current of a device or stack is the mean of its drain current at (VGS = VDD, VDS = VDD/2) and at (VGS = VDD/2, VDS = VDD), with every gate of a stack tied and the stack between the rails. k_N is the effective current of one device over that of N in series at the same width. All figures are at tt, 1.8 V, 25 C, from the testbench `benches/drive_ratio.sp` run by `python -m wellsized.sizing`.
 
-Each k is measured at the finger width its device is drawn with. The bench is run first at 0.42 um and then at the finger width each stack snapped to, until no snap changes, for at most four runs. A depth that does not settle is a listed miss. In the run below every depth settled on the third run, and the table gives the widths of that run.
+Each k is measured at the finger width its device is drawn with. The bench is run first at 0.42 um and then at the finger width each stack snapped to, until no snap changes, for at most four runs. A depth that does not settle is a listed miss. In the run of `python -m wellsized.sizing` on commit 18d8c24, which made the tables below, every depth settled on the third run, and the tables give the widths of that run. The CI run on commit 2eb4610 wrote the same `[sizing]` section, which the test of the rule table against a fresh run holds.
 
 | Figure | NMOS | PMOS (hvt) | Measured at (um, NMOS / PMOS) |
 |---|---|---|---|
