@@ -58,15 +58,19 @@ def _word(tokens, where):
     return tokens[1]
 
 
+def _read_lines(path, missing, unreadable):
+    if not path.is_file():
+        raise CheckError(f"{path}: {missing} not found")
+    try:
+        return path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: cannot read {unreadable} ({error})") from None
+
+
 def read_lef(path):
     """Macros of a LEF file, for the subset of LEF the generator writes."""
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: LEF file not found")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"{path}: cannot read LEF ({error})") from None
+    lines = _read_lines(path, "LEF file", "LEF")
 
     macros = {}
     macro = pin = None
@@ -421,12 +425,7 @@ class KitLef:
 
     def __init__(self, path):
         self.path = Path(path)
-        if not self.path.is_file():
-            raise CheckError(f"{self.path}: kit LEF not found")
-        try:
-            self.lines = self.path.read_text().splitlines()
-        except (OSError, UnicodeDecodeError) as error:
-            raise CheckError(f"{self.path}: cannot read kit LEF ({error})") from None
+        self.lines = _read_lines(self.path, "kit LEF", "kit LEF")
         self.starts = {}
         for index, line in enumerate(self.lines):
             tokens = line.split("#", 1)[0].split()
@@ -501,12 +500,7 @@ def _sites(width, site):
 def read_pending(path):
     """width:CELL rows of the pending list, by cell, with their line numbers."""
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: pending list not found")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"{path}: cannot read pending list ({error})") from None
+    lines = _read_lines(path, "pending list", "pending list")
     rows = {}
     for number, line in enumerate(lines, 1):
         words = line.split()
