@@ -572,7 +572,7 @@ def _output_pin(table, row, output, base, width, tracks):
             box = (x - row.half_li, y - 2 * row.half_li, x + row.half_li, y + 2 * row.half_li)
             if not any(_overlap(box, other) for other in boxes):
                 continue
-            added = _area(box) - _area(box, holes=None, within=boxes)
+            added = _area(box) - _area(box, within=boxes)
             candidate = Shape("li1", box, "Y", pin=True)
             if not _clear(table, base + output, [candidate]):
                 continue
@@ -610,7 +610,7 @@ def _cells(boxes, holes=()):
     return [tuple(box) for box in merged]
 
 
-def _area(box, holes=None, within=None):
+def _area(box, within=None):
     if within is None:
         return (box[2] - box[0]) * (box[3] - box[1])
     clipped = [(max(box[0], b[0]), max(box[1], b[1]), min(box[2], b[2]), min(box[3], b[3])) for b in within]
