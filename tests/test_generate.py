@@ -35,13 +35,17 @@ def test_nor2_strips(table):
 def test_gate_pitch(table):
     layout = generate.generate(build.load_cell("we_nand2_1"), table)
     # poly.1a + 2 x licon.11 + licon.1, with the PMOS VPWR contact between the gates
-    assert layout.gate_x[1] - layout.gate_x[0] == 430
+    assert layout.gate_x["nfet"] == layout.gate_x["pfet"]
+    assert layout.gate_x["nfet"][1] - layout.gate_x["nfet"][0] == 430
 
 
 def test_pitch_without_contact(table):
     # 1.31 um of gates and diffusion, centred in three sites
-    assert generate.place_gates(table, {"nfet": [True, False, True], "pfet": [True, False, True]}) == ([510, 870], 1380)
-    assert generate.place_gates(table, {"nfet": [True, False, True], "pfet": [True, True, True]}) == ([475, 905], 1380)
+    both = lambda gate_x: {"nfet": gate_x, "pfet": gate_x}
+    assert generate.place_gates(table, {"nfet": [True, False, True], "pfet": [True, False, True]}) == \
+        (both([510, 870]), 1380)
+    assert generate.place_gates(table, {"nfet": [True, False, True], "pfet": [True, True, True]}) == \
+        (both([475, 905]), 1380)
 
 
 def test_finger_under_042_refused(table):
@@ -109,10 +113,9 @@ def test_width_step_widens_pitch(table):
     # The 0.42 um B1 finger beside 0.655 um fingers keeps poly.7 (0.25 um) and poly.4 (0.075 um)
     aoi21 = cell("we_test_aoi21", ["A1", "A2", "B1"], "(A2 & A1) | B1", ["B1", "A1", "A2"])
     layout = generate.generate(aoi21, table)
-    assert layout.gate_x[1] - layout.gate_x[0] >= 150 + 250 + 75
-    assert layout.width == 5 * rules.nm(table, "template", "site")
+    assert layout.gate_x["nfet"][1] - layout.gate_x["nfet"][0] >= 150 + 250 + 75
     flags = {"nfet": [True, True, False], "pfet": [True, True, False]}
-    pitch = lambda widths: (lambda x: x[1] - x[0])(generate.place_gates(table, flags, widths)[0])
+    pitch = lambda widths: (lambda x: x["nfet"][1] - x["nfet"][0])(generate.place_gates(table, flags, widths)[0])
     assert pitch({"nfet": [420, 655], "pfet": [845, 845]}) == 475
     assert pitch({"nfet": [655, 420], "pfet": [845, 845]}) == 475
     assert pitch({"nfet": [655, 655], "pfet": [845, 420]}) == 475
@@ -208,7 +211,7 @@ def test_fingers_of_one_input_share_a_pad(table):
                 if rect.layer[0] == "poly" and rect.netname == "A" and rect.xy[0][1] == low and rect.xy[1][1] == high]
     assert len(row_poly) == 1
     (x0, _), (x1, _) = row_poly[0].xy
-    assert x0 <= layout.gate_x[0] - 75 and x1 >= layout.gate_x[1] + 75
+    assert x0 <= layout.gate_x["nfet"][0] - 75 and x1 >= layout.gate_x["nfet"][1] + 75
 
 
 @pytest.mark.parametrize("fingers", [0, 1.5, True])

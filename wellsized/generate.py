@@ -39,7 +39,7 @@ class Layout:
     devices: list                   # (kind, gate, fingers, finger width)
     antenna: dict                   # pin -> ("gate" | "diff", um2)
     sequences: dict                 # "nfet" / "pfet" -> source/drain nets along the strip
-    gate_x: list                    # gate centres, left to right
+    gate_x: dict                    # "nfet" / "pfet" -> gate centres, left to right
 
 
 @dataclass
@@ -204,7 +204,8 @@ def generate(cell, table=None):
                 return _draw(cell, table, gate, sizes, columns, sequences, flags, gate_x, width)
             except RouteError as error:
                 failures.append(f"strips {'-'.join(sequences['nfet'])} / {'-'.join(sequences['pfet'])} "
-                                f"with gates at {' '.join(map(_um, gate_x))} um: {error}")
+                                f"with gates at {' '.join(map(_um, gate_x['nfet']))} / "
+                                f"{' '.join(map(_um, gate_x['pfet']))} um: {error}")
     raise GenerateError(f"{cell.name}: no strip order routes; " + "; ".join(failures))
 
 
@@ -234,34 +235,65 @@ def _draw(cell, table, gate, sizes, columns, sequences, flags, gate_x, width):
 
 # GATE PLACEMENT
 def place_gates(table, flags, widths=None):
-    """Gate centres on their own pitch, centred in the fewest whole sites."""
+    """Gate centres of each strip in the first placement tried, with the cell width."""
     return next(placements(table, flags, widths))
 
 
-def placements(table, flags, widths=None):
-    """Gate centres, with the slack of the last site centred, then at either end, then between two gates."""
-    site = rules.nm(table, "template", "site")
+def _pitched(table, flags, widths, kinds):
+    """Gate centres on the pitch that the strips of kinds need, from the left edge, and the width they take."""
     half = rules.nm(table, "device", "l") // 2
     edge = rules.nm(table, "rules", "edge_diff_space")
-    grid = rules.nm(table, "kit", "grid")
     steps = templates.pitch(table)
-    count = len(flags["nfet"]) - 1
     gate_x = [edge + steps.end + half]
-    for column in range(1, count):
-        joined = flags["nfet"][column] or flags["pfet"][column]
-        stepped = widths and any(widths[kind][column - 1] != widths[kind][column] for kind in widths)
+    for column in range(1, len(flags["nfet"]) - 1):
+        joined = any(flags[kind][column] for kind in kinds)
+        stepped = widths and any(widths[kind][column - 1] != widths[kind][column] for kind in kinds)
         gate_x.append(gate_x[-1] + max(steps.contacted if joined else steps.plain, steps.stepped if stepped else 0))
-    need = gate_x[-1] + half + steps.end + edge
-    width = -(-need // site) * site
-    slack = width - need
+    return gate_x, gate_x[-1] + half + steps.end + edge
+
+
+def _shifted(gate_x, slack, grid, every=False):
+    """The gates with the slack centred, then at either end, then between two gates; every grid step too if asked."""
+    count = len(gate_x)
     options = [[slack // 2 // grid * grid] * count, [slack] * count, [0] * count]
     options += [[0] * gap + [slack] * (count - gap) for gap in range(1, count)]
-    seen = set()
+    if every:
+        options += [[shift] * count for shift in range(0, slack + 1, grid)]
+    found = {}
     for shifts in options:
-        placed = [x + shift for x, shift in zip(gate_x, shifts)]
-        if tuple(placed) not in seen:
-            seen.add(tuple(placed))
-            yield placed, width
+        placed = tuple(x + shift for x, shift in zip(gate_x, shifts))
+        found.setdefault(placed, None)
+    return [list(placed) for placed in found]
+
+
+def placements(table, flags, widths=None):
+    """Gate centres of each strip, narrowest cell first.
+
+    The two strips first share their gate columns, each column on the
+    pitch that both strips need there. Where each strip on its own pitch
+    fits in fewer sites, the strips also get their own centres, and a gate
+    jogs between its NMOS and PMOS centres along its bar in the contact
+    row; those placements come least jog first. Within one width the slack
+    of the last site is centred, then at either end, then between two gates.
+    """
+    site = rules.nm(table, "template", "site")
+    grid = rules.nm(table, "kit", "grid")
+    sites = lambda need: -(-need // site) * site
+    shared, need = _pitched(table, flags, widths, ("nfet", "pfet"))
+    width = sites(need)
+    found = [(width, 0, index, {"nfet": placed, "pfet": placed})
+             for index, placed in enumerate(_shifted(shared, width - need, grid))]
+    own = {kind: _pitched(table, flags, widths, (kind,)) for kind in ("nfet", "pfet")}
+    narrow = sites(max(need for _, need in own.values()))
+    if narrow < width:
+        options = {kind: _shifted(gate_x, narrow - need, grid, every=True) for kind, (gate_x, need) in own.items()}
+        for nfet in options["nfet"]:
+            for pfet in options["pfet"]:
+                jog = sum(abs(a - b) for a, b in zip(nfet, pfet))
+                found.append((narrow, jog, len(found), {"nfet": nfet, "pfet": pfet}))
+    found.sort(key=lambda option: option[:3])
+    for width, _, _, gate_x in found:
+        yield gate_x, width
 
 
 # STACKS
@@ -269,19 +301,20 @@ def _stacks(cell, table, sizes, columns, sequences, flags, gate_x, shapes):
     instances, stubs = [], {}
     for kind in ("nfet", "pfet"):
         params = {"table": table, "kind": kind, "widths": [sizes[name, kind][1] for name in columns],
-                  "contacts": flags[kind], "gate_x": gate_x, "nets": sequences[kind],
+                  "contacts": flags[kind], "gate_x": gate_x[kind], "nets": sequences[kind],
                   "cellname": f"{cell.name}_{kind}"}
         try:
             instance = templates.STACK.generate(name=f"{kind}_stack", params=params)
         except templates.TemplateError as error:
             raise GenerateError(f"{cell.name}: {error}") from None
         instances.append(instance)
-        _, template_stubs, _, _ = templates.stack_geometry(table, kind, params["widths"], flags[kind], gate_x)
+        _, template_stubs, _, _ = templates.stack_geometry(table, kind, params["widths"], flags[kind], gate_x[kind])
         for column, box in template_stubs.items():
             stubs[kind, column] = list(box)
-        for layer, x0, y0, x1, y1 in templates.stack_geometry(table, kind, params["widths"], flags[kind], gate_x)[0]:
+        for layer, x0, y0, x1, y1 in templates.stack_geometry(table, kind, params["widths"], flags[kind],
+                                                              gate_x[kind])[0]:
             if layer == "poly":
-                shapes.append(Shape("poly", (x0, y0, x1, y1), columns[gate_x.index((x0 + x1) // 2)]))
+                shapes.append(Shape("poly", (x0, y0, x1, y1), columns[gate_x[kind].index((x0 + x1) // 2)]))
     return instances, stubs
 
 
@@ -378,7 +411,10 @@ def _route(cell, table, width, columns, gate_x, sequences, stubs, shapes):
     centres = [(box[0] + box[2]) // 2 for kind in outputs for _, box in outputs[kind]]
 
     groups = _groups(columns)
-    for plan in _pad_plans(row, width, gate_x, groups, tracks):
+    # Each gate column's poly spans both strips' centres, which differ where the gate jogs
+    spans = [(min(gate_x["nfet"][c], gate_x["pfet"][c]) - row.half_gate,
+              max(gate_x["nfet"][c], gate_x["pfet"][c]) + row.half_gate) for c in range(len(columns))]
+    for plan in _pad_plans(row, width, spans, groups, tracks):
         trial = _row_shapes(row, groups, plan)
         if not _clear(table, shapes, trial):
             continue
@@ -409,7 +445,7 @@ def _groups(columns):
     return [tuple(group) for group in found]
 
 
-def _pad_plans(row, width, gate_x, groups, tracks):
+def _pad_plans(row, width, spans, groups, tracks):
     """Pad centre, pin track, poly span and li1 span of every input, shortest jogs first.
 
     The fingers of one input share one pad, whose poly joins their gates
@@ -422,13 +458,13 @@ def _pad_plans(row, width, gate_x, groups, tracks):
             plans.append(list(placed))
             return
         _, first, last = groups[index]
-        left, right = gate_x[first] - row.half_gate, gate_x[last] + row.half_gate
+        left, right = spans[first][0], spans[last][1]
         low = row.poly_space // 2 + row.pad
         high = width - row.poly_space // 2 - row.pad
         if index > 0:
-            low = max(low, gate_x[groups[index - 1][2]] + row.half_gate + row.poly_space + row.pad)
+            low = max(low, spans[groups[index - 1][2]][1] + row.poly_space + row.pad)
         if index + 1 < len(groups):
-            high = min(high, gate_x[groups[index + 1][1]] - row.half_gate - row.poly_space - row.pad)
+            high = min(high, spans[groups[index + 1][1]][0] - row.poly_space - row.pad)
         if last_poly is not None:
             low = max(low, last_poly + row.poly_space + row.pad)
         low, high = -(-low // row.grid) * row.grid, high // row.grid * row.grid
@@ -687,13 +723,13 @@ def _antenna(table, cell, columns, sizes, sequences, gate_x):
         for index, name in enumerate(columns):
             areas[name] = ("gate", areas[name][1] + widths[index] / rules.NM * length)
         flags = contacted(sequences[kind], "VGND" if kind == "nfet" else "VPWR")
-        shapes, _, _, _ = templates.stack_geometry(table, kind, widths, flags, gate_x)
+        shapes, _, _, _ = templates.stack_geometry(table, kind, widths, flags, gate_x[kind])
         diffusion = [shape[1:] for shape in shapes if shape[0] == "diff"]
         for column, net in enumerate(sequences[kind]):
             if net != "Y":
                 continue
-            left = gate_x[column - 1] + half if column > 0 else min(box[0] for box in diffusion)
-            right = gate_x[column] - half if column < len(columns) else max(box[2] for box in diffusion)
+            left = gate_x[kind][column - 1] + half if column > 0 else min(box[0] for box in diffusion)
+            right = gate_x[kind][column] - half if column < len(columns) else max(box[2] for box in diffusion)
             clipped = [(max(box[0], left), box[1], min(box[2], right), box[3]) for box in diffusion]
             diff += sum(_area(box) for box in _cells([box for box in clipped if box[0] < box[2]]))
     areas["Y"] = ("diff", diff / rules.NM ** 2)

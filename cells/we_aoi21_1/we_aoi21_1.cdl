@@ -1,0 +1,10 @@
+* we_aoi21_1: Y = !((A1 & A2) | B1). A2 is nearer VGND in the series stack.
+.SUBCKT we_aoi21_1 A1 A2 B1 VGND VNB VPB VPWR Y
+*.PININFO A1:I A2:I B1:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MNA2 n1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.655 l=0.15
+MNA1 Y A1 n1 VNB sky130_fd_pr__nfet_01v8 w=0.655 l=0.15
+MNB1 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MPA1 p1 A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.845 l=0.15
+MPA2 p1 A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.845 l=0.15
+MPB1 Y B1 p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.845 l=0.15
+.ENDS we_aoi21_1

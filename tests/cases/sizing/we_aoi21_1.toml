@@ -1,0 +1,17 @@
+# Sizing case of we_aoi21_1, a listed miss. Widths are from build/sizing.json
+# (python -m wellsized.sizing); the devices are the two series NMOS of the A1 & A2 branch.
+cell = "we_aoi21_1"
+
+[[device]]
+gate = "A1"
+kind = "nfet"
+depth = 2
+derived = 0.727
+snapped = 0.655
+
+[[device]]
+gate = "A2"
+kind = "nfet"
+depth = 2
+derived = 0.727
+snapped = 0.655
