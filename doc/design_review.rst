@@ -49,7 +49,12 @@ First review
      - high
      - The planted fault swaps the nets on the A1 and B1 gates, so the layout
        computes a different function with the pins in place.
-     - Not built yet (we_aoi21_1 comes with the next issue).
+     - The ``[[fault]]`` entry ``a1_b1_swap`` (``tests/faults/a1_b1_swap.patch``),
+       which names ``lvs:we_aoi21_1``. The patch exchanges A1 and B1 in both
+       the expression and the gate order of the cell's generator, so every
+       gate, bar and pin shape stays where it was and only the nets change.
+       signoff's faults check reports it caught by lvs. logic is not named,
+       because the cells have no Verilog model yet.
    * - R4
      - CI did not fit 60 minutes on two cores.
      - high
@@ -196,13 +201,10 @@ the kit's site count, and widens the grid check to the GDS pin shapes.
        the slack of the last site, the gap in the row is at least 0.51 um,
        so Y crosses on li1 and no met1 strap is drawn. The generator searches
        pad positions, slack and strip positions for such a gap.
-     - ``tests/test_generate.py::test_three_gates_cross_on_li1``. On a
-       scratch copy, trial generators of we_aoi21_1 (``(A2 & A1) | B1``,
-       order B1 A1 A2) and we_oai21_1 (``B1 & (A1 | A2)``, order B1 A2 A1)
-       with hand-written CDL passed drc, lvs, lef, abutment, original and
-       pex under ``signoff run --only``, together with we_nand2_1 and
-       we_nor2_1. The trial cells were not committed. They are 5 sites wide,
-       against the kit's 4, because of the width step in the next row.
+     - ``tests/test_generate.py::test_three_gates_cross_on_li1``, and
+       we_aoi21_1 (``(A2 & A1) | B1``, order B1 A1 A2) and we_oai21_1
+       (``B1 & (A1 | A2)``, order B1 A2 A1), whose Y crosses on li1 in the
+       whole ``signoff run`` of CI.
    * - R10
      - The snap ignored finger count. The PMOS three-stack snapped to
        3 x 0.425 um rather than 2 x 0.645 um, adding a third of drain
@@ -263,12 +265,17 @@ two three-gate cells under signoff's drc.
        gate in both cells.
      - high
      - A gate pitch of 0.475 um where the diffusion changes width
-       (poly.1a, poly.7 and poly.4). Three gates with one such step need
-       1.855 um, 0.015 um more than 4 sites, so these cells are 5 sites as
-       sized today.
-     - ``tests/test_generate.py::test_width_step_widens_pitch`` and the
-       trial run above. Reaching 4 sites is left to the issue that draws
-       the two cells, which is on ``signoff/pending``.
+       (poly.1a, poly.7 and poly.4). On gate columns shared by both strips,
+       three gates with one such step need 1.855 um, 0.015 um more than
+       4 sites. Each strip now keeps its own pitch where that saves a site,
+       and a gate jogs between its NMOS and PMOS centres along its bar in
+       the contact row. The step lies in one strip only, so we_aoi21_1
+       and we_oai21_1 are 4 sites, as the kit's, with one gate jogging by
+       0.015 um.
+     - ``tests/test_generate.py::test_width_step_widens_pitch``,
+       ``test_strips_keep_their_own_pitch`` and
+       ``test_jogged_gate_meets_its_bar``, and drc, lvs, lef and abutment
+       of both cells in the whole ``signoff run`` of CI.
 
 Review of the template change
 -----------------------------

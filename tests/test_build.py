@@ -9,7 +9,8 @@ import pytest
 from wellsized import network, rules
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("we_nand2_1", "we_nor2_1")
+CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if (path / f"{path.name}.py").is_file())
+SIZES = {"we_nand2_1": "1.38", "we_nor2_1": "1.38", "we_aoi21_1": "1.84", "we_oai21_1": "1.84"}
 CELL_LINE = 'CELL = Cell(name="we_nand2_1", inputs=["A", "B"], pull_down="A & B", order=["A", "B"],'
 
 
@@ -50,16 +51,23 @@ def edit_generator(project, new_line):
     return path, text.splitlines().index(CELL_LINE) + 1
 
 
-def assert_one_failure(result, project, failed, pattern):
+def assert_failures(result, project, patterns):
+    """One error line for each failed cell, in build order, and every other cell built."""
     assert result.returncode != 0
     lines = result.stderr.splitlines()
-    assert len(lines) == 1, result.stderr
-    assert re.fullmatch(pattern, lines[0]), lines[0]
-    assert view_files(project, failed) == []
+    assert len(lines) == len(patterns), result.stderr
+    for line, pattern in zip(lines, patterns.values()):
+        assert re.fullmatch(pattern, line), line
     for name in CELLS:
-        if name != failed:
-            assert f"{name}: 1.38 x 2.72 um" in result.stdout.splitlines()
+        if name in patterns:
+            assert view_files(project, name) == []
+        else:
+            assert f"{name}: {SIZES[name]} x 2.72 um" in result.stdout.splitlines()
             assert len(view_files(project, name)) == 2
+
+
+def assert_one_failure(result, project, failed, pattern):
+    assert_failures(result, project, {failed: pattern})
 
 
 # CLEAN BUILD
@@ -68,7 +76,7 @@ def test_clean_build(project):
     result = run(project)
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
-    assert result.stdout.splitlines() == [f"{name}: 1.38 x 2.72 um" for name in CELLS]
+    assert result.stdout.splitlines() == [f"{name}: {SIZES[name]} x 2.72 um" for name in CELLS]
     for name in CELLS:
         assert len(view_files(project, name)) == 2
     assert "stale" not in (project / "build" / "lef" / "we_nand2_1.lef").read_text()
@@ -158,14 +166,16 @@ def test_missing_rule_table(project, given):
         assert view_files(project, name) == []
 
 
-def test_rule_missing_for_one_cell(project):
+def test_rule_missing_for_some_cells(project):
+    # Only we_nand2_1 and we_oai21_1 have a PMOS outside any series stack
     table = project / "rules" / "sky130_hd.toml"
     text = table.read_text()
-    entry = re.search(r"^nfet_depth2 = .*\n", text, re.M).group(0)
+    entry = re.search(r"^pfet_depth1 = .*\n", text, re.M).group(0)
     table.write_text(text.replace(entry, ""))
     plant(project, "we_nand2_1")
     result = run(project)
-    assert_one_failure(result, project, "we_nand2_1", re.escape(f"{table}: [sizing] nfet_depth2 is missing"))
+    message = re.escape(f"{table}: [sizing] pfet_depth1 is missing")
+    assert_failures(result, project, {"we_nand2_1": message, "we_oai21_1": message})
 
 
 # UNWRITABLE VIEWS
@@ -186,7 +196,7 @@ def test_unwritable_view(project, kind, blocker):
         folder.write_text("not a folder\n")
         plant(project, "we_nand2_1", [other])
     result = run(project, "we_nand2_1", "we_nor2_1")
-    failed = ["we_nand2_1"] if blocker != "folder" else list(CELLS)
+    failed = ["we_nand2_1"] if blocker != "folder" else ["we_nand2_1", "we_nor2_1"]
     lines = result.stderr.splitlines()
     assert result.returncode != 0
     assert [line.split(":")[0] for line in lines] == [f"build/{kind}/{name}.{kind}" for name in failed]

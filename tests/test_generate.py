@@ -15,10 +15,10 @@ def test_central_cells_draw(table):
         assert "Y" in layout.sequences["nfet"] and "Y" in layout.sequences["pfet"]
 
 
-def test_two_input_cells_at_three_sites(table):
-    for name in ("we_nand2_1", "we_nor2_1"):
-        layout = generate.generate(build.load_cell(name), table)
-        assert layout.width == 3 * rules.nm(table, "template", "site")
+@pytest.mark.parametrize("name, sites", [("we_nand2_1", 3), ("we_nor2_1", 3), ("we_aoi21_1", 4), ("we_oai21_1", 4)])
+def test_central_cells_at_kit_sites(table, name, sites):
+    layout = generate.generate(build.load_cell(name), table)
+    assert layout.width == sites * rules.nm(table, "template", "site")
 
 
 def test_nand2_strips(table):
@@ -120,6 +120,57 @@ def test_width_step_widens_pitch(table):
     assert pitch({"nfet": [655, 420], "pfet": [845, 845]}) == 475
     assert pitch({"nfet": [655, 655], "pfet": [845, 420]}) == 475
     assert pitch({"nfet": [655, 655], "pfet": [845, 845]}) == 430
+
+
+# JOGGED GATES
+AOI21_FLAGS = {"nfet": [True, True, False, True], "pfet": [True, templates.FAR, True, templates.FAR]}
+AOI21_WIDTHS = {"nfet": [420, 655, 655], "pfet": [845, 845, 845]}
+
+
+def test_strips_keep_their_own_pitch(table):
+    # NMOS VGND-B1-Y-A1-n1-A2-VGND needs 0.475 + 0.36 um and PMOS Y-B1-p1-A1-VPWR-A2-p1 0.43 + 0.43 um.
+    # Shared columns would need 0.475 + 0.43 um, 1.855 um in all, one site more.
+    gate_x, width = generate.place_gates(table, AOI21_FLAGS, AOI21_WIDTHS)
+    assert width == 4 * rules.nm(table, "template", "site")
+    nfet, pfet = gate_x["nfet"], gate_x["pfet"]
+    assert nfet[1] - nfet[0] >= 475 and nfet[2] - nfet[1] >= 360
+    assert pfet[1] - pfet[0] >= 430 and pfet[2] - pfet[1] >= 430
+    assert nfet != pfet
+
+
+def test_shared_columns_when_no_site_is_saved(table):
+    flags = {"nfet": [True, False, True], "pfet": [True, True, True]}
+    options = list(generate.placements(table, flags, {"nfet": [655, 655], "pfet": [420, 420]}))
+    assert all(gate_x["nfet"] == gate_x["pfet"] for gate_x, _ in options)
+
+
+def test_placements_narrowest_then_least_jog(table):
+    options = list(generate.placements(table, AOI21_FLAGS, AOI21_WIDTHS))
+    widths = [width for _, width in options]
+    assert widths == sorted(widths) and widths[0] < widths[-1]
+    jogs = [sum(abs(a - b) for a, b in zip(gate_x["nfet"], gate_x["pfet"])) for gate_x, width in options
+            if width == widths[0]]
+    assert jogs == sorted(jogs) and jogs[0] == 15
+    assert all(gate_x["nfet"] == gate_x["pfet"] for gate_x, width in options if width > widths[0])
+
+
+@pytest.mark.parametrize("name", ["we_aoi21_1", "we_oai21_1"])
+def test_jogged_gate_meets_its_bar(table, name):
+    layout = generate.generate(build.load_cell(name), table)
+    low, high = templates.row_poly(table)
+    columns = layout.cell.order
+    jogged = [c for c in range(len(columns)) if layout.gate_x["nfet"][c] != layout.gate_x["pfet"][c]]
+    assert jogged
+    poly = [rect for rect in layout.design.rects.values() if rect.layer[0] == "poly"]
+    for column, name in enumerate(columns):
+        nfet, pfet = layout.gate_x["nfet"][column], layout.gate_x["pfet"][column]
+        bar = [rect for rect in poly if rect.netname == name and rect.xy[0][1] == low and rect.xy[1][1] == high]
+        assert len(bar) == 1
+        (x0, _), (x1, _) = bar[0].xy
+        assert x0 <= min(nfet, pfet) - 75 and x1 >= max(nfet, pfet) + 75
+        below = [rect for rect in poly if rect.xy[1][1] == low and rect.xy[0][0] == nfet - 75]
+        above = [rect for rect in poly if rect.xy[0][1] == high and rect.xy[0][0] == pfet - 75]
+        assert len(below) == 1 and len(above) == 1
 
 
 def test_inner_net_takes_one_contact_at_the_rail_end(table):

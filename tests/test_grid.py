@@ -217,12 +217,22 @@ def test_no_template(table, tmp_path):
     assert errors == [f"{gds_path}: top cell we_nand2_1 places no template"]
 
 
-def test_width_not_whole_sites(table, tmp_path):
-    layout, gds_path, lef_path = build(table, tmp_path)
-    edit_lef(lef_path, f"SIZE {layout.width / rules.NM:.3f} BY", f"SIZE {(layout.width + 100) / rules.NM:.3f} BY")
+# A 1.855 um we_aoi21_1 is the width its gates need on one pitch shared by both strips
+@pytest.mark.parametrize("name, width", [("we_nand2_1", 1480), ("we_aoi21_1", 1855)])
+def test_width_not_whole_sites(table, tmp_path, name, width):
+    layout, gds_path, lef_path = build(table, tmp_path, name)
+    edit_lef(lef_path, f"SIZE {layout.width / rules.NM:.3f} BY", f"SIZE {width / rules.NM:.3f} BY")
     errors = grid.check_cell(gds_path, lef_path, table)
     assert any("not a whole number of" in error for error in errors)
     assert any("prBoundary" in error for error in errors)
+
+
+def test_cell_not_whole_sites_in_gds_and_lef(table, tmp_path):
+    layout, gds_path, lef_path = build(table, tmp_path, "we_aoi21_1")
+    resize(table, layout, gds_path, lef_path, 1855)
+    errors = grid.check_cell(gds_path, lef_path, table)
+    assert len(errors) == 1
+    assert "1.855" in errors[0] and "not a whole number of 0.460 um sites" in errors[0]
 
 
 def test_height_not_row(table, tmp_path):
@@ -486,13 +496,16 @@ def test_kit_lef_widths():
     kit = grid.KitLef(grid.kit_lef_path(None))
     assert kit.width("sky130_fd_sc_hd__nand2_1") == 1380
     assert kit.width("sky130_fd_sc_hd__nor2_1") == 1380
-    assert [grid.kit_cell(name) for name in CELLS] == ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1"]
+    assert kit.width("sky130_fd_sc_hd__a21oi_1") == 1840
+    assert kit.width("sky130_fd_sc_hd__o21ai_1") == 1840
+    assert [grid.kit_cell(name) for name in CELLS] == ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__nand2_1",
+                                                       "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__o21ai_1"]
 
 
-@pytest.mark.parametrize("name", CELLS)
-def test_three_site_cell_meets_kit(table, tmp_path, capsys, name):
+@pytest.mark.parametrize("name, sites", [("we_nand2_1", 3), ("we_nor2_1", 3), ("we_aoi21_1", 4), ("we_oai21_1", 4)])
+def test_cell_at_kit_sites_meets_kit(table, tmp_path, capsys, name, sites):
     layout, gds_path, lef_path = build(table, tmp_path, name)
-    resize(table, layout, gds_path, lef_path, 3 * rules.nm(table, "template", "site"))
+    resize(table, layout, gds_path, lef_path, sites * rules.nm(table, "template", "site"))
     assert grid.check_cell(gds_path, lef_path, table) == []
     assert run_main(capsys, "--build", tmp_path, name) == (0, ["errors = 0"], [])
 
@@ -529,10 +542,11 @@ def test_width_listed_miss_beside_error(table, tmp_path, capsys, listed):
     pending = tmp_path / "pending"
     pending.write_text(f"width:{listed} reason\n")
     status, out, err = run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, *CELLS)
-    other = next(name for name in CELLS if name != listed)
+    others = [name for name in CELLS if name != listed]
     assert status == 1
-    assert len(out) == 2 and out[0].startswith(f"listed miss: {tmp_path / 'lef' / listed}.lef") and out[1] == "errors = 1"
-    assert len(err) == 1 and err[0].startswith(f"{tmp_path / 'lef' / other}.lef")
+    assert len(out) == 2 and out[0].startswith(f"listed miss: {tmp_path / 'lef' / listed}.lef")
+    assert out[1] == f"errors = {len(others)}"
+    assert [line.split(":")[0] for line in err] == [f"{tmp_path / 'lef' / name}.lef" for name in others]
 
 
 def test_stale_width_row(table, tmp_path, capsys):

@@ -35,18 +35,20 @@ GDS is written with gdstk, because laygo2's own GDS export needs gdspy, which is
 |---|---|---|---|---|
 | we_nand2_1 | Y = !(A & B) | 3 | sky130_fd_sc_hd__nand2_1 | 3 |
 | we_nor2_1 | Y = !(A \| B) | 3 | sky130_fd_sc_hd__nor2_1 | 3 |
+| we_aoi21_1 | Y = !((A1 & A2) \| B1) | 4 | sky130_fd_sc_hd__a21oi_1 | 4 |
+| we_oai21_1 | Y = !((A1 \| A2) & B1) | 4 | sky130_fd_sc_hd__o21ai_1 | 4 |
 
 Widths are from `python -m wellsized.build` in the CI run on commit 2eb4610, and the kit widths from the kit's LEF. The grid check holds each width to the kit's. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
 
 ## Cell template
 
-The gates stand on their own pitch, not on the li1 track columns: 0.43 um where a source/drain contact lies between two gates (poly.1a, twice licon.11 and licon.1), and 0.36 um over shared diffusion (poly.2). Where the diffusion changes width between two gates, the pitch is 0.475 um, so that the wider finger keeps poly.7's 0.25 um beyond its gate and the narrower gate keeps poly.4's 0.075 um from that diffusion. Diffusion ends 0.265 um beyond the outer gates (licon.11, licon.1 and licon.5a) and 0.135 um from the cell edge, so two gates with a contact between them fill exactly 3 sites. The cell is the fewest whole sites that hold the gates. NMOS diffusion stands on y = 0.235 um and PMOS diffusion hangs from y = 2.485 um, so every gate's poly runs the same length. A PMOS finger is at most 0.975 um, because Magic's full rules keep a poly contact 0.235 um from P-diffusion.
+The gates stand on their own pitch, not on the li1 track columns: 0.43 um where a source/drain contact lies between two gates (poly.1a, twice licon.11 and licon.1), and 0.36 um over shared diffusion (poly.2). Where the diffusion changes width between two gates, the pitch is 0.475 um, so that the wider finger keeps poly.7's 0.25 um beyond its gate and the narrower gate keeps poly.4's 0.075 um from that diffusion. Diffusion ends 0.265 um beyond the outer gates (licon.11, licon.1 and licon.5a) and 0.135 um from the cell edge, so two gates with a contact between them fill exactly 3 sites. The cell is the fewest whole sites that hold the gates. The NMOS and PMOS strips first share their gate columns, each on the pitch that both strips need there. Where each strip on its own pitch fits in fewer sites, each keeps its own gate centres, and a gate whose centres differ jogs between them along its poly bar in the contact row. In we_aoi21_1 the NMOS strip needs 0.475 um beside the 0.42 um B1 finger and the PMOS strip 0.43 um, and on shared columns the three gates would need 1.855 um, 0.015 um more than 4 sites. On their own pitches the A1 gate jogs by 0.015 um and the cell is 4 sites, as the kit's. we_oai21_1 is the same with the strips exchanged, and there the A2 gate jogs. NMOS diffusion stands on y = 0.235 um and PMOS diffusion hangs from y = 2.485 um, so every gate's poly runs the same length. A PMOS finger is at most 0.975 um, because Magic's full rules keep a poly contact 0.235 um from P-diffusion.
 
 The gate contacts share one row between the strips, licon from y = 1.105 to 1.275 um, with npc from cell edge to cell edge. Each input pin is an li1 rectangle centred on an li1 track crossing in that row. The fingers of one input share one gate contact, whose poly joins their gates across the row. Where a gate contact lies more than half an li1 width off its track, a short li1 jog joins it to the pin. Source and drain contacts stay li.3 clear of the rails and the contact row. Those that carry a rail run on li1 into the li1 rail under the met1 rail. A net that a strip reaches at more than one contact is joined on a met1 track (y = 0.51 um in the NMOS strip, 2.21 or 1.87 um in the PMOS strip). An inner net gets one licon at the rail end of each such column, to leave the inner side of the strip to the Y wiring, and Y keeps its full contacts.
 
 The output Y is one vertical li1 strip that crosses the contact row in a gap between the gate contacts, and short li1 jogs reach the Y contacts that lie off the strip. Where the strip stands on an li1 track, its part centred on the contact row is the Y pin. Otherwise the Y pin is the li1 rectangle, 0.17 by 0.34 um and centred on a track crossing, that adds the least li1 to Y. Where Y is joined on met1 in a strip, the li1 strip needs to reach only one of its contacts there. Y may sit anywhere along a strip, so the parallel devices of a NAND2 or NOR2 share one drain on Y (VPWR-Y-VPWR, VGND-Y-VGND), which takes about half the output diffusion of Y at both ends.
 
-The generator searches a small space and keeps the first layout that holds every li1, met1 and poly spacing it draws. In order, it tries the strip orders that the gate order allows (fewest Y contacts first, then fewest contacts), the slack of the last site (centred, at either end, then between two gates), the input tracks and pad positions (shortest jogs first, with each pad also tried at either end of its room), and the strip positions in each gap of the row (on a track, over a Y contact, then at the gap's ends). With three gates, pushing the outer pads to the ends of their room leaves Y a gap of at least 0.51 um in the row, which the plan had taken to be 0.505 um at most. The spacing rules held during the search are the generator's own aid to placement, and signoff's drc judges the result.
+The generator searches a small space and keeps the first layout that holds every li1, met1 and poly spacing it draws. In order, it tries the strip orders that the gate order allows (fewest Y contacts first, then fewest contacts), the gate placements (narrowest cell first, then least jog), the slack of the last site (centred, at either end, then between two gates), the input tracks and pad positions (shortest jogs first, with each pad also tried at either end of its room), and the strip positions in each gap of the row (on a track, over a Y contact, then at the gap's ends). With three gates, pushing the outer pads to the ends of their room leaves Y a gap of at least 0.51 um in the row, which the plan had taken to be 0.505 um at most. The spacing rules held during the search are the generator's own aid to placement, and signoff's drc judges the result.
 
 The generator takes the pull-down network as a series-parallel expression (`&` series, `|` parallel) and the gate order. In a series chain the first operand is nearest the rail. It refuses, each with one error naming the cell (or the rule table, where the fault is there), an order that is no Euler path of both networks, an input named like a fixed pin, a finger count that is no whole number of at least 1, an input whose NMOS and PMOS finger counts differ, a finger under 0.42 um or over the finger limit, and a cell that no candidate routes. It draws no diffusion break.
 
