@@ -343,3 +343,59 @@ the fixed generator, and all passed drc, lvs and lef in one
        the reader's copy that order and the OAI21 order A1 A2 B1 then passed
        drc, lvs, lef, abutment, original and pex with hand-written CDL.
 
+
+Review of the jogged gates
+--------------------------
+
+One reader who had no part in the change read the specification, the plan
+and the changed generator of commit f887ae4, where each strip may keep its
+own gate pitch and a gate jogs along its bar in the contact row. On a
+scratch copy the reader built 38 trial cells with jogged gates (every
+4-site Euler order of AOI21 and OAI21 in both operand orders, NAND3 and
+NOR3 with a width step in one strip, two-finger B1 variants at 5 sites with
+0.03 um jogs, and the finger limits), and all passed drc, lvs, lef and
+abutment in two ``signoff run --only drc,lvs,lef,abutment`` runs of 11 and
+27 cells. ANTENNADIFFAREA of five jogged cells agreed with the Y drain areas
+of ``signoff extract`` to 0.00001 um2. About 2,700 cells were put through
+the generator alone, and none had a narrower placement that routed while
+the generator returned a wider one. The reader did not run pex, original
+or rebuilt on the trial cells, or three-finger inputs under signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - Commit f887ae4 added the two cells but not their test updates, so
+       ``pytest tests/test_grid.py tests/test_build.py`` failed 9 tests
+       there, and ``make check`` would stop on that commit.
+     - low
+     - None in the history. The next commit, 6dbbb8c, updates the tests,
+       and CI runs on the last commit of a landing.
+     - ``.ci/run`` on a clean clone of the landing's last commit.
+   * - J2
+     - The tests of f887ae4 did not catch a wrong bar. With the bar's span
+       taken from the NMOS centres only, and the largest jog tried first,
+       the A2 bar of we_oai21_1 stopped short of its PMOS gate and every
+       test but one passed.
+     - medium
+     - Tests that look at both strips' centres.
+     - ``test_jogged_gate_meets_its_bar`` (both committed cells) and
+       ``test_forced_jog_joined_on_the_bar``, where gate B of we_nand2_1 is
+       made to jog by 0.1 um. With the NMOS-only span, the second fails.
+   * - J3
+     - The generator tried every placement of the first strip order before
+       the next strip order, so a first order that routes only at 5 sites
+       would have won over a later order that routes at 4. The reader
+       found this by reading and met no cell where it happened.
+     - low
+     - Candidates are now sorted by width first, then by strip order, then
+       by placement.
+     - ``test_narrower_cell_wins_over_strip_order``, which refuses the first
+       of two strip orders at every width and fails on the old order of
+       the search.

@@ -173,6 +173,46 @@ def test_jogged_gate_meets_its_bar(table, name):
         assert len(below) == 1 and len(above) == 1
 
 
+def test_forced_jog_joined_on_the_bar(table, monkeypatch):
+    # Gate B jogs 0.1 um, with its NMOS centre right of its PMOS centre
+    forced = {"nfet": [475, 1005], "pfet": [475, 905]}
+    monkeypatch.setattr(generate, "placements", lambda table, flags, widths=None: iter([(forced, 1840)]))
+    layout = generate.generate(build.load_cell("we_nand2_1"), table)
+    assert layout.gate_x == forced
+    low, high = templates.row_poly(table)
+    for column, name in enumerate(["A", "B"]):
+        bar = [rect for rect in layout.design.rects.values()
+               if rect.layer[0] == "poly" and rect.netname == name and rect.xy[0][1] == low and rect.xy[1][1] == high]
+        (x0, _), (x1, _) = bar[0].xy
+        assert x0 <= min(forced["nfet"][column], forced["pfet"][column]) - 75
+        assert x1 >= max(forced["nfet"][column], forced["pfet"][column]) + 75
+
+
+def test_narrower_cell_wins_over_strip_order(table, monkeypatch):
+    # Two copies of the one strip order of we_aoi21_1, of which the first is refused at every width
+    choices, draw, tried = generate._choices, generate._draw, []
+    monkeypatch.setattr(generate, "_choices", lambda *args: [dict(pair) for pair in choices(*args) for _ in range(2)])
+
+    def refuse_first(cell, table, gate, sizes, columns, sequences, flags, gate_x, width):
+        tried.append((sequences, width))
+        if sequences is tried[0][0]:
+            raise generate.RouteError("refused by the test")
+        return draw(cell, table, gate, sizes, columns, sequences, flags, gate_x, width)
+
+    monkeypatch.setattr(generate, "_draw", refuse_first)
+    layout = generate.generate(build.load_cell("we_aoi21_1"), table)
+    assert layout.width == 1840
+    assert tried[-1][0] is not tried[0][0]
+    assert all(width == 1840 for _, width in tried)
+
+
+def test_unroutable_cell_names_the_narrowest_tries(table):
+    aoi22 = cell("we_test_aoi22", ["A1", "A2", "B1", "B2"], "(A1 & A2) | (B1 & B2)", ["A1", "A2", "B2", "B1"])
+    with pytest.raises(generate.GenerateError, match=r"^we_test_aoi22: no strip order routes in 6 placements") as error:
+        generate.generate(aoi22, table)
+    assert str(error.value).count("with gates at") == 3
+
+
 def test_inner_net_takes_one_contact_at_the_rail_end(table):
     widths, gate_x = [655, 655], [475, 905]
     for kind in ("nfet", "pfet"):

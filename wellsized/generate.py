@@ -195,18 +195,25 @@ def generate(cell, table=None):
     sizes = _sizes(table, cell, gate)
     columns = [name for name in cell.order for _ in range(sizes[name, "nfet"][0])]
 
-    failures = []
-    for sequences in _choices(cell, gate, columns):
+    # Narrowest cell first, then the strip order, then the placement
+    widths = {kind: [sizes[name, kind][1] for name in columns] for kind in ("nfet", "pfet")}
+    candidates = []
+    for rank, sequences in enumerate(_choices(cell, gate, columns)):
         flags = {"nfet": contacted(sequences["nfet"], "VGND"), "pfet": contacted(sequences["pfet"], "VPWR")}
-        widths = {kind: [sizes[name, kind][1] for name in columns] for kind in ("nfet", "pfet")}
-        for gate_x, width in placements(table, flags, widths):
-            try:
-                return _draw(cell, table, gate, sizes, columns, sequences, flags, gate_x, width)
-            except RouteError as error:
-                failures.append(f"strips {'-'.join(sequences['nfet'])} / {'-'.join(sequences['pfet'])} "
-                                f"with gates at {' '.join(map(_um, gate_x['nfet']))} / "
-                                f"{' '.join(map(_um, gate_x['pfet']))} um: {error}")
-    raise GenerateError(f"{cell.name}: no strip order routes; " + "; ".join(failures))
+        for order, (gate_x, width) in enumerate(placements(table, flags, widths)):
+            candidates.append((width, rank, order, sequences, flags, gate_x))
+    candidates.sort(key=lambda candidate: candidate[:3])
+
+    failures = []
+    for width, _, _, sequences, flags, gate_x in candidates:
+        try:
+            return _draw(cell, table, gate, sizes, columns, sequences, flags, gate_x, width)
+        except RouteError as error:
+            failures.append(f"strips {'-'.join(sequences['nfet'])} / {'-'.join(sequences['pfet'])} "
+                            f"with gates at {' '.join(map(_um, gate_x['nfet']))} / "
+                            f"{' '.join(map(_um, gate_x['pfet']))} um: {error}")
+    raise GenerateError(f"{cell.name}: no strip order routes in {len(failures)} placements; the narrowest: "
+                        + "; ".join(failures[:3]))
 
 
 def _draw(cell, table, gate, sizes, columns, sequences, flags, gate_x, width):
