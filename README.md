@@ -38,7 +38,7 @@ GDS is written with gdstk, because laygo2's own GDS export needs gdspy, which is
 | we_aoi21_1 | Y = !((A1 & A2) \| B1) | 4 | sky130_fd_sc_hd__a21oi_1 | 4 |
 | we_oai21_1 | Y = !((A1 \| A2) & B1) | 4 | sky130_fd_sc_hd__o21ai_1 | 4 |
 
-Widths are from `python -m wellsized.build` in the CI run on commit 2eb4610, and the kit widths from the kit's LEF. The grid check holds each width to the kit's. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
+Widths are from `python -m wellsized.build` in the CI run on commit e453938, and the kit widths from the kit's LEF. The grid check holds each width to the kit's. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
 
 ## Cell template
 
@@ -68,20 +68,20 @@ A build that fails leaves neither GDS nor LEF of that cell in `build/`, prints o
 
 ## CI timing
 
-Measured on a clean clone of commit 14c25ff with an empty HOME, on this project's 8-core machine with the work pinned to two cores (`taskset -c 2,3` for the steps, `taskset -c 0,1` for the whole run, which ran at the same time). Each step is its own make target, run in order, and the total is one whole run of `.ci/run` on another clean clone.
+Measured on clean clones of commit e453938 with an empty HOME, on this project's 8-core machine with the work pinned to two cores (`taskset -c 0,1` for the whole run, then `taskset -c 2,3` for the steps). Each step is its own make target, run in order on its own clone, and the total is one whole run of `.ci/run`.
 
 | Step | Target | Time on 2 cores | Budget on 2 cores |
 |---|---|---|---|
-| Python environment | `.venv` | 43 s | 2 min |
+| Python environment | `.venv` | 40 s | 2 min |
 | Sizing bench (three passes to the fixed point) | `build/sizing.json` | 32 s | |
-| Layout and LEF | `build/gds`, `build/lef` | 3.8 s | 2 min |
-| Extracted netlists | `make extracted` | 4.6 s | 2 min |
-| Unit tests | `pytest` (232 tests) | 2 min 31 s | 2 min |
-| Grid check | `make grid` | 1.6 s | |
-| `signoff run`, whole, with its fault | `build/signoff` | 31 s | 20 min |
-| Total | `.ci/run` | 4 min 30 s | 60 min |
+| Layout and LEF | `build/gds`, `build/lef` | 7.2 s | 2 min |
+| Extracted netlists | `make extracted` | 4.9 s | 2 min |
+| Unit tests | `pytest` (253 tests) | 2 min 31 s | 2 min |
+| Grid check | `make grid` | 1.5 s | |
+| `signoff run`, whole, with its two faults | `build/signoff` | 26 s | 20 min |
+| Total | `.ci/run` | 5 min 0 s | 60 min |
 
-The unit tests are 31 s over their row. Most of their time goes to ngspice (the sizing fixed point and the stack-factor, drive-ratio and fanout-energy hand checks, each loading the models once) and to about forty builds run as separate processes, each of which spends about 1.7 s importing laygo2 and the matplotlib it pulls in. The whole run stays far inside its 60 minutes, so we leave the tests as they are.
+The unit tests are 31 s over their row. Most of their time goes to ngspice (the sizing fixed point and the stack-factor, drive-ratio and fanout-energy hand checks, each loading the models once) and to builds run as separate processes, each of which spends about 1.7 s importing laygo2 and the matplotlib it pulls in. The whole run stays far inside its 60 minutes, so we leave the tests as they are.
 
 ### Budget for the parts not built yet
 
