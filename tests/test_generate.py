@@ -162,9 +162,9 @@ def test_jogged_gate_meets_its_bar(table, name):
     jogged = [c for c in range(len(columns)) if layout.gate_x["nfet"][c] != layout.gate_x["pfet"][c]]
     assert jogged
     poly = [rect for rect in layout.design.rects.values() if rect.layer[0] == "poly"]
-    for column, name in enumerate(columns):
+    for column, gate in enumerate(columns):
         nfet, pfet = layout.gate_x["nfet"][column], layout.gate_x["pfet"][column]
-        bar = [rect for rect in poly if rect.netname == name and rect.xy[0][1] == low and rect.xy[1][1] == high]
+        bar = [rect for rect in poly if rect.netname == gate and rect.xy[0][1] == low and rect.xy[1][1] == high]
         assert len(bar) == 1
         (x0, _), (x1, _) = bar[0].xy
         assert x0 <= min(nfet, pfet) - 75 and x1 >= max(nfet, pfet) + 75
