@@ -8,10 +8,12 @@ CELLS := $(sort $(notdir $(wildcard cells/we_*)))
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard wellsized/*.py) rules/sky130_hd.toml
+LIBS := build/lib/wellsized__tt_025C_1v80.lib build/lib/wellsized__ss_100C_1v60.lib
+TYPICAL_LIB := lib/wellsized__tt_025C_1v80.lib
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 FANOUT_CELLS := we_nand2_1 we_nor2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 
-.PHONY: all layout sizing extracted fanout-energy check test grid signoff views clean
+.PHONY: all layout sizing extracted lib verilog fanout-energy check test grid signoff views clean
 .DELETE_ON_ERROR:
 
 all: sizing layout
@@ -39,6 +41,15 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.py $(SOURCES) | $(VENV)/.installe
 extracted: layout
 	$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
+# LIBERTY AND VERILOG
+# Verilog is written from the committed tt Liberty, so that a Liberty figure
+# that moves within rebuilt's 1% cannot change it.
+lib: extracted
+	$(PY) -m wellsized.characterise $(CELLS)
+
+verilog: | $(VENV)/.installed
+	$(PY) -m wellsized.verilog --lib $(TYPICAL_LIB) --out build/verilog
+
 fanout-energy: extracted
 	$(PY) -m wellsized.fanout_energy $(FANOUT_CELLS)
 
@@ -54,13 +65,18 @@ signoff: all
 
 check: all
 	$(MAKE) extracted
+	$(MAKE) lib
+	$(MAKE) verilog
 	$(MAKE) test
 	$(MAKE) grid
 	$(MAKE) signoff
 
 # COMMITTED VIEWS
-views: layout
+views: layout lib
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	mkdir -p lib && cp $(LIBS) lib/
+	$(PY) -m wellsized.verilog --lib $(TYPICAL_LIB) --out build/verilog
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 clean:
 	rm -rf build

@@ -42,7 +42,9 @@ First review
      - The ``[[rebuilt]]`` entry for LEF in ``signoff/wegates.toml``. On a
        clone with the pin A rectangle of the committed we_nand2_1 LEF moved by
        0.005 um, ``signoff run --only rebuilt`` failed on that file after
-       ``python -m wellsized.build``. Liberty and Verilog are not built yet.
+       ``python -m wellsized.build``. The ``[[rebuilt]]`` entries for Liberty
+       and Verilog compare ``lib/`` with ``build/lib/`` and ``cells/*/*.v``
+       with ``build/verilog/``. RUN_REBUILT
    * - R3
      - Swapping A1 and B1 in the gate order is no fault, because any Euler
        order draws the same circuit.
@@ -53,15 +55,19 @@ First review
        which names ``lvs:we_aoi21_1``. The patch exchanges A1 and B1 in both
        the expression and the gate order of the cell's generator, so every
        gate, bar and pin shape stays where it was and only the nets change.
-       signoff's faults check reports it caught by lvs. logic is not named,
-       because the cells have no Verilog model yet.
+       signoff's faults check reports it caught by lvs. The second entry,
+       ``a1_b1_swap_logic``, applies the same patch and names
+       ``logic:we_aoi21_1``, which compares the extracted transistors with
+       the Verilog model.
    * - R4
      - CI did not fit 60 minutes on two cores.
      - high
      - Slowest side state chosen at one table point, jobs split by arc, the
        kit comparison moved out of CI, the budget set for two cores and
        measured on two pinned cores at every landing.
-     - The CI timing table in the README. Characterisation is not built yet.
+     - The CI timing table in the README, where characterisation of the four
+       central cells at both corners is a row of its own. Only B1 of
+       we_aoi21_1 and we_oai21_1 has side states to compare.
    * - R5
      - The power check could not resolve a halved entry with two loads and a
        relative tolerance.
@@ -238,7 +244,11 @@ the kit's site count, and widens the grid check to the GDS pin shapes.
        subtracts half of C_L VDD^2 on both edges.
      - low
      - Follow the kit's convention and state it in the Liberty header.
-     - Not built yet: characterisation comes with the Liberty issue.
+     - ``tests/test_characterise.py::test_energy_follows_the_kits_convention``
+       (a rising and a falling output at 10 fF, each less 16.2 fJ). signoff's
+       arcs check compares rise plus fall energy of each pin with ngspice
+       within a factor of 1.35, which the convention does not change. The
+       check of every entry is the power check, not built yet.
 
 Found while building the template
 ---------------------------------

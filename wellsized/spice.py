@@ -43,7 +43,10 @@ def run(text, run_dir, name, timeout, label, wanted):
             pass
     missing = [key for key in wanted if key not in values]
     if missing:
-        raise SpiceError(f"{label}: ngspice printed no value for {', '.join(missing)}, see {log}")
+        failed = re.search(r"^\s*(meas\b.*\bfailed!)\s*$", result.stdout + result.stderr, re.MULTILINE | re.IGNORECASE)
+        cause = f" ({failed.group(1).strip()})" if failed else ""
+        shown = ", ".join(missing[:6]) + (f" and {len(missing) - 6} more" if len(missing) > 6 else "")
+        raise SpiceError(f"{label}: ngspice printed no value for {shown}{cause}, see {log}")
     return values, log
 
 

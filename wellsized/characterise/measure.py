@@ -1,0 +1,100 @@
+from dataclasses import dataclass
+
+SETTLED = 0.01                      # share of VDD from the rail at the end of each window
+NS, PF, PJ = 1e-9, 1e-12, 1e-12
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Edge:
+    delay: float                    # ns, 50% input to 50% output
+    slew: float                     # ns, 20% to 80% of the output
+    power: float                    # pJ, supply energy less leakage and half of C VDD^2
+
+
+@dataclass(frozen=True)
+class Result:
+    edges: dict                     # "rise" or "fall" of Y -> Edge; empty for a quiet run
+    input_energy: dict              # "rise" or "fall" of the pin -> pJ, supply energy less leakage
+    capacitance: dict               # "rise" or "fall" of the pin -> pF, charge over swing
+
+
+def _levels(run, cell, rising_output):
+    side = tuple(run.side)
+    before = cell.output(side + ((run.pin, 0),))
+    after = cell.output(side + ((run.pin, 1),))
+    if run.switching and before == after:
+        raise MeasureError(f"{cell.name}: run {run.tag} holds {run.pin} in a state where it does not switch Y")
+    if not run.switching and before != after:
+        raise MeasureError(f"{cell.name}: quiet run {run.tag} switches Y")
+    return before, after
+
+
+def result(run, cell, corner, values, rising_output, leakage, log):
+    """Delay, slew and energy of one run; leakage maps each full input state to nW."""
+    def value(name):
+        key = f"{run.tag}_{name}"
+        if key not in values:
+            raise MeasureError(f"{cell.name} {corner.name}: ngspice printed no {key}, see {log}")
+        return values[key]
+
+    vdd = corner.vdd
+    before, after = _levels(run, cell, rising_output)
+
+    # Output settled at the start and at the end of each window
+    for name, level in (("y0", before), ("y1", after), ("y2", before)):
+        found = value(name) / vdd
+        if abs(found - level) > SETTLED:
+            raise MeasureError(f"{cell.name} {corner.name}: run {run.tag} has Y at {found:.5f} VDD at {name}, "
+                               f"not within {SETTLED} VDD of {level}; the window is too short, see {log}")
+
+    # Leakage over each window, the mean of the states at its ends
+    states = [tuple(sorted(run.side + ((run.pin, level),))) for level in (0, 1)]
+    try:
+        low, high = (leakage[state] * 1e-9 for state in states)
+    except KeyError as error:
+        raise MeasureError(f"{cell.name} {corner.name}: no leakage for state {error}") from None
+    leak = (low + high) / 2 * run.window * NS
+    supply1 = -vdd * value("e1") - leak
+    supply2 = -vdd * value("e2") - leak
+
+    capacitance = {"rise": -value("q1") / vdd / PF, "fall": value("q2") / vdd / PF}
+    for edge, figure in capacitance.items():
+        if not figure > 0:
+            raise MeasureError(f"{cell.name} {corner.name}: run {run.tag} gives input charge {figure:.4g} pF "
+                               f"on the {edge} of {run.pin}, which must be positive, see {log}")
+
+    if not run.switching:
+        return Result({}, {"rise": supply1 / PJ, "fall": supply2 / PJ}, capacitance)
+
+    half = 0.5 * run.load * PF * vdd * vdd
+    first, second = ("rise", "fall") if rising_output else ("fall", "rise")
+    edges = {}
+    for edge, index, supply in ((first, 1, supply1), (second, 2, supply2)):
+        delay = (value(f"tout{index}") - value(f"tin{index}")) / NS
+        slew = abs(value(f"thigh{index}") - value(f"tlow{index}")) / NS
+        if not slew > 0:
+            raise MeasureError(f"{cell.name} {corner.name}: run {run.tag} gives output slew {slew} ns, see {log}")
+        edges[edge] = Edge(delay, slew, (supply - half) / PJ)
+    return Result(edges, {}, capacitance)
+
+
+# PICKS
+
+def slowest(delays):
+    """The key of the largest delay; the first such key on a tie."""
+    if not delays:
+        raise MeasureError("no side state to compare")
+    best = None
+    for key, delay in delays.items():
+        if best is None or delay > delays[best]:
+            best = key
+    return best
+
+
+def worst(values):
+    """The key of the largest value; the first such key on a tie."""
+    return slowest(values)

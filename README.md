@@ -8,18 +8,20 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make          # Python environment, sizing bench, GDS and LEF of every cell, all under build/
-make check    # the above, the extracted netlists, the unit tests, the grid check, then signoff run signoff/wegates.toml
+make check    # the above, the extracted netlists, the Liberty files, the Verilog models, the unit tests,
+              # the grid check, then signoff run signoff/wegates.toml
 ```
 
-`make check` is the test command, and `.ci/run` calls it. `make views` copies the LEF files just built over the committed ones in `cells/`, for a developer to commit. `make fanout-energy`, outside `make check`, runs the fanout-four energy bench on our cells and the kit's (see the note "Compact cell template"). Neither `make` nor `make check` writes a tracked file. They write `build/` and `.venv/`, pip's editable install writes `wellsized.egg-info/`, and pytest writes `.pytest_cache/`, and `.gitignore` hides all four.
+`make check` is the test command, and `.ci/run` calls it. `make views` builds the LEF and Liberty files again, copies them over the committed ones in `cells/` and `lib/`, writes the Verilog models from the Liberty just copied, and copies those into `cells/`, for a developer to commit. `make fanout-energy`, outside `make check`, runs the fanout-four energy bench on our cells and the kit's (see the note "Compact cell template"). Neither `make` nor `make check` writes a tracked file. They write `build/` and `.venv/`, pip's editable install writes `wellsized.egg-info/`, and pytest writes `.pytest_cache/`, and `.gitignore` hides all four.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | Python 3.11 with venv | the `wellsized` package, laygo2 0.6.9, gdstk, numpy, PyYAML, matplotlib, pytest (installed by `make` from `pyproject.toml`) |
-| ngspice 45 | the sizing bench, the stack-factor and drive-ratio hand checks, and the fanout-four energy bench |
-| `signoff` | sign-off: DRC (KLayout and Magic), abutment, LVS (Magic and Netgen), extraction, LEF, committed views and the planted faults; `signoff extract` writes the netlists that the energy bench simulates |
+| ngspice 45 | characterisation, the sizing bench, the stack-factor and drive-ratio hand checks, and the fanout-four energy bench |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the unit tests of the Verilog models |
+| `signoff` | sign-off: DRC (KLayout and Magic), abutment, LVS (Magic and Netgen), extraction, LEF, logic, Liberty (OpenSTA and Yosys read it), arcs re-simulated in ngspice, committed views and the planted faults; `signoff extract` writes the netlists that the characteriser and the energy bench simulate |
 | Magic, Netgen, KLayout | run by `signoff` |
 | OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | the long-net antenna test, with the sky130hd technology LEF |
 | SKY130 PDK in `$PDK_ROOT` | sky130A: the combined models, the kit's rule decks and the sky130_fd_sc_hd cells that abutment places beside ours |
@@ -62,9 +64,48 @@ A build that fails leaves neither GDS nor LEF of that cell in `build/`, prints o
 - Wells, implants, the npc layer, the areaid.standardc and prBoundary markers, the contact arrays and the gate pads are drawn as plain rectangles at rule-table coordinates, because they do not lie on a routing grid. They are still laygo2 `Rect` objects in the design, written by `wellsized.gds`.
 - li1 and met1 wires and mcon cuts are drawn as plain rectangles, the pins centred on crossings of the laygo2 li1 track grid, because a laygo2 `RoutingGrid` needs via templates of the kit that we do not have. The search for a legal arrangement is the generator's own, not laygo2's.
 
+## Characterisation
+
+`python -m wellsized.characterise` (`make lib`) writes `build/lib/wellsized__tt_025C_1v80.lib` and `build/lib/wellsized__ss_100C_1v60.lib` from ngspice runs on the netlists that `signoff extract` writes in `build/extracted/`, with the combined SKY130 models. The corners come from the `[[corner]]` list of `signoff/wegates.limits.toml`.
+
+| Corner | Process | VDD | Temperature |
+|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 V | 25 C |
+| ss_100C_1v60 | ss | 1.60 V | 100 C |
+
+Each input is a straight ramp whose 20% to 80% time is the table's input slew, with delays at 50% and slews from 20% to 80% (slew_derate_from_library 1.0), as in sky130_fd_sc_hd. VPB shares the VPWR source and VNB is ground, so the supply current includes the well taps. Tables are 7 by 7. The input slews are the kit's, 0.01 to 1.5 ns. The loads run geometrically from 0.5 fF to the cell's largest load, which is the load at which the slowest output edge of any arc and side state reaches a 1.5 ns slew at tt and an input slew of 0.1225 ns. It is extrapolated linearly from runs at 10 and 40 fF, and written as the output's max_capacitance. Both corners use the loads found at tt.
+
+| Cell | Largest load (fF) | Kit cell's max_capacitance at tt (fF) |
+|---|---|---|
+| we_nand2_1 | 58.2 | 166.6 (nand2_1) |
+| we_nor2_1 | 59.7 | 86.1 (nor2_1) |
+| we_aoi21_1 | 58.6 | 74.2 (a21oi_1) |
+| we_oai21_1 | 56.1 | 80.6 (o21ai_1) |
+
+Our loads are from the characterisation run of this change (`make lib` on two pinned cores, 402 s), and the kit's from its tt Liberty. Our PMOS devices are the narrowest modelled width, so the rising output limits every cell near 58 fF.
+Every arc is characterised in the slowest side state that lets its input switch Y. The side states are compared at the mid-table point (0.1225 ns, fourth load), separately for the rising and the falling output, and only the slowest is swept over the whole table. Of the four cells only B1 of we_aoi21_1 and of we_oai21_1 has more than one such state. Input capacitance is charge over swing, rise and fall, from the input source at the mid-table point in the state swept.
+
+Internal power follows the kit's convention, which the Liberty header states. Each output entry is the energy drawn from VPWR during the event less half of C_L VDD^2, so falling-output entries are mostly negative. Input pins carry the energy of a transition that leaves Y unchanged, over the seven slews, in the quiet side state that draws most at the mid slew. Leakage is subtracted from every energy, as the mean of the DC leakage of the states before and after the event over the run's window.
+
+Leakage is a DC operating point for every input state, at gmin 1e-15 S and abstol 1e-15 A, because the default abstol of 1 pA is as large as the leakage. cell_leakage_power is the worst state.
+
+ngspice runs one process for each arc and corner, with every table point in a `.control` loop, so the models are read once per job. Each job sets `num_threads=1` in its deck, because ngspice starts two OpenMP threads otherwise and ignores OMP_NUM_THREADS. With two such runs for each core every run took more than ten times as long. Leakage runs first, then one run per cell at tt that finds the loads, then the arcs. A pool with one worker per usable core (`os.sched_getaffinity`) runs the jobs, each in its own folder under `build/char/CORNER/CELL/`. A failed measure, an ngspice exit status other than zero, an output that has not settled to within 1% of VDD at the end of a window, or a missing extracted netlist stops the run with one line naming the job and its log, and no Liberty file is written.
+
+The largest time step is 1/40 of the input ramp, between 0.2 and 5 ps, and the window after each ramp is 0.5 ns plus seven expected output slews. On the whole tables of B1 of we_aoi21_1 and A of we_nor2_1 at tt, a run with a fivefold tighter step (1/200 of the ramp, between 0.05 and 1 ps) moved no delay by more than 0.15 of signoff's arc tolerance (5% or 2 ps), no slew by more than 0.15 of it, and no power entry by more than 0.007 fJ.
+
+## Verilog models
+
+`python -m wellsized.verilog` (`make verilog`) writes `build/verilog/CELL.v` for every cell from the committed `lib/wellsized__tt_025C_1v80.lib`, so that a Liberty figure that moves within rebuilt's 1% cannot change the Verilog. `assign Y` is the output's Liberty function. The `specify` block has one path per arc, whose rise and fall delays are cell_rise and cell_fall at the fourth input slew (0.1225 ns) and the fourth load of the tt table, copied as the Liberty file writes them. The supply pins are ports only when `USE_POWER_PINS` is defined, as in sky130_fd_sc_hd.
+
+| Port | Direction | Present |
+|---|---|---|
+| Y | output | always |
+| A, B or A1, A2, B1 | input | always |
+| VPWR, VGND, VPB, VNB | inout | with `USE_POWER_PINS` |
+
 ## Sign-off configuration
 
-`signoff/wegates.limits.toml` is the specification's part, an exact copy of the locked file, and is never edited here. `signoff/wegates.toml` includes it and lists the cells, views, the `[[rebuilt]]` LEF comparison and the planted faults. The grid check reads geometry rather than a netlist, so it is no `[[bench]]`. It runs as `make grid`, and as the command of its fault's `[[fault]]` entry. `signoff/pending` holds every item that does not pass yet, with its reason, and a row for every cell, corner, fault and proof of the specification that is not built yet.
+`signoff/wegates.limits.toml` is the specification's part, an exact copy of the locked file, and is never edited here. `signoff/wegates.toml` includes it and lists the cells, views, each corner's Liberty file, the `[[rebuilt]]` comparisons of LEF, Liberty and Verilog, and the planted faults. The grid check reads geometry rather than a netlist, so it is no `[[bench]]`. It runs as `make grid`, and as the command of its fault's `[[fault]]` entry. `signoff/pending` holds every item that does not pass yet, with its reason, and a row for every cell, corner, fault and proof of the specification that is not built yet.
 
 ## CI timing
 
