@@ -44,7 +44,14 @@ First review
        0.005 um, ``signoff run --only rebuilt`` failed on that file after
        ``python -m wellsized.build``. The ``[[rebuilt]]`` entries for Liberty
        and Verilog compare ``lib/`` with ``build/lib/`` and ``cells/*/*.v``
-       with ``build/verilog/``. RUN_REBUILT
+       with ``build/verilog/``. On a clone of 3dd3c22 with ``build/`` copied
+       from a full build, ``signoff run --only rebuilt`` passed 10 of 10 items.
+       With the pin A rectangle of the committed we_nand2_1 LEF moved by
+       0.005 um and ``python -m wellsized.build`` run again, it failed on that
+       file alone. With the LEF restored and one cell_rise entry of
+       we_aoi21_1 in the committed tt Liberty raised by 2.0% (0.2073400 to
+       0.2114900 ns), it failed on that entry, and raised by 0.48% (to
+       0.2083400 ns) it passed, inside the 1% that rebuilt allows.
    * - R3
      - Swapping A1 and B1 in the gate order is no fault, because any Euler
        order draws the same circuit.

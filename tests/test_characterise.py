@@ -341,3 +341,54 @@ def test_committed_verilog_delays_are_the_stated_entry(cell):
     found = {pin: (rise, fall) for pin, rise, fall in
              re.findall(r"\((\w+) => Y\) = \(([^,()]+), ([^,()]+)\);", source.read_text())}
     assert found == expected
+
+
+# GARBLED INPUTS
+
+def test_negative_input_charge_fails():
+    run = nand2_run()
+    values = run_values(run.tag)
+    values[f"{run.tag}_q1"] = 1e-16
+    with pytest.raises(measure.MeasureError, match="must be positive"):
+        measure.result(run, NAND2, TT, values, False, LEAKAGE, "log")
+
+
+def test_netlist_without_the_subckt_fails(tmp_path):
+    path = tmp_path / "we_nand2_1.spice"
+    path.write_text("* not a netlist\nR1 a b 1k\n")
+    with pytest.raises(cells.CellError, match="no .subckt we_nand2_1 line"):
+        cells.subckt_ports(path, "we_nand2_1")
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    extracted, lef, _ = copy_inputs(tmp_path)
+    netlist = extracted / "we_nand2_1.spice"
+    netlist.write_text(netlist.read_text().replace(".subckt we_nand2_1 A B ", ".subckt we_nand2_1 A C "))
+    with pytest.raises(cells.CellError, match="ports are A C VGND"):
+        cells.load("we_nand2_1", extracted, lef)
+
+
+def test_lef_without_size_fails(tmp_path):
+    path = tmp_path / "we_nand2_1.lef"
+    path.write_text("MACRO we_nand2_1\nEND we_nand2_1\n")
+    with pytest.raises(cells.CellError, match="no SIZE line"):
+        cells.lef_size(path, "we_nand2_1")
+
+
+def test_garbled_limits_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt_025C_1v80"\nprocess = \n')
+    with pytest.raises(flow.CharacteriseError, match="corners cannot be read"):
+        flow.corners(path)
+
+
+def test_limits_without_a_typical_corner_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "ss_100C_1v60"\nprocess = "ss"\nvdd = 1.6\ntemp = 100\n')
+    with pytest.raises(flow.CharacteriseError, match="no \\[\\[corner\\]\\] with process tt"):
+        flow.corners(path)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(flow.CharacteriseError, match="limits file not found"):
+        flow.corners(tmp_path / "missing.toml")
