@@ -15,7 +15,7 @@ PATH_LINE = re.compile(r"^        \((\w+) => Y\) = \(([^,()]+), ([^,()]+)\);$", 
 
 
 # FIXTURE
-# fixture_tt_025C_1v80.lib is made by hand, not characterised. Every table
+# fixture_tt_025C_1v80.lib is a written fixture, not characterised. Every table
 # entry in it is unique and reads 0.CAKRL00: cell C, arc A (related pin in
 # Liberty order), table kind K (1 cell_rise, 3 cell_fall), row R and column L,
 # all counted from 1.
@@ -316,7 +316,7 @@ def icarus():
     tools = {name: shutil.which(name) for name in ("iverilog", "vvp")}
     missing = [name for name, found in tools.items() if found is None]
     if missing:
-        pytest.fail(f"{' and '.join(missing)} not found on PATH (Icarus Verilog, /usr/local/bin/iverilog)")
+        pytest.fail(f"{' and '.join(missing)} not found on PATH (Icarus Verilog)")
     return tools["iverilog"], tools["vvp"]
 
 

@@ -51,7 +51,7 @@ def source(pin):
 
 # MEASURES
 
-def measures(run, rising_output):
+def measures(run):
     """Names that a run prints, each as TAG_NAME."""
     names = ["tin1", "tin2", "e1", "e2", "q1", "q2", "y0", "y1", "y2"]
     if run.switching:
@@ -106,7 +106,7 @@ def _run_block(cell, corner, run, rising_output):
         f"meas tran {tag}_y1 find v({node(OUTPUT)}) at={end1 * ns:.6e}",
         f"meas tran {tag}_y2 find v({node(OUTPUT)}) at={end2 * ns:.6e}",
     ]
-    for name in measures(run, rising_output):
+    for name in measures(run):
         lines.append(f'echo "{name} = $&{name}"')
     lines.append("destroy all")
     return lines

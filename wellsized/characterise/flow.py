@@ -107,8 +107,7 @@ def timing(slew, load, largest, corner):
     """Settling time and largest time step of a run, in ns.
 
     The settling time follows the output slew expected. The step follows the
-    input ramp only: ngspice shortens its steps on the output edge by itself,
-    and a step tied to a fast output stretched a whole slow-ramp run tenfold.
+    input ramp only, and ngspice shortens its steps on the output edge by itself.
     """
     scale = 1.0 if corner.process == "tt" else SLOW_CORNER
     if largest is None:
@@ -145,7 +144,7 @@ def run_job(job):
 
 def _transient_job(cell, corner, models, folder, label, runs, rising_output):
     deck = decks.transient(cell, corner, models, runs, rising_output, label)
-    wanted = tuple(name for run in runs for name in decks.measures(run, rising_output))
+    wanted = tuple(name for run in runs for name in decks.measures(run))
     return Job(label, folder, deck, wanted)
 
 
@@ -159,23 +158,23 @@ def _results(job, cell, corner, runs, rising_output, leakage):
 
 def calibrate(cell, corner, models, leakage, char_dir):
     """Loads of one cell: output slews at two loads, every arc and side state, at tt."""
-    runs, keys = [], []
+    runs = []
     arcs = cell.arcs()
     for arc in arcs:
         for number, state in enumerate(arc.states):
             for index, load in enumerate(CALIBRATION_LOADS):
                 tag = f"{arc.pin.lower()}_s{number}_c{index}"
                 runs.append(switching_run(tag, arc.pin, state, SLEWS[MID], load, None, corner))
-                keys.append((arc, number, index, tag))
 
     # Every arc of one cell shares the unate sense here, so one deck serves.
     senses = {arc.rising_output for arc in arcs}
     if len(senses) != 1:
         raise CharacteriseError(f"{cell.name}: arcs of both senses, which the load calibration does not handle")
+    rising_output = senses.pop()
     label = f"{cell.name} loads, {corner.name}"
     job = _transient_job(cell, corner, models, Path(char_dir) / corner.name / cell.name / "loads", label,
-                         runs, senses.pop())
-    results = _results(job, cell, corner, runs, arcs[0].rising_output, leakage)
+                         runs, rising_output)
+    results = _results(job, cell, corner, runs, rising_output, leakage)
 
     fits = []
     for arc in arcs:
@@ -195,12 +194,10 @@ def characterise_arc(cell, arc, corner, models, load_index, leakage, char_dir):
     largest = load_index[-1]
     folder = Path(char_dir) / corner.name / cell.name / arc.pin
     label = f"{cell.name} {arc.pin} to {cell_models.OUTPUT}, {corner.name}"
-    slew, load = SLEWS[MID], load_index[MID]
-
     # Side states at the mid point
     compared = {"rise": {}, "fall": {}}
     if len(arc.states) > 1:
-        runs = [switching_run(f"s{number}", arc.pin, state, slew, load, largest, corner)
+        runs = [switching_run(f"s{number}", arc.pin, state, SLEWS[MID], load_index[MID], largest, corner)
                 for number, state in enumerate(arc.states)]
         job = _transient_job(cell, corner, models, folder / "states", label + ", side states", runs,
                              arc.rising_output)
@@ -273,7 +270,7 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def _gather(pool, tasks):
+def _gather(tasks):
     """Results of every task, or the first error, with the tasks not yet started cancelled."""
     done, waiting = futures.wait(tasks, return_when=futures.FIRST_EXCEPTION)
     for task in done:
@@ -303,11 +300,11 @@ def characterise(names, corner_list, extracted=EXTRACTED, lef_dir=LEF_DIR, char_
         # Leakage first, because every energy figure subtracts it
         tasks = {pool.submit(leakage, cell, corner, models, char_dir): (corner.name, cell.name)
                  for corner in corner_list for cell in models_by_cell.values()}
-        leaks = _gather(pool, tasks)
+        leaks = _gather(tasks)
 
         tasks = {pool.submit(calibrate, cell, tt, models, leaks[tt.name, name], char_dir): name
                  for name, cell in models_by_cell.items()}
-        largest = _gather(pool, tasks)
+        largest = _gather(tasks)
         load_index = {name: loads(largest[name]) for name in names}
 
         # Arcs with side states to compare take longest, so they start first.
@@ -316,7 +313,7 @@ def characterise(names, corner_list, extracted=EXTRACTED, lef_dir=LEF_DIR, char_
         tasks = {pool.submit(characterise_arc, cell, arc, corner, models, load_index[cell.name],
                              leaks[corner.name, cell.name], char_dir): (corner.name, cell.name, arc.pin)
                  for corner, cell, arc in order}
-        found = _gather(pool, tasks)
+        found = _gather(tasks)
 
     results = {}
     for corner in corner_list:

@@ -22,7 +22,7 @@ class Result:
     capacitance: dict               # "rise" or "fall" of the pin -> pF, charge over swing
 
 
-def _levels(run, cell, rising_output):
+def _levels(run, cell):
     side = tuple(run.side)
     before = cell.output(side + ((run.pin, 0),))
     after = cell.output(side + ((run.pin, 1),))
@@ -42,7 +42,7 @@ def result(run, cell, corner, values, rising_output, leakage, log):
         return values[key]
 
     vdd = corner.vdd
-    before, after = _levels(run, cell, rising_output)
+    before, after = _levels(run, cell)
 
     # Output settled at the start and at the end of each window
     for name, level in (("y0", before), ("y1", after), ("y2", before)):

@@ -1,5 +1,5 @@
 library ("fixture_tt_025C_1v80") {
-    /* Hand-made fixture for tests/test_verilog.py, not characterised.
+    /* Written fixture for tests/test_verilog.py, not characterised.
        Every table entry 0.CAKRL00 is unique: cell C (1 we_nand2_1, 2 we_aoi21_1),
        arc or pin A in Liberty order, table kind K (1 cell_rise, 2 rise_transition,
        3 cell_fall, 4 fall_transition, 5 rise_power, 6 fall_power, 7 and 8 input

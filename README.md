@@ -82,8 +82,8 @@ Each input is a straight ramp whose 20% to 80% time is the table's input slew, w
 | we_aoi21_1 | 58.6 | 74.2 (a21oi_1) |
 | we_oai21_1 | 56.1 | 80.6 (o21ai_1) |
 
-Our loads are from the characterisation run of this change (`make lib` on two pinned cores, 402 s), and the kit's from its tt Liberty. Our PMOS devices are the narrowest modelled width, so the rising output limits every cell near 58 fF.
-Every arc is characterised in the slowest side state that lets its input switch Y. The side states are compared at the mid-table point (0.1225 ns, fourth load), separately for the rising and the falling output, and only the slowest is swept over the whole table. Of the four cells only B1 of we_aoi21_1 and of we_oai21_1 has more than one such state. Input capacitance is charge over swing, rise and fall, from the input source at the mid-table point in the state swept.
+Our loads are from the `make lib` run that wrote the committed Liberty files (two pinned cores, 402 s, on the tree of commit 3dd3c22), and the kit's from its tt Liberty. Our PMOS devices are the narrowest modelled width, so the rising output limits every cell near 58 fF.
+Every arc is characterised in the slowest side state that lets its input switch Y. The side states are compared at the mid-table point (0.1225 ns, fourth load), separately for the rising and the falling output, and only the slowest is swept over the whole table. Of the four cells only B1 of we_aoi21_1 and of we_oai21_1 has more than one such state. In we_oai21_1 the falling output is slowest with A1=1, A2=0 and the rising output with A1=1, A2=1, where only the B1 PMOS pulls Y up, so both states are swept (characterisation run of commit 58d0155, both corners). Input capacitance is charge over swing, rise and fall, from the input source at the mid-table point in the state swept.
 
 Internal power follows the kit's convention, which the Liberty header states. Each output entry is the energy drawn from VPWR during the event less half of C_L VDD^2, so falling-output entries are mostly negative. Input pins carry the energy of a transition that leaves Y unchanged, over the seven slews, in the quiet side state that draws most at the mid slew. Leakage is subtracted from every energy, as the mean of the DC leakage of the states before and after the event over the run's window.
 
@@ -91,7 +91,7 @@ Leakage is a DC operating point for every input state, at gmin 1e-15 S and absto
 
 ngspice runs one process for each arc and corner, with every table point in a `.control` loop, so the models are read once per job. Each job sets `num_threads=1` in its deck, because ngspice starts two OpenMP threads otherwise and ignores OMP_NUM_THREADS. With two such runs for each core every run took more than ten times as long. Leakage runs first, then one run per cell at tt that finds the loads, then the arcs. A pool with one worker per usable core (`os.sched_getaffinity`) runs the jobs, each in its own folder under `build/char/CORNER/CELL/`. A failed measure, an ngspice exit status other than zero, an output that has not settled to within 1% of VDD at the end of a window, or a missing extracted netlist stops the run with one line naming the job and its log, and no Liberty file is written.
 
-The largest time step is 1/40 of the input ramp, between 0.2 and 5 ps, and the window after each ramp is 0.5 ns plus seven expected output slews. On the whole tables of B1 of we_aoi21_1 and A of we_nor2_1 at tt, a run with a fivefold tighter step (1/200 of the ramp, between 0.05 and 1 ps) moved no delay by more than 0.15 of signoff's arc tolerance (5% or 2 ps), no slew by more than 0.15 of it, and no power entry by more than 0.007 fJ.
+The largest time step is 1/40 of the input ramp, between 0.2 and 5 ps, and the window after each ramp is 0.5 ns plus seven expected output slews. On the whole tables of B1 of we_aoi21_1 and A of we_nor2_1 at tt, a run with an about fivefold tighter step (1/200 of the ramp, between 0.05 and 1 ps) moved no delay by more than 0.04 of signoff's arc tolerance (5% or 2 ps), no slew by more than 0.15 of it, and no power entry by more than 0.007 fJ. Both runs were scratch runs of `characterise_arc` with the step constants changed, on the tree of commit 3dd3c22, and are not committed.
 
 ## Verilog models
 
@@ -109,21 +109,25 @@ The largest time step is 1/40 of the input ramp, between 0.2 and 5 ps, and the w
 
 ## CI timing
 
-Measured on clean clones of commit e453938 with an empty HOME, on this project's 8-core machine with the work pinned to two cores (`taskset -c 0,1` for the whole run, then `taskset -c 2,3` for the steps). Each step is its own make target, run in order on its own clone, and the total is one whole run of `.ci/run`.
+Measured on a clean clone of commit 58d0155 with an empty HOME, on this project's machine with the work pinned to two cores (`taskset -c 0,1`). Each step is its own make target, run in order on that clone. The total is one whole run of `.ci/run` on a clean clone of commit 3dd3c22, which differs from 58d0155 only by the seven unit tests of garbled characterisation inputs and the design review text.
 
 | Step | Target | Time on 2 cores | Budget on 2 cores |
 |---|---|---|---|
-| Python environment | `.venv` | 40 s | 2 min |
-| Sizing bench (three passes to the fixed point) | `build/sizing.json` | 32 s | |
-| Layout and LEF | `build/gds`, `build/lef` | 7.2 s | 2 min |
-| Extracted netlists | `make extracted` | 4.9 s | 2 min |
-| Unit tests | `pytest` (253 tests) | 2 min 31 s | 2 min |
-| Grid check | `make grid` | 1.5 s | |
-| `signoff run`, whole, with its two faults | `build/signoff` | 26 s | 20 min |
-| Total | `.ci/run` | 5 min 0 s | 60 min |
+| Python environment | `.venv` | 36 s | 2 min |
+| Sizing bench (three passes to the fixed point) | `build/sizing.json` | 26 s | |
+| Layout and LEF | `build/gds`, `build/lef` | 6.3 s | 2 min |
+| Extracted netlists | `make extracted` | 4.7 s | 2 min |
+| Characterisation, 4 cells, 2 corners | `make lib` | 6 min 42 s | 13 min for 10 cells |
+| Verilog models | `make verilog` | 0.1 s | |
+| Unit tests | `pytest` (343 tests) | 2 min 26 s | 2 min |
+| Grid check | `make grid` | 1.1 s | |
+| `signoff run`, whole, with its three faults | `build/signoff` | 45 s | 20 min |
+| Total | `.ci/run` | 11 min 9 s | 60 min |
 
-The unit tests are 31 s over their row. Most of their time goes to ngspice (the sizing fixed point and the stack-factor, drive-ratio and fanout-energy hand checks, each loading the models once) and to builds run as separate processes, each of which spends about 1.7 s importing laygo2 and the matplotlib it pulls in. The whole run stays far inside its 60 minutes, so we leave the tests as they are.
+Characterisation runs 8 leakage jobs, 4 load jobs and 20 arc jobs, 32 ngspice processes in all, two at a time, each loading the models once. Every transient holds a rising and a falling input edge. The arc jobs hold 1,078 transients over the tables (20 tables of 49 points, and 49 more for B1 of we_oai21_1 at each corner, whose rising and falling outputs are slowest in different side states), 252 of input transitions that leave Y unchanged, and 12 that compare the side states of the two B1 arcs. The load jobs add 28.
+
+The unit tests are 26 s over their row. Most of their time goes to ngspice (the sizing fixed point, the stack-factor, drive-ratio and fanout-energy hand checks, and the characteriser's two runs that must fail, each loading the models once) and to builds run as separate processes, each of which spends about 1.7 s importing laygo2 and the matplotlib it pulls in. The whole run stays far inside its 60 minutes, so we leave the tests as they are.
 
 ### Budget for the parts not built yet
 
-The steps that later issues add are budgeted on two cores at 0.43 s per transient (the planning measurement of 21 s for a 49-point table of we_nand2_1, case S2 of the design review) plus 9 s of model load for each ngspice job, one job per arc and corner. Characterisation of the four central cells (10 input pins, two output edges, two corners, 7 by 7 tables) is then 1,960 transients and 40 jobs, about 10 minutes. The first library of ten cells (30 pins) is 5,880 transients and 120 jobs, about 30 minutes, and with the power check and the block the whole run comes to about 72 minutes (case S2), past the 60 minutes of CI. Before that library lands the tables narrow to 5 by 5 (about 20 minutes), and no check is dropped.
+The four central cells (10 input pins) took 6 min 42 s to characterise on two cores, against the 10 minutes that the plan's figures (0.43 s per transient and 9 s of model load per job) gave. The first library of ten cells has 30 input pins, and its three- and four-input cells have more side states to compare, so at the same rate per arc job it needs about 20 minutes, past the plan's 13. With the power check (10 minutes), the block (6 minutes) and the rest of the run as measured here (about 4 minutes), the whole run would come to about 45 minutes, inside the 60 minutes of CI. The plan narrows the tables to 6 by 6 if the measured total on two cores passes 50 minutes, and no check is dropped.
