@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from wellsized import network, verilog
+from wellsized import spice as wellsized_spice
 from wellsized.characterise import __main__ as command
 from wellsized.characterise import cells, decks, flow, liberty, measure
 from wellsized.characterise.decks import Corner, Run
@@ -66,6 +67,11 @@ def test_slowest_keeps_the_first_on_a_tie():
 def test_slowest_of_nothing_fails():
     with pytest.raises(measure.MeasureError, match="no side state"):
         measure.slowest({})
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError, match="no state to pick the worst of"):
+        measure.worst({})
 
 
 def test_worst_leakage_in_either_order():
@@ -234,7 +240,7 @@ def test_missing_extracted_netlist_fails_and_writes_no_liberty(tmp_path):
     extracted, lef, limits = copy_inputs(tmp_path)
     (extracted / "we_nand2_1.spice").unlink()
     message = run_command(tmp_path, extracted, lef, limits)
-    assert re.search(r"we_nand2_1\.spice: extracted netlist of we_nand2_1 not found", message), message
+    assert re.search(r"we_nand2_1\.spice: extracted netlist not found", message), message
 
 
 def test_ngspice_exiting_non_zero_fails_and_writes_no_liberty(tmp_path, monkeypatch):
@@ -356,8 +362,8 @@ def test_negative_input_charge_fails():
 def test_netlist_without_the_subckt_fails(tmp_path):
     path = tmp_path / "we_nand2_1.spice"
     path.write_text("* not a netlist\nR1 a b 1k\n")
-    with pytest.raises(cells.CellError, match="no .subckt we_nand2_1 line"):
-        cells.subckt_ports(path, "we_nand2_1")
+    with pytest.raises(wellsized_spice.SpiceError, match="no .subckt we_nand2_1 line"):
+        wellsized_spice.subckt_ports(path, "we_nand2_1")
 
 
 def test_netlist_with_other_ports_fails(tmp_path):
@@ -371,7 +377,7 @@ def test_netlist_with_other_ports_fails(tmp_path):
 def test_lef_without_size_fails(tmp_path):
     path = tmp_path / "we_nand2_1.lef"
     path.write_text("MACRO we_nand2_1\nEND we_nand2_1\n")
-    with pytest.raises(cells.CellError, match="no SIZE line"):
+    with pytest.raises(cells.CellError, match="no MACRO we_nand2_1 with a SIZE"):
         cells.lef_size(path, "we_nand2_1")
 
 

@@ -47,13 +47,10 @@ def level_b(cell):
 
 def netlist(extracted, cell, ports):
     path = Path(extracted) / f"{cell}.spice"
-    if not path.is_file():
-        raise FanoutError(f"{path}: extracted netlist not found "
-                          f"(signoff extract signoff/wegates.toml {cell}, from the repository root after make)")
-    header = re.search(rf"^\.subckt[ \t]+{re.escape(cell)}[ \t]+(.*)$", path.read_text(), re.MULTILINE | re.IGNORECASE)
-    if not header:
-        raise FanoutError(f"{path}: no .subckt {cell} line")
-    found = tuple(port.upper() for port in header.group(1).split())
+    try:
+        found = spice.subckt_ports(path, cell)
+    except spice.SpiceError as error:
+        raise FanoutError(str(error)) from None
     if found != ports:
         raise FanoutError(f"{path}: ports are {' '.join(found)}, expected {' '.join(ports)}")
     return path

@@ -50,6 +50,18 @@ def run(text, run_dir, name, timeout, label, wanted):
     return values, log
 
 
+def subckt_ports(path, cell):
+    """Ports of .subckt CELL in an extracted netlist, in upper case."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: extracted netlist not found "
+                         f"(signoff extract signoff/wegates.toml {cell}, from the repository root after make)")
+    header = re.search(rf"^\.subckt[ \t]+{re.escape(cell)}[ \t]+(.*)$", path.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not header:
+        raise SpiceError(f"{path}: no .subckt {cell} line")
+    return tuple(port.upper() for port in header.group(1).split())
+
+
 def models(table, label):
     """The combined SKY130 model library under PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")

@@ -1,9 +1,9 @@
 import itertools
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import network
+from .. import network, spice
+from ..checks.grid import CheckError, read_lef
 from ..generate import GenerateError
 from ..build import load_cell
 
@@ -65,23 +65,14 @@ class CellModel:
 
 # INPUTS
 
-def subckt_ports(path, cell):
-    if not path.is_file():
-        raise CellError(f"{path}: extracted netlist of {cell} not found "
-                        f"(signoff extract signoff/wegates.toml {cell}, after make)")
-    header = re.search(rf"^\.subckt[ \t]+{re.escape(cell)}[ \t]+(.*)$", path.read_text(), re.MULTILINE | re.IGNORECASE)
-    if not header:
-        raise CellError(f"{path}: no .subckt {cell} line")
-    return tuple(port.upper() for port in header.group(1).split())
-
-
 def lef_size(path, cell):
-    if not path.is_file():
-        raise CellError(f"{path}: LEF of {cell} not found (python -m wellsized.build {cell})")
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
-    if not match:
-        raise CellError(f"{path}: no SIZE line")
-    return float(match.group(1)), float(match.group(2))
+    try:
+        macro = read_lef(path).get(cell)
+    except CheckError as error:
+        raise CellError(str(error)) from None
+    if macro is None or macro.size is None:
+        raise CellError(f"{path}: no MACRO {cell} with a SIZE")
+    return float(macro.size[0]), float(macro.size[1])
 
 
 def load(cell, extracted, lef_dir):
@@ -92,7 +83,10 @@ def load(cell, extracted, lef_dir):
         raise CellError(str(error)) from None
 
     netlist = Path(extracted) / f"{cell}.spice"
-    ports = subckt_ports(netlist, cell)
+    try:
+        ports = spice.subckt_ports(netlist, cell)
+    except spice.SpiceError as error:
+        raise CellError(str(error)) from None
     expected = set(gate.inputs) | set(SUPPLIES) | {OUTPUT}
     if set(ports) != expected or len(ports) != len(expected):
         raise CellError(f"{netlist}: ports are {' '.join(ports)}, expected {' '.join(sorted(expected))}")

@@ -64,7 +64,7 @@ def result(run, cell, corner, values, rising_output, leakage, log):
     capacitance = {"rise": -value("q1") / vdd / PF, "fall": value("q2") / vdd / PF}
     for edge, figure in capacitance.items():
         if not figure > 0:
-            raise MeasureError(f"{cell.name} {corner.name}: run {run.tag} gives input charge {figure:.4g} pF "
+            raise MeasureError(f"{cell.name} {corner.name}: run {run.tag} gives input capacitance {figure:.4g} pF "
                                f"on the {edge} of {run.pin}, which must be positive, see {log}")
 
     if not run.switching:
@@ -84,17 +84,21 @@ def result(run, cell, corner, values, rising_output, leakage, log):
 
 # PICKS
 
-def slowest(delays):
-    """The key of the largest delay; the first such key on a tie."""
-    if not delays:
-        raise MeasureError("no side state to compare")
+def _largest(values, empty):
+    if not values:
+        raise MeasureError(empty)
     best = None
-    for key, delay in delays.items():
-        if best is None or delay > delays[best]:
+    for key, value in values.items():
+        if best is None or value > values[best]:
             best = key
     return best
 
 
+def slowest(delays):
+    """The key of the largest delay; the first such key on a tie."""
+    return _largest(delays, "no side state to compare")
+
+
 def worst(values):
     """The key of the largest value; the first such key on a tie."""
-    return slowest(values)
+    return _largest(values, "no state to pick the worst of")

@@ -89,7 +89,7 @@ Internal power follows the kit's convention, which the Liberty header states. Ea
 
 Leakage is a DC operating point for every input state, at gmin 1e-15 S and abstol 1e-15 A, because the default abstol of 1 pA is as large as the leakage. cell_leakage_power is the worst state.
 
-ngspice runs one process for each arc and corner, with every table point in a `.control` loop, so the models are read once per job. Each job sets `num_threads=1` in its deck, because ngspice starts two OpenMP threads otherwise and ignores OMP_NUM_THREADS. With two such runs for each core every run took more than ten times as long. Leakage runs first, then one run per cell at tt that finds the loads, then the arcs. A pool with one worker per usable core (`os.sched_getaffinity`) runs the jobs, each in its own folder under `build/char/CORNER/CELL/`. A failed measure, an ngspice exit status other than zero, an output that has not settled to within 1% of VDD at the end of a window, or a missing extracted netlist stops the run with one line naming the job and its log, and no Liberty file is written.
+ngspice runs one process for each arc and corner, with every table point in a `.control` loop, so the models are read once per job. An arc with side states to compare has one more short process for the comparison. Each job sets `num_threads=1` in its deck, because ngspice starts two OpenMP threads otherwise and ignores OMP_NUM_THREADS. Eight two-thread runs of one we_nand2_1 arc deck at once on this 8-core machine took 420 s each, against 20 s for one run alone (scratch runs, not committed). Leakage runs first, then one run per cell at tt that finds the loads, then the arcs. A pool with one worker per usable core (`os.sched_getaffinity`) runs the jobs, each in its own folder under `build/char/CORNER/CELL/`. A failed measure, an ngspice exit status other than zero, an output that has not settled to within 1% of VDD at the end of a window, or a missing extracted netlist stops the run with one line naming the job and its log, and no Liberty file is written.
 
 The largest time step is 1/40 of the input ramp, between 0.2 and 5 ps, and the window after each ramp is 0.5 ns plus seven expected output slews. On the whole tables of B1 of we_aoi21_1 and A of we_nor2_1 at tt, a run with an about fivefold tighter step (1/200 of the ramp, between 0.05 and 1 ps) moved no delay by more than 0.04 of signoff's arc tolerance (5% or 2 ps), no slew by more than 0.15 of it, and no power entry by more than 0.007 fJ. Both runs were scratch runs of `characterise_arc` with the step constants changed, on the tree of commit 3dd3c22, and are not committed.
 
@@ -124,9 +124,9 @@ Measured on a clean clone of commit 58d0155 with an empty HOME, on this project'
 | `signoff run`, whole, with its three faults | `build/signoff` | 45 s | 20 min |
 | Total | `.ci/run` | 11 min 9 s | 60 min |
 
-Characterisation runs 8 leakage jobs, 4 load jobs and 20 arc jobs, 32 ngspice processes in all, two at a time, each loading the models once. Every transient holds a rising and a falling input edge. The arc jobs hold 1,078 transients over the tables (20 tables of 49 points, and 49 more for B1 of we_oai21_1 at each corner, whose rising and falling outputs are slowest in different side states), 252 of input transitions that leave Y unchanged, and 12 that compare the side states of the two B1 arcs. The load jobs add 28.
+Characterisation runs 8 leakage jobs, 4 load jobs, 4 side-state jobs and 20 arc jobs, 36 ngspice processes in all, two at a time, each loading the models once. Every transient holds a rising and a falling input edge. The arc jobs hold 1,078 transients over the tables (20 tables of 49 points, and 49 more for B1 of we_oai21_1 at each corner, whose rising and falling outputs are slowest in different side states), 252 of input transitions that leave Y unchanged, and 12 that compare the side states of the two B1 arcs. The load jobs add 28.
 
-The unit tests are 26 s over their row. Most of their time goes to ngspice (the sizing fixed point, the stack-factor, drive-ratio and fanout-energy hand checks, and the characteriser's two runs that must fail, each loading the models once) and to builds run as separate processes, each of which spends about 1.7 s importing laygo2 and the matplotlib it pulls in. The whole run stays far inside its 60 minutes, so we leave the tests as they are.
+The unit tests are 26 s over their row. Most of their time goes to ngspice (the sizing fixed point, the stack-factor, drive-ratio and fanout-energy hand checks, and the characteriser's run that must fail on a measure, each loading the models once) and to builds run as separate processes, each of which spends about 1.7 s importing laygo2 and the matplotlib it pulls in. The whole run stays far inside its 60 minutes, so we leave the tests as they are.
 
 ### Budget for the parts not built yet
 
