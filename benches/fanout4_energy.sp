@@ -94,6 +94,11 @@ let leak_fj = -2 * q_leak * vdd * 1e15
 let low_level = y_low / vdd
 let high_level = y_high / vdd
 print ecycle_fj erise_fj efall_fj leak_fj low_level high_level
+
+* WAVEFORM
+* The supply current of the cell under test is written out so that the tests
+* can integrate it over the cycle without these windows.
+write fanout4_energy.raw i(vcut)
 .endc
 
 .end

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wellsized import network, verilog
+from wellsized import network, rules, verilog
 from wellsized import spice as wellsized_spice
 from wellsized.characterise import __main__ as command
 from wellsized.characterise import cells, decks, flow, liberty, measure
@@ -185,26 +185,46 @@ def test_a_run_in_a_state_that_does_not_switch_fails():
 
 # DECKS
 
-def test_deck_ties_the_wells_to_the_rails():
-    run = nand2_run()
-    text = decks.transient(NAND2, TT, "models.lib", [run], False, "title")
+def test_circuit_ties_the_wells_to_the_rails():
+    text = decks.circuit(NAND2, TT, "models.lib", "title")
     assert "xcell a b 0 0 vpwr vpwr y we_nand2_1" in text
     assert '.lib "models.lib" tt' in text
+    assert ".control" not in text
+
+
+def test_run_block_holds_the_side_inputs_and_measures_the_first_cycle():
+    text = "\n".join(decks.run_block(TT, nand2_run(), False))
     assert "alter @vin_b[pulse] = [ 1.8 1.8" in text
     assert "meas tran s0_3_3_tout1 when v(y)=0.9 fall=1" in text
+    assert "meas tran s0_3_3_e1 integ i(vpwr) from=5.000000e-11 " in text
 
 
-def test_leakage_deck_sets_gmin_and_abstol():
-    text = decks.leakage(NAND2, TT, "models.lib", NAND2.input_states(), "title")
-    assert ".option gmin=1e-15 abstol=1e-15" in text
-    assert text.count("\nop\n") == 4
+def test_quiet_run_measures_the_cycle_after_a_full_toggle():
+    run = flow.quiet_run("q0_3", "B", (("A", 0),), flow.SLEWS[flow.MID], 0.0005)
+    assert run.warm == 1
+    text = "\n".join(decks.run_block(TT, run, False))
+    ns = 1e-9
+    period = 2 * run.window
+    assert f" {period * ns:.6e} ]" in text
+    assert "meas tran q0_3_tin1 when v(b)=0.9 rise=2" in text
+    assert "meas tran q0_3_tin2 when v(b)=0.9 fall=2" in text
+    begin = decks.START + period
+    assert f"meas tran q0_3_e1 integ i(vpwr) from={begin * ns:.6e} to={(begin + run.window) * ns:.6e}" in text
+    assert f"meas tran q0_3_e2 integ i(vpwr) from={(begin + run.window) * ns:.6e} to={(begin + period) * ns:.6e}" \
+        in text
+    assert run.stop == pytest.approx(begin + period + decks.TAIL)
 
 
-def test_decks_run_one_thread():
+def test_leakage_block_sets_gmin_and_abstol_and_restores_the_defaults():
+    lines = decks.leakage_block(TT, NAND2.input_states())
+    assert lines[0] == "option gmin=1e-15 abstol=1e-15"
+    assert lines[-1] == "option gmin=1e-12 abstol=1e-12"
+    assert lines.count("op") == 4
+
+
+def test_sessions_run_one_thread():
     # ngspice starts two OpenMP threads unless told, and OMP_NUM_THREADS does not reach it
-    for text in (decks.transient(NAND2, TT, "models.lib", [nand2_run()], False, "title"),
-                 decks.leakage(NAND2, TT, "models.lib", NAND2.input_states(), "title")):
-        assert ".control\nset num_threads=1\n" in text
+    assert decks.load_commands("we_nand2_1.sp")[0] == "set num_threads=1"
 
 
 # FAILURES OF A WHOLE RUN
@@ -255,15 +275,172 @@ def test_ngspice_exiting_non_zero_fails_and_writes_no_liberty(tmp_path, monkeypa
 
 
 def test_failed_measure_in_ngspice_fails_and_writes_no_liberty(tmp_path):
-    # Y cut from the devices inside the cell, so it never crosses 50%
+    # Y cut from the devices inside the cell and held low, so it never crosses 50%
     extracted, lef, limits = copy_inputs(tmp_path)
     netlist = extracted / "we_nand2_1.spice"
     lines = netlist.read_text().splitlines()
     cut = [lines[0], lines[1]] + [re.sub(r"(?<=\s)Y(?=\s)", "Y_cut", line) for line in lines[2:]]
+    cut.insert(-1, "Rhold Y VGND 1meg")
     netlist.write_text("\n".join(cut) + "\n")
     message = run_command(tmp_path, extracted, lef, limits)
     assert "printed no value for a_s0_c0_tout1" in message, message
     assert "failed!" in message, message
+
+
+# STUB SESSIONS
+# A stand-in for the ngspice session that answers each block from the cell's
+# logic: delays from a table per side state, output slews that grow with the
+# load, and fixed energies and charges. It runs the characteriser's queues
+# and picks without ngspice.
+
+SS = Corner("ss_100C_1v60", "ss", 1.6, 100.0)
+
+
+class StubSession:
+    slope = {"tt": 25.0, "ss": 38.0}            # ns of output slew per pF
+    delays = {}                                 # side state -> ns
+    fail = None                                 # a block label that fails
+    opened = []
+
+    def __init__(self, run_dir, label):
+        self.run_dir = Path(run_dir)
+        self.cell = None
+        self.process = None
+        StubSession.opened.append(label)
+
+    def block(self, commands, label, log, wanted=()):
+        if self.fail and self.fail in label:
+            raise wellsized_spice.SpiceError(f"{label}: ngspice printed 'stub failure', see {log}")
+        values = {}
+        source = [line for line in commands if line.startswith("source ")]
+        if source:
+            text = (self.run_dir / source[0].split()[1]).read_text()
+            self.process = re.search(r"^\.lib \S+ (\w+)$", text, re.MULTILINE).group(1)
+            self.vdd = float(re.search(r"^vpwr vpwr 0 (\S+)$", text, re.MULTILINE).group(1))
+            self.cell = re.search(r"^xcell .* (\w+)$", text, re.MULTILINE).group(1)
+        for line in commands:
+            match = re.match(r"let (leak\d+) = ", line)
+            if match:
+                values[match.group(1)] = 1e-12 * (1 + int(match.group(1)[4:]))
+        runs = []
+        for line in commands:
+            match = re.match(r"\* (\w+): (\w+) pulses, (.*)$", line)
+            if match:
+                tag, pin, side = match.groups()
+                state = tuple((name, int(level)) for name, level in (item.split("=") for item in side.split()))
+                runs.append([tag, pin, state, None])
+            if line.startswith("alter cload "):
+                runs[-1][3] = float(line.split()[2]) / 1e-12
+        for run in runs:
+            values.update(self.run(*run))
+        return values, log
+
+    def run(self, tag, pin, state, load):
+        model = {"we_nand2_1": NAND2, "we_aoi21_1": AOI21}[self.cell]
+        before = model.output(state + ((pin, 0),))
+        after = model.output(state + ((pin, 1),))
+        delay = self.delays.get(state, 0.05) * 1e-9
+        slew = (0.05 + self.slope[self.process] * (load or 0.0)) * 1e-9
+        vdd = self.vdd
+        values = {}
+        for index, start in ((1, 0.1e-9), (2, 2.0e-9)):
+            values.update({f"{tag}_tin{index}": start, f"{tag}_tout{index}": start + delay,
+                           f"{tag}_tlow{index}": start + delay - slew / 2, f"{tag}_thigh{index}": start + delay + slew / 2})
+        values.update({f"{tag}_e1": -2e-15 / vdd, f"{tag}_e2": -1e-15 / vdd, f"{tag}_q1": -3.6e-15, f"{tag}_q2": 3.4e-15,
+                       f"{tag}_y0": before * vdd, f"{tag}_y1": after * vdd, f"{tag}_y2": before * vdd})
+        return values
+
+    def close(self):
+        pass
+
+    def kill(self):
+        pass
+
+
+@pytest.fixture
+def stub(monkeypatch):
+    monkeypatch.setattr(flow.spice, "Session", StubSession)
+    monkeypatch.setattr(StubSession, "delays", {})
+    monkeypatch.setattr(StubSession, "fail", None)
+    monkeypatch.setattr(StubSession, "opened", [])
+    return StubSession
+
+
+def aoi21_session(tmp_path):
+    session = StubSession(tmp_path, "stub")
+    (tmp_path / "we_aoi21_1.sp").write_text(decks.circuit(AOI21, TT, "models.lib", "stub"))
+    session.block(decks.load_commands("we_aoi21_1.sp"), "load", tmp_path / "load.log")
+    return session
+
+
+AOI21_LEAKAGE = {tuple(sorted(state)): 0.001 for state in AOI21.input_states()}
+B1_STATES = [(("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
+
+
+@pytest.mark.parametrize("slow", [0, 2], ids=["first_slowest", "last_slowest"])
+def test_characterise_arc_sweeps_the_slowest_side_state(stub, tmp_path, slow):
+    stub.delays = {state: 0.05 for state in B1_STATES}
+    stub.delays[B1_STATES[slow]] = 0.09
+    arc = {arc.pin: arc for arc in AOI21.arcs()}["B1"]
+    tables = flow.characterise_arc(aoi21_session(tmp_path), AOI21, arc, TT, flow.loads(0.05), AOI21_LEAKAGE,
+                                   tmp_path)
+    assert tables.states == {"rise": B1_STATES[slow], "fall": B1_STATES[slow]}
+    assert tables.edges["rise", flow.MID, flow.MID].delay == pytest.approx(0.09)
+
+
+def test_queues_hold_neighbours_of_near_equal_transients():
+    items = [flow.Item(TT, NAND2, arc, count) for arc, count in zip("abcd", (10, 1, 1, 10))]
+    found = flow.queues(items, 2)
+    assert [[item.arc for item in queue] for queue in found] == [["a", "b"], ["c", "d"]]
+    found = flow.queues(items[::-1], 2)
+    assert [[item.arc for item in queue] for queue in found] == [["d", "c"], ["b", "a"]]
+
+
+def test_queues_cut_at_the_heavier_side_in_either_order():
+    items = [flow.Item(TT, NAND2, arc, count) for arc, count in zip("abc", (10, 3, 4))]
+    assert [len(queue) for queue in flow.queues(items, 2)] == [1, 2]
+    assert [len(queue) for queue in flow.queues(items[::-1], 2)] == [2, 1]
+
+
+def test_queues_never_exceed_the_items():
+    items = [flow.Item(TT, NAND2, arc, 5) for arc in "abc"]
+    assert [len(queue) for queue in flow.queues(items, 8)] == [1, 1, 1]
+    assert [len(queue) for queue in flow.queues(items, 1)] == [3]
+
+
+def stub_library(tmp_path, jobs, corners=(TT, SS)):
+    folder = tmp_path / f"jobs{jobs}"
+    folder.mkdir()
+    extracted, lef, _ = copy_inputs(folder)
+    cells_found, load_index, results = flow.characterise(["we_nand2_1"], list(corners), extracted, lef,
+                                                         folder / "char", jobs)
+    return {corner.name: liberty.library(corner, [(cells_found["we_nand2_1"], *results[corner.name, "we_nand2_1"],
+                                                   flow.SLEWS, load_index[corner.name, "we_nand2_1"])], "a test")
+            for corner in corners}, load_index
+
+
+def test_every_corner_finds_its_own_loads(stub, tmp_path):
+    _, load_index = stub_library(tmp_path, 2)
+    assert load_index["tt_025C_1v80", "we_nand2_1"][-1] == pytest.approx((1.5 - 0.05) / 25.0, abs=1e-4)
+    assert load_index["ss_100C_1v60", "we_nand2_1"][-1] == pytest.approx((1.5 - 0.05) / 38.0, abs=1e-4)
+
+
+def test_queue_count_leaves_the_library_unchanged(stub, tmp_path):
+    # One session per corner, then one per arc and corner
+    one, _ = stub_library(tmp_path, 1)
+    assert stub.opened == ["worker 0, tt_025C_1v80", "worker 0, ss_100C_1v60"]
+    many, _ = stub_library(tmp_path, 8)
+    assert len(stub.opened) == 2 + 4
+    assert one == many
+
+
+def test_a_failed_block_stops_the_run_naming_the_arc(stub, tmp_path):
+    stub.fail = "we_nand2_1 B to Y, ss_100C_1v60"
+    with pytest.raises(flow.CharacteriseError) as error:
+        stub_library(tmp_path, 4)
+    message = str(error.value)
+    assert message.startswith("we_nand2_1 B to Y, ss_100C_1v60: ngspice printed 'stub failure', see ")
+    assert "\n" not in message
 
 
 # LIBERTY TEXT
@@ -309,16 +486,22 @@ def test_both_corners_are_committed():
 
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
 def test_committed_leakage_is_the_worst_state(path):
+    header = re.sub(r"\s+", " ", path.read_text().split("*/")[0])
+    assert "cell_leakage_power is the worst input state, where sky130_fd_sc_hd gives the mean" in header
     for cell in read_library(path).children("cell"):
+        inputs = sorted(pin.names[0] for pin in cell.children("pin") if pin.value("direction") == "input")
         states = {group.value("when"): float(group.value("value")) for group in cell.children("leakage_power")}
-        assert len(states) == 2 ** (len(cell.children("pin")) - 1)
+        assert len(states) == 2 ** len(inputs)
+        for when in states:
+            assert sorted(term.lstrip("!") for term in when.split("&")) == inputs, when
         assert float(cell.value("cell_leakage_power")) == max(states.values())
 
 
-def test_committed_max_capacitance_gives_the_target_slew_at_tt():
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
+def test_committed_max_capacitance_gives_the_target_slew(path):
     # A second look at the load fit: the slowest transition at the largest load
     # and the mid slew, as characterised, must be the 1.5 ns the fit aimed at.
-    for cell in read_library(TYPICAL).children("cell"):
+    for cell in read_library(path).children("cell"):
         output = [pin for pin in cell.children("pin") if pin.value("direction") == "output"][0]
         largest = float(output.value("max_capacitance"))
         slowest = 0.0
@@ -328,6 +511,61 @@ def test_committed_max_capacitance_gives_the_target_slew_at_tt():
             for kind in ("rise_transition", "fall_transition"):
                 slowest = max(slowest, table(timing, kind)[flow.MID][-1])
         assert slowest == pytest.approx(flow.TARGET_SLEW, rel=0.02), cell.names[0]
+
+
+# STEADY TOGGLING
+# A deck of its own, sharing nothing with the characteriser's: B of
+# we_nand2_1 toggles ten times with A low, and the last cycle's supply energy,
+# less leakage, must equal the rise and fall entries of B at the mid slew.
+
+CYCLES = 10
+PERIOD = 2.0                        # ns
+
+
+def steady_deck(netlist, ports, models, slew):
+    ramp = slew / 0.6
+    nets = {"A": "0", "B": "b", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", "Y": "y"}
+    start = 0.1
+    return "\n".join([
+        "* we_nand2_1 B toggling with A low",
+        f'.lib "{models}" tt',
+        f'.include "{netlist}"',
+        ".temp 25",
+        "vpwr vpwr 0 1.8",
+        f"vb b 0 pulse(0 1.8 {start}n {ramp}n {ramp}n {PERIOD / 2 - ramp}n {PERIOD}n)",
+        f"xcell {' '.join(nets[port] for port in ports)} we_nand2_1",
+        "cy y 0 0.5f",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {start + CYCLES * PERIOD + 0.01}n 0 1p",
+        f"meas tran charge integ i(vpwr) from={start + (CYCLES - 1) * PERIOD}n to={start + CYCLES * PERIOD}n",
+        'echo "charge = $&charge"',
+        ".endc",
+        ".end",
+        ""])
+
+
+def test_input_energy_is_that_of_steady_toggling(tmp_path):
+    netlist = EXTRACTED / "we_nand2_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make extracted before the tests")
+    models = wellsized_spice.models(rules.load(), "steady toggling")
+    ports = wellsized_spice.subckt_ports(netlist, "we_nand2_1")
+    deck = steady_deck(netlist.resolve(), ports, models, flow.SLEWS[flow.MID])
+    values, _ = wellsized_spice.run(deck, tmp_path, "steady.sp", 300, "steady toggling", ["charge"])
+
+    cell = [group for group in read_library(TYPICAL).children("cell") if group.names == ("we_nand2_1",)][0]
+    leak = {group.value("when"): float(group.value("value")) for group in cell.children("leakage_power")}
+    drawn = -1.8 * values["charge"] / 1e-15 - (leak["!A&!B"] + leak["!A&B"]) / 2 * 1e-9 * PERIOD * 1e-9 / 1e-15
+    pin = [group for group in cell.children("pin") if group.names == ("B",)][0]
+    power = pin.children("internal_power")[0]
+    entries = [table_row(power, kind)[flow.MID] for kind in ("rise_power", "fall_power")]
+    assert sum(entries) * 1e3 == pytest.approx(drawn, abs=0.1)
+
+
+def table_row(group, kind):
+    found = group.children(kind)[0]
+    return [float(entry) for entry in found.attribute("values").values[0].split(",")]
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -388,10 +626,10 @@ def test_garbled_limits_file_fails(tmp_path):
         flow.corners(path)
 
 
-def test_limits_without_a_typical_corner_fails(tmp_path):
+def test_limits_without_a_corner_fails(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text('[[corner]]\nname = "ss_100C_1v60"\nprocess = "ss"\nvdd = 1.6\ntemp = 100\n')
-    with pytest.raises(flow.CharacteriseError, match="no \\[\\[corner\\]\\] with process tt"):
+    path.write_text('name = "wegates"\n')
+    with pytest.raises(flow.CharacteriseError, match="no \\[\\[corner\\]\\]"):
         flow.corners(path)
 
 

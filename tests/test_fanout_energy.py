@@ -2,6 +2,7 @@ import re
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from wellsized import fanout_energy
@@ -11,6 +12,10 @@ CELL = "we_nand2_1"
 THREE_INPUT = "we_aoi21_1"
 VDD = 1.8
 EXTRA_LOAD = 20e-15                 # F, added for the second run
+PERIOD = 10e-9                      # s, of the deck's stimulus
+WAVEFORM = "fanout4_energy.raw"     # supply current of the cell under test
+TOLERANCE = 0.005                   # fJ, on the cycle and on each half
+LEAK_TOLERANCE = 0.001              # fJ
 
 
 # HAND CALCULATION
@@ -26,24 +31,75 @@ def loaded(request, tmp_path_factory):
     if absent:
         pytest.fail(f"{', '.join(absent)} not found: run 'signoff extract signoff/wegates.toml {cell} "
                     f"{fanout_energy.DRIVER}' from the repository root after make")
-    base = fanout_energy.run_cell(cell, run_dir=tmp_path_factory.mktemp("base"))
-    heavy = fanout_energy.run_cell(cell, run_dir=tmp_path_factory.mktemp("heavy"),
-                                   load=fanout_energy.LOAD + EXTRA_LOAD)
-    return base, heavy
+    runs = []
+    for name, load in (("base", fanout_energy.LOAD), ("heavy", fanout_energy.LOAD + EXTRA_LOAD)):
+        folder = tmp_path_factory.mktemp(name)
+        runs.append((fanout_energy.run_cell(cell, run_dir=folder, load=load), folder))
+    return runs
 
 
 def test_extra_load_by_hand(loaded):
-    base, heavy = loaded
+    (base, _), (heavy, _) = loaded
     expected = EXTRA_LOAD * VDD ** 2 * 1e15
     assert heavy.cycle - base.cycle == pytest.approx(expected, rel=0.02)
     assert heavy.rise - base.rise == pytest.approx(expected, rel=0.02)
     assert abs(heavy.fall - base.fall) < 0.02 * expected
 
 
-def test_halves_add_up(loaded):
-    for result in loaded:
-        assert result.rise + result.fall == pytest.approx(result.cycle, rel=1e-4)
+# CYCLE AGAINST THE WAVEFORM
+# The deck writes the supply current of the cell under test, which we
+# integrate here by the trapezoidal rule over the second period and over each
+# half, with window ends of our own. Every half keeps half of the leakage
+# that the deck removes. ngspice's meas integ uses Simpson's rule wherever
+# steps are equal, so on the same points the two differ by up to 0.0024 fJ
+# over the cells of FANOUT_CELLS at 1 and 21 fF. TOLERANCE allows twice that.
+# A falling half that ends a quarter period early moves we_aoi21_1 by 1.8 fJ.
+
+def supply_current(path):
+    """Time and supply current from the binary raw file the deck writes."""
+    header, body = path.read_bytes().split(b"Binary:\n", 1)
+    lines = header.decode().splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line)
+    variables = int(fields["No. Variables"])
+    points = int(fields["No. Points"])
+    start = lines.index("Variables:") + 1
+    names = [line.split()[1] for line in lines[start:start + variables]]
+    assert fields["Flags"].strip() == "real" and names == ["time", "i(vcut)"], f"{path}: {fields['Flags']} {names}"
+    values = np.frombuffer(body, np.float64, variables * points).reshape(points, variables)
+    return values[:, 0], values[:, 1]
+
+
+def drawn(time, current, start, stop):
+    """Energy drawn from VDD between start and stop, in fJ."""
+    assert time[0] <= start and time[-1] >= stop
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return -VDD * np.trapezoid(np.interp(points, time, current), points) * 1e15
+
+
+def test_cycle_against_waveform(loaded):
+    for result, folder in loaded:
+        time, current = supply_current(folder / WAVEFORM)
+        spans = {"cycle": (PERIOD, 2 * PERIOD), "rise": (PERIOD, 1.5 * PERIOD), "fall": (1.5 * PERIOD, 2 * PERIOD)}
+        shares = {"cycle": 1, "rise": 0.5, "fall": 0.5}
+        for name, (start, stop) in spans.items():
+            figure = getattr(result, name) + shares[name] * result.leak
+            expected = drawn(time, current, start, stop)
+            assert figure == pytest.approx(expected, abs=TOLERANCE), (
+                f"{result.cell}: {name} energy {figure:.4f} fJ with its leakage, against {expected:.4f} fJ "
+                f"from the supply current over {start * 1e9:g} to {stop * 1e9:g} ns")
         assert result.rise > 0
+
+
+# Leakage is the mean of the quiet currents over the last 1 ns before each
+# input edge, drawn for a whole period. The two integrals agree to 0.0001 fJ.
+def test_leakage_against_waveform(loaded):
+    for result, folder in loaded:
+        time, current = supply_current(folder / WAVEFORM)
+        quiet = [drawn(time, current, edge - 1e-9, edge) for edge in (1.25 * PERIOD, 1.75 * PERIOD)]
+        expected = sum(quiet) / 2 * PERIOD / 1e-9
+        assert result.leak == pytest.approx(expected, abs=LEAK_TOLERANCE), (
+            f"{result.cell}: leakage {result.leak:.4f} fJ, against {expected:.4f} fJ from the quiet supply current")
 
 
 # STUB BENCH

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from wellsized import verilog
+from wellsized.characterise import flow
 from wellsized.verilog import VerilogError
 
 ROOT = verilog.ROOT
@@ -18,7 +19,8 @@ PATH_LINE = re.compile(r"^        \((\w+) => Y\) = \(([^,()]+), ([^,()]+)\);$", 
 # fixture_tt_025C_1v80.lib is a written fixture, not characterised. Every table
 # entry in it is unique and reads 0.CAKRL00: cell C, arc A (related pin in
 # Liberty order), table kind K (1 cell_rise, 3 cell_fall), row R and column L,
-# all counted from 1.
+# all counted from 1. Its axes are the ones the writer accepts: the
+# characteriser's slews, and loads that end at the output's max_capacitance.
 
 CELLS = {                           # number in the fixture, inputs in Liberty order, Liberty function
     "we_nand2_1": (1, ("A", "B"), lambda a, b: not (a and b)),
@@ -233,7 +235,7 @@ def test_missing_cell_fall(tmp_path):
 
     with pytest.raises(VerilogError) as caught:
         verilog.write(path, tmp_path / "out")
-    assert str(caught.value).endswith(": we_nand2_1: timing group with no cell_fall tables, expected one")
+    assert str(caught.value).endswith(": we_nand2_1: B to Y: timing group with no cell_fall tables, expected one")
     assert line_of(path, str(caught.value)) == "timing () {"
     assert not (tmp_path / "out").exists()
 
@@ -272,6 +274,149 @@ def test_template_variables_swapped(tmp_path):
     path = edited(tmp_path, old, swapped)
     with pytest.raises(VerilogError, match="template del_1_7_7 has variables"):
         verilog.write(path, tmp_path / "out")
+
+
+# TABLE AXES AND ENTRIES
+
+SLEW_AXIS = "0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000"
+LOAD_AXIS = "0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677"
+TABLE_INDENT = " " * 20
+FIRST_RISE = (f'index_1("{SLEW_AXIS}");\n{TABLE_INDENT}index_2("{LOAD_AXIS}");\n'
+              f'{TABLE_INDENT}values("0.1111100')          # cell_rise of we_nand2_1, A to Y
+
+
+def without_lines(tmp_path, source, *names):
+    lines = source.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.strip().startswith(names)]
+    assert len(kept) < len(lines)
+    path = tmp_path / "edited.lib"
+    path.write_text("".join(kept))
+    return path
+
+
+def refusal(path, tmp_path):
+    with pytest.raises(VerilogError) as caught:
+        verilog.write(path, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+    return str(caught.value)
+
+
+def test_fixture_axes_are_the_characterisers():
+    assert SLEW_AXIS == ", ".join(f"{slew:.7f}" for slew in flow.SLEWS)
+    assert FIXTURE.read_text().count(FIRST_RISE) == 1
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("wellsized__*.lib")), ids=lambda path: path.stem)
+def test_committed_liberty_passes(tmp_path, path):
+    written = verilog.write(path, tmp_path)
+    assert sorted(target.name for target in written) == [
+        "we_aoi21_1.v", "we_nand2_1.v", "we_nor2_1.v", "we_oai21_1.v"]
+
+
+def test_no_index_lines(tmp_path):
+    path = without_lines(tmp_path, FIXTURE, "index_1", "index_2")
+    message = refusal(path, tmp_path)
+    assert message.endswith(": we_nand2_1: A to Y: cell_rise has no index_1"), message
+    assert line_of(path, message) == 'cell_rise ("del_1_7_7") {'
+
+
+def test_no_index_lines_on_the_command_line(tmp_path):
+    path = without_lines(tmp_path, verilog.LIBERTY, "index_1", "index_2")
+    result = subprocess.run([sys.executable, "-m", "wellsized.verilog", "--lib", str(path),
+                             "--out", str(tmp_path / "out")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert re.fullmatch(rf"wellsized.verilog: {re.escape(str(path))}:\d+: we_aoi21_1: A1 to Y: "
+                        rf"cell_rise has no index_1\n", result.stderr), result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_no_index_2_lines(tmp_path):
+    path = without_lines(tmp_path, FIXTURE, "index_2")
+    assert refusal(path, tmp_path).endswith(": we_nand2_1: A to Y: cell_rise has no index_2")
+
+
+def test_fourth_slew_in_every_table_of_one_cell(tmp_path):
+    head, cell, tail = FIXTURE.read_text().partition('cell ("we_aoi21_1")')
+    assert tail.count(", 0.1224745,") == 24
+    path = tmp_path / "edited.lib"
+    path.write_text(head + cell + tail.replace(", 0.1224745,", ", 0.1300000,"))
+    message = refusal(path, tmp_path)
+    assert message.endswith(": we_aoi21_1: A1 to Y: cell_rise index_1 has 0.1300000 ns as slew 4, "
+                            f"expected the characteriser's {flow.SLEWS[flow.MID]:.7f} ns"), message
+    assert line_of(path, message) == 'cell_rise ("del_1_7_7") {'
+
+
+AXES = {
+    "no index_1": (f'index_1("{SLEW_AXIS}");\n{TABLE_INDENT}', "", "has no index_1"),
+    "no index_2": (f'index_2("{LOAD_AXIS}");\n{TABLE_INDENT}', "", "has no index_2"),
+    "six slews": (", 1.5000000", "", f"index_1 is not 7 numbers ({SLEW_AXIS.removesuffix(', 1.5000000')})"),
+    "eight loads": (", 0.0741677", ", 0.0741677, 0.0800000", f"index_2 is not 7 numbers ({LOAD_AXIS}, 0.0800000)"),
+    "load not a number": ("0.0060897", "abc", f"index_2 is not 7 numbers ({LOAD_AXIS.replace('0.0060897', 'abc')})"),
+    "slews out of order": ("0.0230506, 0.0531329", "0.0531329, 0.0230506", "index_1 does not increase"),
+    "loads repeat": ("0.0011504", "0.0005000", "index_2 does not increase"),
+    "fourth slew": ("0.1224745", "0.1225000", "index_1 has 0.1225000 ns as slew 4, expected the characteriser's"),
+    "last load": (", 0.0741677", ", 0.0741000", "index_2 ends at 0.0741000 pF, "
+                                                   "expected the output's max_capacitance 0.0741677 pF"),
+}
+
+
+@pytest.mark.parametrize("case", AXES)
+def test_bad_axis(tmp_path, case):
+    old, new, phrase = AXES[case]
+    path = edited(tmp_path, FIRST_RISE, FIRST_RISE.replace(old, new, 1))
+    message = refusal(path, tmp_path)
+    assert f": we_nand2_1: A to Y: cell_rise {phrase}" in message
+    assert line_of(path, message) == 'cell_rise ("del_1_7_7") {'
+
+
+def test_axes_agree_to_seven_places(tmp_path):
+    close = FIRST_RISE.replace("0.1224745", "0.12247454").replace("0.0741677", "0.07416766")
+    path = edited(tmp_path, FIRST_RISE, close)
+    verilog.write(path, tmp_path / "out", ["we_nand2_1"])
+
+
+def test_max_capacitance_differs_from_last_load(tmp_path):
+    old = 'function : "!(A&B)";\n            max_capacitance : 0.0741677;'
+    path = edited(tmp_path, old, old.replace("0.0741677", "0.0586000"))
+    assert refusal(path, tmp_path).endswith(": we_nand2_1: A to Y: cell_rise index_2 ends at 0.0741677 pF, "
+                                            "expected the output's max_capacitance 0.0586000 pF")
+
+
+def test_no_max_capacitance(tmp_path):
+    old = 'function : "!(A&B)";\n            max_capacitance : 0.0741677;'
+    path = edited(tmp_path, old, 'function : "!(A&B)";')
+    message = refusal(path, tmp_path)
+    assert message.endswith(": we_nand2_1: output Y has no max_capacitance that is a number")
+    assert line_of(path, message) == 'pin ("Y") {'
+
+
+# The copied entry in either table, and one that is not copied
+@pytest.mark.parametrize("kind, row, column", [
+    ("cell_rise", *verilog.SPECIFY_ENTRY),
+    ("cell_fall", *verilog.SPECIFY_ENTRY),
+    ("cell_rise", 6, 6),
+])
+@pytest.mark.parametrize("value", ["abc", "nan", "inf", "1e999"])
+def test_entry_not_a_number(tmp_path, kind, row, column, value):
+    path = edited(tmp_path, entry("we_nand2_1", 0, kind, row, column), value)
+    message = refusal(path, tmp_path)
+    assert message.endswith(f": we_nand2_1: A to Y: {kind} entry {value!r} at slew {row + 1}, load {column + 1} "
+                            "is not a finite number"), message
+    assert line_of(path, message) == f'{kind} ("del_1_7_7") {{'
+
+
+def test_copied_entry_is_written_as_it_stands(tmp_path):
+    path = edited(tmp_path, entry("we_nand2_1", 0, "cell_rise", *verilog.SPECIFY_ENTRY), "1.114e-01")
+    verilog.write(path, tmp_path / "out", ["we_nand2_1"])
+    fall = entry("we_nand2_1", 0, "cell_fall", *verilog.SPECIFY_ENTRY)
+    assert f"        (A => Y) = (1.114e-01, {fall});\n" in (tmp_path / "out" / "we_nand2_1.v").read_text()
+
+
+def test_copied_entry_negative(tmp_path):
+    path = edited(tmp_path, entry("we_nand2_1", 0, "cell_fall", *verilog.SPECIFY_ENTRY), "-0.1131400")
+    assert refusal(path, tmp_path).endswith(
+        ": we_nand2_1: A to Y: cell_fall entry '-0.1131400' is not a delay that Verilog can take as written")
 
 
 # ICARUS

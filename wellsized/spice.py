@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 
@@ -71,3 +72,93 @@ def models(table, label):
     if not path.is_file():
         raise SpiceError(f"{label}: SKY130 models not found at {path} (from PDK_ROOT and [kit] pdk, models)")
     return path
+
+
+# SESSIONS
+
+ERROR_LINE = re.compile(r"^\s*(error\b.*|.*\bfailed!|.*no such command.*|.*simulation\(s\) aborted.*|"
+                        r".*timestep too small.*)$", re.IGNORECASE | re.MULTILINE)
+END_MARK = "@@end"
+
+
+class Session:
+    """One ngspice process in pipe mode, which keeps its circuit and models between blocks of commands.
+
+    Each block's commands and output go to a log of its own. Fails, naming the
+    block's label and log, when ngspice ends, prints an error line, or prints
+    no value for a name in wanted.
+    """
+
+    def __init__(self, run_dir, label):
+        ngspice = shutil.which("ngspice")
+        if ngspice is None:
+            raise SpiceError(f"{label}: ngspice is not on PATH")
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.label = label
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen([ngspice, "-p"], cwd=self.run_dir, env=environment, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def block(self, commands, label, log, wanted=()):
+        log = Path(log)
+        log.parent.mkdir(parents=True, exist_ok=True)
+        lines = []
+
+        # A block's output can pass the pipe's buffer before ngspice has read
+        # every command, so the commands go in from a thread of their own.
+        def write():
+            try:
+                self.process.stdin.write("\n".join(list(commands) + [f"echo {END_MARK}"]) + "\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, OSError, ValueError):
+                pass
+
+        writer = threading.Thread(target=write, daemon=True)
+        writer.start()
+        while True:
+            line = self.process.stdout.readline()
+            if not line or line.strip() == END_MARK:
+                break
+            lines.append(line)
+        writer.join()
+        text = "".join(lines)
+        log.write_text("\n".join(commands) + "\n\n* OUTPUT\n" + text)
+        if not line:
+            status = self.process.wait()
+            raise SpiceError(f"{label}: ngspice exited with status {status}, see {log}")
+
+        failed = (re.search(r"^\s*(meas\b.*\bfailed!)\s*$", text, re.MULTILINE | re.IGNORECASE)
+                  or ERROR_LINE.search(text))
+        values = {}
+        for match in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.MULTILINE):
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+        missing = [key for key in wanted if key not in values]
+        if missing:
+            cause = f" ({failed.group(1).strip()})" if failed else ""
+            shown = ", ".join(missing[:6]) + (f" and {len(missing) - 6} more" if len(missing) > 6 else "")
+            raise SpiceError(f"{label}: ngspice printed no value for {shown}{cause}, see {log}")
+        if failed:
+            raise SpiceError(f"{label}: ngspice printed '{failed.group(1).strip()}', see {log}")
+        return values, log
+
+    def close(self):
+        """Ends the process; fails when it exits with a status other than zero."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+        self.process.stdout.read()
+        status = self.process.wait()
+        if status != 0:
+            raise SpiceError(f"{self.label}: ngspice exited with status {status} in {self.run_dir}")
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()

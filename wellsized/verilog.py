@@ -1,8 +1,11 @@
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .characterise.flow import MID, SLEWS
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / "wellsized__tt_025C_1v80.lib"
@@ -13,6 +16,7 @@ TABLE_SIZE = 7
 TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 NUMBER = re.compile(r"\d+(\.\d+)?([eE][-+]?\d+)?")   # a real that Verilog accepts as it stands
+REAL = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?")
 
 
 class VerilogError(Exception):
@@ -244,13 +248,30 @@ def expression(node, operand=False):
 
 # TIMING
 
-def delay(timing, kind, templates, path, cell):
+def finite(text):
+    return bool(REAL.fullmatch(text)) and math.isfinite(float(text))
+
+
+def axis(table, name, place, kind):
+    index = table.attribute(name)
+    if index is None:
+        raise VerilogError(f"{place}: {kind} has no {name}")
+    entries = [entry.strip() for entry in ",".join(index.values).split(",")]
+    if len(entries) != TABLE_SIZE or not all(finite(entry) for entry in entries):
+        raise VerilogError(f"{place}: {kind} {name} is not {TABLE_SIZE} numbers ({', '.join(entries)})")
+    values = [float(entry) for entry in entries]
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise VerilogError(f"{place}: {kind} {name} does not increase ({', '.join(entries)})")
+    return values
+
+
+def delay(timing, kind, templates, path, arc, capacitance):
     tables = timing.children(kind)
     if len(tables) != 1:
         count = "no" if not tables else len(tables)
-        raise VerilogError(f"{path}:{timing.line}: {cell}: timing group with {count} {kind} tables, expected one")
+        raise VerilogError(f"{path}:{timing.line}: {arc}: timing group with {count} {kind} tables, expected one")
     table = tables[0]
-    place = f"{path}:{table.line}: {cell}"
+    place = f"{path}:{table.line}: {arc}"
 
     template = templates.get(table.names[0] if table.names else None)
     if template is None:
@@ -261,17 +282,27 @@ def delay(timing, kind, templates, path, cell):
         raise VerilogError(f"{place}: {kind} template {template.names[0]} has variables {variables}, "
                            f"expected {TABLE_VARIABLES}")
 
-    for name in ("index_1", "index_2"):
-        index = table.attribute(name)
-        if index and len(index.values[0].split(",")) != TABLE_SIZE:
-            raise VerilogError(f"{place}: {kind} {name} has {len(index.values[0].split(','))} entries, "
-                               f"expected {TABLE_SIZE}")
+    # Axes are compared at the 7 places that the characteriser writes
+    slews = axis(table, "index_1", place, kind)
+    loads = axis(table, "index_2", place, kind)
+    if f"{slews[MID]:.7f}" != f"{SLEWS[MID]:.7f}":
+        raise VerilogError(f"{place}: {kind} index_1 has {slews[MID]:.7f} ns as slew {MID + 1}, "
+                           f"expected the characteriser's {SLEWS[MID]:.7f} ns")
+    if f"{loads[-1]:.7f}" != f"{capacitance:.7f}":
+        raise VerilogError(f"{place}: {kind} index_2 ends at {loads[-1]:.7f} pF, "
+                           f"expected the output's max_capacitance {capacitance:.7f} pF")
+
     values = table.attribute("values")
     rows = [[entry.strip() for entry in row.split(",")] for row in values.values] if values else []
     if len(rows) != TABLE_SIZE or any(len(row) != TABLE_SIZE for row in rows):
         shape = " + ".join(str(len(row)) for row in rows) or "no"
         raise VerilogError(f"{place}: {kind} is not {TABLE_SIZE} by {TABLE_SIZE} "
                            f"({len(rows)} rows, {shape} entries)")
+    for row_number, row in enumerate(rows, 1):
+        for column_number, value in enumerate(row, 1):
+            if not finite(value):
+                raise VerilogError(f"{place}: {kind} entry {value!r} at slew {row_number}, load {column_number} "
+                                   f"is not a finite number")
 
     row, column = SPECIFY_ENTRY
     value = rows[row][column]
@@ -281,6 +312,11 @@ def delay(timing, kind, templates, path, cell):
 
 
 def paths(cell, output, inputs, templates, path):
+    name = output.names[0]
+    capacitance = output.value("max_capacitance")
+    if capacitance is None or not finite(capacitance):
+        raise VerilogError(f"{path}:{output.line}: {cell}: output {name} has no max_capacitance that is a number")
+
     lines = []
     seen = set()
     for timing in output.children("timing"):
@@ -289,21 +325,22 @@ def paths(cell, output, inputs, templates, path):
         if pin is None:
             raise VerilogError(f"{where}: timing group without a related_pin")
         if pin not in inputs:
-            raise VerilogError(f"{where}: related_pin {pin!r} of a timing group on {output.names[0]} "
+            raise VerilogError(f"{where}: related_pin {pin!r} of a timing group on {name} "
                                f"is not an input pin")
         # Conditional arcs (several groups from one pin, each with a when)
         # are not written, so a second group from a pin is an error
         if pin in seen:
-            raise VerilogError(f"{where}: second timing group from {pin} to {output.names[0]}")
+            raise VerilogError(f"{where}: second timing group from {pin} to {name}")
         seen.add(pin)
         timing_type = timing.value("timing_type")
         if timing_type not in (None, "combinational"):
             raise VerilogError(f"{where}: timing_type {timing_type!r}, expected combinational")
-        rise = delay(timing, "cell_rise", templates, path, cell)
-        fall = delay(timing, "cell_fall", templates, path, cell)
-        lines.append(f"        ({pin} => {output.names[0]}) = ({rise}, {fall});")
+        arc = f"{cell}: {pin} to {name}"
+        rise = delay(timing, "cell_rise", templates, path, arc, float(capacitance))
+        fall = delay(timing, "cell_fall", templates, path, arc, float(capacitance))
+        lines.append(f"        ({pin} => {name}) = ({rise}, {fall});")
     if not lines:
-        raise VerilogError(f"{path}:{output.line}: {cell}: output {output.names[0]} has no timing groups")
+        raise VerilogError(f"{path}:{output.line}: {cell}: output {name} has no timing groups")
     return lines
 
 

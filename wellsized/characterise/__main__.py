@@ -49,7 +49,7 @@ def main(arguments=None):
         entries = []
         for name in names:
             arcs, leakage = results[corner.name, name]
-            entries.append((cells[name], arcs, leakage, flow.SLEWS, loads[name]))
+            entries.append((cells[name], arcs, leakage, flow.SLEWS, loads[corner.name, name]))
         target.write_text(liberty.library(corner, entries, GENERATOR))
         print(f"wrote {target}")
     print(f"characterised {len(names)} cells at {len(corners)} corners in {time.monotonic() - started:.0f} s "

@@ -7,6 +7,7 @@ TAIL = 0.01                         # ns past the second window, so that its end
 RAMP_SHARE = 0.6                    # of the full ramp between 20% and 80%, with slew_derate 1.0
 LOW, MID, HIGH = 0.2, 0.5, 0.8      # thresholds, share of VDD
 LEAKAGE_OPTIONS = "gmin=1e-15 abstol=1e-15"
+DEFAULT_OPTIONS = "gmin=1e-12 abstol=1e-12"   # ngspice's, for the transients
 
 
 @dataclass(frozen=True)
@@ -27,6 +28,7 @@ class Run:
     settle: float                   # ns, after each input ramp ends
     step: float                     # ns, largest time step
     switching: bool                 # Y follows the pin
+    warm: int = 0                   # full input cycles ahead of the measured one
 
     @property
     def ramp(self):
@@ -37,8 +39,12 @@ class Run:
         return self.ramp + self.settle
 
     @property
+    def begin(self):
+        return START + 2 * self.window * self.warm
+
+    @property
     def stop(self):
-        return START + 2 * self.window + TAIL
+        return self.begin + 2 * self.window + TAIL
 
 
 def node(pin):
@@ -59,7 +65,8 @@ def measures(run):
     return [f"{run.tag}_{name}" for name in names]
 
 
-def _run_block(cell, corner, run, rising_output):
+def run_block(corner, run, rising_output):
+    """Commands of one run, for a session that holds the cell's circuit."""
     vdd = corner.vdd
     ns = 1e-9
     tag = run.tag
@@ -68,41 +75,43 @@ def _run_block(cell, corner, run, rising_output):
     # Sources and load
     high = run.window - run.ramp
     lines.append(f"alter @{source(run.pin)}[pulse] = [ 0 {vdd} {START * ns:.6e} {run.ramp * ns:.6e} "
-                 f"{run.ramp * ns:.6e} {high * ns:.6e} 1 ]")
+                 f"{run.ramp * ns:.6e} {high * ns:.6e} {2 * run.window * ns:.6e} ]")
     for pin, level in run.side:
         value = vdd if level else 0
         lines.append(f"alter @{source(pin)}[pulse] = [ {value} {value} 0 1e-12 1e-12 1 2 ]")
     lines.append(f"alter cload {run.load * 1e-12:.6e}")
     lines.append(f"tran {run.step * ns:.4e} {run.stop * ns:.6e} 0 {run.step * ns:.4e}")
 
-    # Input and output edges
+    # Input and output edges of the measured cycle
     first = "rise" if rising_output else "fall"
     second = "fall" if rising_output else "rise"
     pin = node(run.pin)
-    end1 = START + run.window
-    end2 = START + 2 * run.window
+    count = run.warm + 1
+    begin = run.begin
+    end1 = begin + run.window
+    end2 = begin + 2 * run.window
     lines += [
-        f"meas tran {tag}_tin1 when v({pin})={MID * vdd} rise=1",
-        f"meas tran {tag}_tin2 when v({pin})={MID * vdd} fall=1",
+        f"meas tran {tag}_tin1 when v({pin})={MID * vdd} rise={count}",
+        f"meas tran {tag}_tin2 when v({pin})={MID * vdd} fall={count}",
     ]
     if run.switching:
         y = node(OUTPUT)
         lines += [
-            f"meas tran {tag}_tout1 when v({y})={MID * vdd} {first}=1",
-            f"meas tran {tag}_tlow1 when v({y})={LOW * vdd} {first}=1",
-            f"meas tran {tag}_thigh1 when v({y})={HIGH * vdd} {first}=1",
-            f"meas tran {tag}_tout2 when v({y})={MID * vdd} {second}=1",
-            f"meas tran {tag}_tlow2 when v({y})={LOW * vdd} {second}=1",
-            f"meas tran {tag}_thigh2 when v({y})={HIGH * vdd} {second}=1",
+            f"meas tran {tag}_tout1 when v({y})={MID * vdd} {first}={count}",
+            f"meas tran {tag}_tlow1 when v({y})={LOW * vdd} {first}={count}",
+            f"meas tran {tag}_thigh1 when v({y})={HIGH * vdd} {first}={count}",
+            f"meas tran {tag}_tout2 when v({y})={MID * vdd} {second}={count}",
+            f"meas tran {tag}_tlow2 when v({y})={LOW * vdd} {second}={count}",
+            f"meas tran {tag}_thigh2 when v({y})={HIGH * vdd} {second}={count}",
         ]
 
     # Supply energy, input charge and settling
     lines += [
-        f"meas tran {tag}_e1 integ i(vpwr) from={START * ns:.6e} to={end1 * ns:.6e}",
+        f"meas tran {tag}_e1 integ i(vpwr) from={begin * ns:.6e} to={end1 * ns:.6e}",
         f"meas tran {tag}_e2 integ i(vpwr) from={end1 * ns:.6e} to={end2 * ns:.6e}",
-        f"meas tran {tag}_q1 integ i({source(run.pin)}) from={START * ns:.6e} to={end1 * ns:.6e}",
+        f"meas tran {tag}_q1 integ i({source(run.pin)}) from={begin * ns:.6e} to={end1 * ns:.6e}",
         f"meas tran {tag}_q2 integ i({source(run.pin)}) from={end1 * ns:.6e} to={end2 * ns:.6e}",
-        f"meas tran {tag}_y0 find v({node(OUTPUT)}) at=0",
+        f"meas tran {tag}_y0 find v({node(OUTPUT)}) at={begin * ns:.6e}",
         f"meas tran {tag}_y1 find v({node(OUTPUT)}) at={end1 * ns:.6e}",
         f"meas tran {tag}_y2 find v({node(OUTPUT)}) at={end2 * ns:.6e}",
     ]
@@ -112,16 +121,7 @@ def _run_block(cell, corner, run, rising_output):
     return lines
 
 
-# DECKS
-
-def _header(cell, corner, models, title):
-    lines = [f"* {title}",
-             f'.lib "{models}" {corner.process}',
-             f'.include "{cell.netlist.resolve()}"',
-             f".temp {corner.temp}",
-             f"vpwr vpwr 0 {corner.vdd}"]
-    return lines
-
+# CIRCUIT AND LEAKAGE
 
 def _instance(cell):
     nets = []
@@ -135,41 +135,45 @@ def _instance(cell):
     return f"xcell {' '.join(nets)} {cell.name}"
 
 
-def transient(cell, corner, models, runs, rising_output, title):
-    """One deck for one ngspice process: every run in a .control loop, the models read once.
+def circuit(cell, corner, models, title):
+    """The circuit that a session sources once per cell: models, cell, a pulse source per input and the load.
 
     VPB shares the VPWR source and VNB is ground, so the supply current
     includes the well taps.
     """
-    lines = _header(cell, corner, models, title)
+    lines = [f"* {title}",
+             f'.lib "{models}" {corner.process}',
+             f'.include "{cell.netlist.resolve()}"',
+             f".temp {corner.temp}",
+             f"vpwr vpwr 0 {corner.vdd}"]
     for pin in cell.inputs:
         lines.append(f"{source(pin)} {node(pin)} 0 pulse(0 0 0 1e-12 1e-12 1 2)")
     lines.append(_instance(cell))
     lines.append(f"cload {node(OUTPUT)} 0 1e-15")
-    lines += [".control", "set num_threads=1"]
-    for run in runs:
-        lines += _run_block(cell, corner, run, rising_output)
-    lines += [".endc", ".end", ""]
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
-def leakage(cell, corner, models, states, title):
-    """DC operating points for every input state, at the low gmin and abstol that pA leakage needs."""
-    lines = _header(cell, corner, models, title)
-    lines.append(f".option {LEAKAGE_OPTIONS}")
-    for pin in cell.inputs:
-        lines.append(f"{source(pin)} {node(pin)} 0 0")
-    lines.append(_instance(cell))
-    lines += [".control", "set num_threads=1"]
+def load_commands(deck):
+    return ["set num_threads=1", f"source {deck}"]
+
+
+def leakage_block(corner, states):
+    """DC operating points for every input state, at the low gmin and abstol that pA leakage needs.
+
+    The transients after it run at ngspice's defaults, so the block restores them.
+    """
+    lines = [f"option {LEAKAGE_OPTIONS}"]
     for index, state in enumerate(states):
         for pin, level in state:
-            lines.append(f"alter {source(pin)} {corner.vdd if level else 0}")
+            value = corner.vdd if level else 0
+            lines.append(f"alter @{source(pin)}[pulse] = [ {value} {value} 0 1e-12 1e-12 1 2 ]")
         lines += ["op",
                   f"let leak{index} = -i(vpwr)",
                   f'echo "leak{index} = $&leak{index}"',
                   "destroy all"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    lines.append(f"option {DEFAULT_OPTIONS}")
+    return lines
 
 
 def leakage_names(states):

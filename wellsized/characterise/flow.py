@@ -1,6 +1,8 @@
+import itertools
 import math
 import os
 import shutil
+import threading
 import tomllib
 from concurrent import futures
 from dataclasses import dataclass
@@ -22,13 +24,13 @@ LIB_DIR = ROOT / "build" / "lib"
 SLEWS = tuple(round(0.01 * 150 ** (index / 6), 7) for index in range(7))    # ns, the kit's
 LOAD_FIRST = 0.0005                 # pF
 LOAD_COUNT = 7
-TARGET_SLEW = 1.5                   # ns, output slew at the largest load at tt
+TARGET_SLEW = 1.5                   # ns, output slew at the largest load, at every corner
 CALIBRATION_LOADS = (0.01, 0.04)    # pF
 MID = 3                             # index of the mid-table point, on both axes
 SETTLE_FIXED = 0.5                  # ns after the input ramp, and SETTLE_SLEWS expected output slews
 SETTLE_SLEWS = 7
-SLOW_CORNER = 2.0                   # output slew at a corner other than tt, as a multiple of tt's
-CALIBRATION_SLEW_PER_PF = 40.0      # ns, an output slew per load above any cell's at tt
+CALIBRATION_SLEW_PER_PF = 40.0      # ns, an output slew per load above any cell's at any corner
+QUIET_WARM = 1                      # full input cycles ahead of a measured quiet cycle
 STEP_SHARE = 1 / 40                 # of the input ramp, as the largest time step
 STEP_MIN, STEP_MAX = 2e-4, 5e-3     # ns
 
@@ -38,11 +40,11 @@ class CharacteriseError(Exception):
 
 
 @dataclass(frozen=True)
-class Job:
-    label: str
-    folder: Path
-    deck: str
-    wanted: tuple
+class Item:
+    corner: Corner
+    cell: object                    # CellModel
+    arc: object                     # Arc
+    transients: int                 # estimated, with the cell's load runs on its first arc
 
 
 @dataclass
@@ -69,13 +71,9 @@ def corners(path=LIMITS):
                  for entry in table.get("corner", [])]
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise CharacteriseError(f"{path}: corners cannot be read ({error})") from None
-    if not any(corner.process == "tt" for corner in found):
-        raise CharacteriseError(f"{path}: no [[corner]] with process tt, which sets the loads")
+    if not found:
+        raise CharacteriseError(f"{path}: no [[corner]]")
     return found
-
-
-def typical(corner_list):
-    return next(corner for corner in corner_list if corner.process == "tt")
 
 
 def loads(largest):
@@ -103,78 +101,90 @@ def largest_load(fits):
     return largest
 
 
-def timing(slew, load, largest, corner):
+def timing(slew, load, largest):
     """Settling time and largest time step of a run, in ns.
 
     The settling time follows the output slew expected. The step follows the
     input ramp only, and ngspice shortens its steps on the output edge by itself.
     """
-    scale = 1.0 if corner.process == "tt" else SLOW_CORNER
     if largest is None:
         expected = CALIBRATION_SLEW_PER_PF * load
     else:
-        expected = TARGET_SLEW * scale * load / largest
+        expected = TARGET_SLEW * load / largest
     ramp = slew / decks.RAMP_SHARE
     step = min(STEP_MAX, max(STEP_MIN, ramp * STEP_SHARE))
     return SETTLE_FIXED + SETTLE_SLEWS * expected, step
 
 
-def switching_run(tag, pin, state, slew, load, largest, corner):
-    return Run(tag, pin, state, slew, load, *timing(slew, load, largest, corner), True)
+def switching_run(tag, pin, state, slew, load, largest):
+    return Run(tag, pin, state, slew, load, *timing(slew, load, largest), True)
 
 
-def quiet_run(tag, pin, state, slew, load, corner):
-    """Y holds, so only the input ramp needs resolving."""
-    return Run(tag, pin, state, slew, load, SETTLE_FIXED, timing(slew, 0, 1, corner)[1], False)
+def quiet_run(tag, pin, state, slew, load):
+    """Y holds, so only the input ramp needs resolving.
+
+    The measured cycle follows a full toggle of the same input, because a
+    node cut off by the side state keeps the charge that the last edge left.
+    """
+    return Run(tag, pin, state, slew, load, SETTLE_FIXED, timing(slew, 0, 1)[1], False, QUIET_WARM)
 
 
-# JOBS
+# SESSION BLOCKS
 
-def run_job(job):
+def _results(session, label, log, cell, corner, runs, rising_output, leakage):
+    """Every run in one block of the session, measured."""
+    lines = [line for run in runs for line in decks.run_block(corner, run, rising_output)]
+    wanted = tuple(name for run in runs for name in decks.measures(run))
     try:
-        values, log = spice.run(job.deck, job.folder, "deck.sp", None, job.label, job.wanted)
+        values, log = session.block(lines, label, log, wanted)
     except spice.SpiceError as error:
         raise CharacteriseError(str(error)) from None
-    bad = [name for name in job.wanted if not math.isfinite(values[name])]
+    bad = [name for name in wanted if not math.isfinite(values[name])]
     if bad:
-        raise CharacteriseError(f"{job.label}: ngspice printed no finite value for {', '.join(bad[:3])}, "
-                                f"see {log}")
-    return values, log
-
-
-def _transient_job(cell, corner, models, folder, label, runs, rising_output):
-    deck = decks.transient(cell, corner, models, runs, rising_output, label)
-    wanted = tuple(name for run in runs for name in decks.measures(run))
-    return Job(label, folder, deck, wanted)
-
-
-def _results(job, cell, corner, runs, rising_output, leakage):
-    values, log = run_job(job)
+        raise CharacteriseError(f"{label}: ngspice printed no finite value for {', '.join(bad[:3])}, see {log}")
     try:
         return {run.tag: measure.result(run, cell, corner, values, rising_output, leakage, log) for run in runs}
     except measure.MeasureError as error:
+        raise CharacteriseError(f"{label}: {error}") from None
+
+
+def leakage(session, cell, corner, char_dir):
+    states = cell.input_states()
+    label = f"{cell.name} leakage, {corner.name}"
+    log = Path(char_dir) / corner.name / cell.name / "leakage.log"
+    names = decks.leakage_names(states)
+    try:
+        values, log = session.block(decks.leakage_block(corner, states), label, log, names)
+    except spice.SpiceError as error:
         raise CharacteriseError(str(error)) from None
+    found = {}
+    for state, name in zip(states, names):
+        power = values[name] * corner.vdd / 1e-9       # nW
+        if not power > 0:
+            raise CharacteriseError(f"{label}: leakage {power:.4g} nW in state {cell_models.when(state)}, "
+                                    f"which must be positive, see {log}")
+        found[tuple(sorted(state))] = power
+    return found
 
 
-def calibrate(cell, corner, models, leakage, char_dir):
-    """Loads of one cell: output slews at two loads, every arc and side state, at tt."""
+def calibrate(session, cell, corner, leakage, char_dir):
+    """Largest load of one cell at one corner: output slews at two loads, every arc and side state."""
     runs = []
     arcs = cell.arcs()
     for arc in arcs:
         for number, state in enumerate(arc.states):
             for index, load in enumerate(CALIBRATION_LOADS):
                 tag = f"{arc.pin.lower()}_s{number}_c{index}"
-                runs.append(switching_run(tag, arc.pin, state, SLEWS[MID], load, None, corner))
+                runs.append(switching_run(tag, arc.pin, state, SLEWS[MID], load, None))
 
-    # Every arc of one cell shares the unate sense here, so one deck serves.
+    # Every arc of one cell shares the unate sense here, so one block serves.
     senses = {arc.rising_output for arc in arcs}
     if len(senses) != 1:
         raise CharacteriseError(f"{cell.name}: arcs of both senses, which the load calibration does not handle")
     rising_output = senses.pop()
     label = f"{cell.name} loads, {corner.name}"
-    job = _transient_job(cell, corner, models, Path(char_dir) / corner.name / cell.name / "loads", label,
-                         runs, rising_output)
-    results = _results(job, cell, corner, runs, rising_output, leakage)
+    log = Path(char_dir) / corner.name / cell.name / "loads.log"
+    results = _results(session, label, log, cell, corner, runs, rising_output, leakage)
 
     fits = []
     for arc in arcs:
@@ -189,19 +199,19 @@ def calibrate(cell, corner, models, leakage, char_dir):
         raise CharacteriseError(f"{cell.name} {corner.name}: {error}") from None
 
 
-def characterise_arc(cell, arc, corner, models, load_index, leakage, char_dir):
+def characterise_arc(session, cell, arc, corner, load_index, leakage, char_dir):
     """Slowest side state at the mid point, then the full table for it."""
     largest = load_index[-1]
     folder = Path(char_dir) / corner.name / cell.name / arc.pin
     label = f"{cell.name} {arc.pin} to {cell_models.OUTPUT}, {corner.name}"
+
     # Side states at the mid point
     compared = {"rise": {}, "fall": {}}
     if len(arc.states) > 1:
-        runs = [switching_run(f"s{number}", arc.pin, state, SLEWS[MID], load_index[MID], largest, corner)
+        runs = [switching_run(f"s{number}", arc.pin, state, SLEWS[MID], load_index[MID], largest)
                 for number, state in enumerate(arc.states)]
-        job = _transient_job(cell, corner, models, folder / "states", label + ", side states", runs,
-                             arc.rising_output)
-        results = _results(job, cell, corner, runs, arc.rising_output, leakage)
+        results = _results(session, label + ", side states", folder / "states.log", cell, corner, runs,
+                           arc.rising_output, leakage)
         for number, state in enumerate(arc.states):
             for edge in ("rise", "fall"):
                 compared[edge][state] = results[f"s{number}"].edges[edge].delay
@@ -215,13 +225,13 @@ def characterise_arc(cell, arc, corner, models, load_index, leakage, char_dir):
     for number, state in enumerate(swept):
         for row, slew in enumerate(SLEWS):
             for column, load in enumerate(load_index):
-                runs.append(switching_run(f"s{number}_{row}_{column}", arc.pin, state, slew, load, largest, corner))
+                runs.append(switching_run(f"s{number}_{row}_{column}", arc.pin, state, slew, load, largest))
     quiet = []
     for number, state in enumerate(arc.quiet):
         for row, slew in enumerate(SLEWS):
-            quiet.append(quiet_run(f"q{number}_{row}", arc.pin, state, slew, load_index[0], corner))
-    job = _transient_job(cell, corner, models, folder, label, runs + quiet, arc.rising_output)
-    results = _results(job, cell, corner, runs + quiet, arc.rising_output, leakage)
+            quiet.append(quiet_run(f"q{number}_{row}", arc.pin, state, slew, load_index[0]))
+    results = _results(session, label, folder / "table.log", cell, corner, runs + quiet, arc.rising_output,
+                       leakage)
 
     tables = ArcTables(arc.pin, arc.rising_output, chosen, compared, {}, {}, None, {})
     for edge, state in chosen.items():
@@ -248,37 +258,118 @@ def characterise_arc(cell, arc, corner, models, load_index, leakage, char_dir):
     return tables
 
 
-def leakage(cell, corner, models, char_dir):
-    states = cell.input_states()
-    label = f"{cell.name} leakage, {corner.name}"
-    deck = decks.leakage(cell, corner, models, states, label)
-    job = Job(label, Path(char_dir) / corner.name / cell.name / "leakage", deck, tuple(decks.leakage_names(states)))
-    values, log = run_job(job)
-    found = {}
-    for state, name in zip(states, decks.leakage_names(states)):
-        power = values[name] * corner.vdd / 1e-9       # nW
-        if not power > 0:
-            raise CharacteriseError(f"{label}: leakage {power:.4g} nW in state {cell_models.when(state)}, "
-                                    f"which must be positive, see {log}")
-        found[tuple(sorted(state))] = power
-    return found
+# QUEUES
+
+def transients(cell, arc, first):
+    """Transients of one arc, before its side states are known, with the cell's load runs on its first arc."""
+    count = len(arc.states) if len(arc.states) > 1 else 0
+    count += len(SLEWS) * LOAD_COUNT + len(SLEWS) * len(arc.quiet)
+    if first:
+        count += len(CALIBRATION_LOADS) * sum(len(other.states) for other in cell.arcs())
+    return count
+
+
+def queues(items, count):
+    """Items cut into at most count runs of neighbours with near-equal transients.
+
+    Neighbours share a cell, so each queue loads the models once per cell it holds.
+    """
+    count = max(1, min(count, len(items)))
+    total = sum(item.transients for item in items)
+    reached = list(itertools.accumulate(item.transients for item in items))
+    cuts = [0]
+    for number in range(1, count):
+        target = total * number / count
+        candidates = range(cuts[-1] + 1, len(items) - (count - number) + 1)
+        cuts.append(min(candidates, key=lambda cut: abs(reached[cut - 1] - target)))
+    cuts.append(len(items))
+    return [items[start:end] for start, end in zip(cuts, cuts[1:])]
+
+
+class Shared:
+    """Leakage and loads of each cell and corner, made once by the first queue that needs them."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.locks = {}
+        self.found = {}
+
+    def get(self, key, make):
+        with self.lock:
+            key_lock = self.locks.setdefault(key, threading.Lock())
+        with key_lock:
+            if key not in self.found:
+                self.found[key] = make()
+            return self.found[key]
+
+
+class Worker:
+    """One queue, run by one ngspice session per corner that it holds."""
+
+    def __init__(self, number, queue, models, char_dir, shared):
+        self.number = number
+        self.queue = queue
+        self.models = models
+        self.char_dir = Path(char_dir)
+        self.shared = shared
+        self.session = None
+        self.stopped = threading.Event()
+
+    def stop(self):
+        self.stopped.set()
+        session = self.session
+        if session is not None:
+            session.kill()
+
+    def run(self):
+        found = {}
+        for corner, group in itertools.groupby(self.queue, key=lambda item: item.corner):
+            folder = self.char_dir / corner.name / f"worker{self.number}"
+            try:
+                self.session = spice.Session(folder, f"worker {self.number}, {corner.name}")
+            except spice.SpiceError as error:
+                raise CharacteriseError(str(error)) from None
+            try:
+                loaded = None
+                for item in group:
+                    if self.stopped.is_set():
+                        return found
+                    cell = item.cell
+                    if cell.name != loaded:
+                        self._load(folder, cell, corner)
+                        loaded = cell.name
+                    leaks, load_index = self.shared.get((corner.name, cell.name),
+                                                        lambda: self._prelude(cell, corner))
+                    found[corner.name, cell.name, item.arc.pin] = characterise_arc(
+                        self.session, cell, item.arc, corner, load_index, leaks, self.char_dir)
+                self.session.close()
+            except spice.SpiceError as error:
+                raise CharacteriseError(str(error)) from None
+            finally:
+                self.session.kill()
+        return found
+
+    def _load(self, folder, cell, corner):
+        label = f"{cell.name} circuit, {corner.name}"
+        deck = folder / f"{cell.name}.sp"
+        folder.mkdir(parents=True, exist_ok=True)
+        deck.write_text(decks.circuit(cell, corner, self.models, label))
+        try:
+            self.session.block(decks.load_commands(deck.name), label, folder / f"{cell.name}.log")
+        except spice.SpiceError as error:
+            raise CharacteriseError(str(error)) from None
+
+    def _prelude(self, cell, corner):
+        # Leakage first, because every energy figure subtracts it
+        leaks = leakage(self.session, cell, corner, self.char_dir)
+        largest = calibrate(self.session, cell, corner, leaks, self.char_dir)
+        return leaks, loads(largest)
 
 
 # POOL
 
 def workers():
     return max(1, len(os.sched_getaffinity(0)))
-
-
-def _gather(tasks):
-    """Results of every task, or the first error, with the tasks not yet started cancelled."""
-    done, waiting = futures.wait(tasks, return_when=futures.FIRST_EXCEPTION)
-    for task in done:
-        if task.exception() is not None:
-            for other in waiting:
-                other.cancel()
-            raise task.exception()
-    return {tasks[task]: task.result() for task in tasks}
 
 
 def characterise(names, corner_list, extracted=EXTRACTED, lef_dir=LEF_DIR, char_dir=CHAR_DIR, jobs=None):
@@ -294,30 +385,34 @@ def characterise(names, corner_list, extracted=EXTRACTED, lef_dir=LEF_DIR, char_
     char_dir = Path(char_dir)
     if char_dir.exists():
         shutil.rmtree(char_dir)
-    tt = typical(corner_list)
 
-    with futures.ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
-        # Leakage first, because every energy figure subtracts it
-        tasks = {pool.submit(leakage, cell, corner, models, char_dir): (corner.name, cell.name)
-                 for corner in corner_list for cell in models_by_cell.values()}
-        leaks = _gather(tasks)
+    items = []
+    for corner in corner_list:
+        for name in names:
+            cell = models_by_cell[name]
+            for number, arc in enumerate(cell.arcs()):
+                items.append(Item(corner, cell, arc, transients(cell, arc, number == 0)))
+    shared = Shared()
+    crew = [Worker(number, queue, models, char_dir, shared)
+            for number, queue in enumerate(queues(items, jobs or workers()))]
 
-        tasks = {pool.submit(calibrate, cell, tt, models, leaks[tt.name, name], char_dir): name
-                 for name, cell in models_by_cell.items()}
-        largest = _gather(tasks)
-        load_index = {name: loads(largest[name]) for name in names}
+    with futures.ThreadPoolExecutor(max_workers=len(crew)) as pool:
+        tasks = [pool.submit(worker.run) for worker in crew]
+        futures.wait(tasks, return_when=futures.FIRST_EXCEPTION)
+        failed = [task for task in tasks if task.done() and task.exception() is not None]
+        if failed:
+            for worker in crew:
+                worker.stop()
+            raise failed[0].exception()
+        found = {}
+        for task in tasks:
+            found.update(task.result())
 
-        # Arcs with side states to compare take longest, so they start first.
-        order = sorted(((corner, cell, arc) for corner in corner_list for cell in models_by_cell.values()
-                        for arc in cell.arcs()), key=lambda item: -len(item[2].states))
-        tasks = {pool.submit(characterise_arc, cell, arc, corner, models, load_index[cell.name],
-                             leaks[corner.name, cell.name], char_dir): (corner.name, cell.name, arc.pin)
-                 for corner, cell, arc in order}
-        found = _gather(tasks)
-
+    load_index = {}
     results = {}
     for corner in corner_list:
         for name in names:
+            leaks, load_index[corner.name, name] = shared.found[corner.name, name]
             arcs = [found[corner.name, name, arc.pin] for arc in models_by_cell[name].arcs()]
-            results[corner.name, name] = (arcs, leaks[corner.name, name])
+            results[corner.name, name] = (arcs, leaks)
     return models_by_cell, load_index, results

@@ -3,7 +3,8 @@ library ("fixture_tt_025C_1v80") {
        Every table entry 0.CAKRL00 is unique: cell C (1 we_nand2_1, 2 we_aoi21_1),
        arc or pin A in Liberty order, table kind K (1 cell_rise, 2 rise_transition,
        3 cell_fall, 4 fall_transition, 5 rise_power, 6 fall_power, 7 and 8 input
-       rise and fall power), row R and column L from 1. */
+       rise and fall power), row R and column L from 1. The slew axis is the
+       characteriser's, and the load axis ends at the output's max_capacitance. */
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -80,11 +81,11 @@ library ("fixture_tt_025C_1v80") {
             direction : "input";
             internal_power () {
                 fall_power ("power_inputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     values("0.1180100, 0.1180200, 0.1180300, 0.1180400, 0.1180500, 0.1180600, 0.1180700");
                 }
                 rise_power ("power_inputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     values("0.1170100, 0.1170200, 0.1170300, 0.1170400, 0.1170500, 0.1170600, 0.1170700");
                 }
             }
@@ -97,11 +98,11 @@ library ("fixture_tt_025C_1v80") {
             direction : "input";
             internal_power () {
                 fall_power ("power_inputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     values("0.1280100, 0.1280200, 0.1280300, 0.1280400, 0.1280500, 0.1280600, 0.1280700");
                 }
                 rise_power ("power_inputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     values("0.1270100, 0.1270200, 0.1270300, 0.1270400, 0.1270500, 0.1270600, 0.1270700");
                 }
             }
@@ -112,10 +113,11 @@ library ("fixture_tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "!(A&B)";
+            max_capacitance : 0.0741677;
             internal_power () {
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.1151100, 0.1151200, 0.1151300, 0.1151400, 0.1151500, 0.1151600, 0.1151700", \
                         "0.1152100, 0.1152200, 0.1152300, 0.1152400, 0.1152500, 0.1152600, 0.1152700", \
@@ -126,7 +128,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.1157100, 0.1157200, 0.1157300, 0.1157400, 0.1157500, 0.1157600, 0.1157700");
                 }
                 fall_power ("power_outputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.1161100, 0.1161200, 0.1161300, 0.1161400, 0.1161500, 0.1161600, 0.1161700", \
                         "0.1162100, 0.1162200, 0.1162300, 0.1162400, 0.1162500, 0.1162600, 0.1162700", \
@@ -140,7 +142,7 @@ library ("fixture_tt_025C_1v80") {
             internal_power () {
                 related_pin : "B";
                 rise_power ("power_outputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.1251100, 0.1251200, 0.1251300, 0.1251400, 0.1251500, 0.1251600, 0.1251700", \
                         "0.1252100, 0.1252200, 0.1252300, 0.1252400, 0.1252500, 0.1252600, 0.1252700", \
@@ -151,7 +153,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.1257100, 0.1257200, 0.1257300, 0.1257400, 0.1257500, 0.1257600, 0.1257700");
                 }
                 fall_power ("power_outputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.1261100, 0.1261200, 0.1261300, 0.1261400, 0.1261500, 0.1261600, 0.1261700", \
                         "0.1262100, 0.1262200, 0.1262300, 0.1262400, 0.1262500, 0.1262600, 0.1262700", \
@@ -167,7 +169,7 @@ library ("fixture_tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.1111100, 0.1111200, 0.1111300, 0.1111400, 0.1111500, 0.1111600, 0.1111700", \
                         "0.1112100, 0.1112200, 0.1112300, 0.1112400, 0.1112500, 0.1112600, 0.1112700", \
@@ -178,7 +180,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.1117100, 0.1117200, 0.1117300, 0.1117400, 0.1117500, 0.1117600, 0.1117700");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.1121100, 0.1121200, 0.1121300, 0.1121400, 0.1121500, 0.1121600, 0.1121700", \
                         "0.1122100, 0.1122200, 0.1122300, 0.1122400, 0.1122500, 0.1122600, 0.1122700", \
@@ -189,7 +191,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.1127100, 0.1127200, 0.1127300, 0.1127400, 0.1127500, 0.1127600, 0.1127700");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.1131100, 0.1131200, 0.1131300, 0.1131400, 0.1131500, 0.1131600, 0.1131700", \
                         "0.1132100, 0.1132200, 0.1132300, 0.1132400, 0.1132500, 0.1132600, 0.1132700", \
@@ -200,7 +202,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.1137100, 0.1137200, 0.1137300, 0.1137400, 0.1137500, 0.1137600, 0.1137700");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.1141100, 0.1141200, 0.1141300, 0.1141400, 0.1141500, 0.1141600, 0.1141700", \
                         "0.1142100, 0.1142200, 0.1142300, 0.1142400, 0.1142500, 0.1142600, 0.1142700", \
@@ -216,7 +218,7 @@ library ("fixture_tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.1211100, 0.1211200, 0.1211300, 0.1211400, 0.1211500, 0.1211600, 0.1211700", \
                         "0.1212100, 0.1212200, 0.1212300, 0.1212400, 0.1212500, 0.1212600, 0.1212700", \
@@ -227,7 +229,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.1217100, 0.1217200, 0.1217300, 0.1217400, 0.1217500, 0.1217600, 0.1217700");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.1221100, 0.1221200, 0.1221300, 0.1221400, 0.1221500, 0.1221600, 0.1221700", \
                         "0.1222100, 0.1222200, 0.1222300, 0.1222400, 0.1222500, 0.1222600, 0.1222700", \
@@ -238,7 +240,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.1227100, 0.1227200, 0.1227300, 0.1227400, 0.1227500, 0.1227600, 0.1227700");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.1231100, 0.1231200, 0.1231300, 0.1231400, 0.1231500, 0.1231600, 0.1231700", \
                         "0.1232100, 0.1232200, 0.1232300, 0.1232400, 0.1232500, 0.1232600, 0.1232700", \
@@ -249,7 +251,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.1237100, 0.1237200, 0.1237300, 0.1237400, 0.1237500, 0.1237600, 0.1237700");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.1241100, 0.1241200, 0.1241300, 0.1241400, 0.1241500, 0.1241600, 0.1241700", \
                         "0.1242100, 0.1242200, 0.1242300, 0.1242400, 0.1242500, 0.1242600, 0.1242700", \
@@ -322,11 +324,11 @@ library ("fixture_tt_025C_1v80") {
             direction : "input";
             internal_power () {
                 fall_power ("power_inputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     values("0.2180100, 0.2180200, 0.2180300, 0.2180400, 0.2180500, 0.2180600, 0.2180700");
                 }
                 rise_power ("power_inputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     values("0.2170100, 0.2170200, 0.2170300, 0.2170400, 0.2170500, 0.2170600, 0.2170700");
                 }
             }
@@ -339,11 +341,11 @@ library ("fixture_tt_025C_1v80") {
             direction : "input";
             internal_power () {
                 fall_power ("power_inputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     values("0.2280100, 0.2280200, 0.2280300, 0.2280400, 0.2280500, 0.2280600, 0.2280700");
                 }
                 rise_power ("power_inputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     values("0.2270100, 0.2270200, 0.2270300, 0.2270400, 0.2270500, 0.2270600, 0.2270700");
                 }
             }
@@ -356,11 +358,11 @@ library ("fixture_tt_025C_1v80") {
             direction : "input";
             internal_power () {
                 fall_power ("power_inputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     values("0.2380100, 0.2380200, 0.2380300, 0.2380400, 0.2380500, 0.2380600, 0.2380700");
                 }
                 rise_power ("power_inputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     values("0.2370100, 0.2370200, 0.2370300, 0.2370400, 0.2370500, 0.2370600, 0.2370700");
                 }
             }
@@ -371,9 +373,10 @@ library ("fixture_tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "!((A2&A1)|B1)";
+            max_capacitance : 0.0741677;
             internal_power () {
                 fall_power ("power_outputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2161100, 0.2161200, 0.2161300, 0.2161400, 0.2161500, 0.2161600, 0.2161700", \
                         "0.2162100, 0.2162200, 0.2162300, 0.2162400, 0.2162500, 0.2162600, 0.2162700", \
@@ -385,7 +388,7 @@ library ("fixture_tt_025C_1v80") {
                 }
                 related_pin : "A1";
                 rise_power ("power_outputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2151100, 0.2151200, 0.2151300, 0.2151400, 0.2151500, 0.2151600, 0.2151700", \
                         "0.2152100, 0.2152200, 0.2152300, 0.2152400, 0.2152500, 0.2152600, 0.2152700", \
@@ -398,7 +401,7 @@ library ("fixture_tt_025C_1v80") {
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2261100, 0.2261200, 0.2261300, 0.2261400, 0.2261500, 0.2261600, 0.2261700", \
                         "0.2262100, 0.2262200, 0.2262300, 0.2262400, 0.2262500, 0.2262600, 0.2262700", \
@@ -410,7 +413,7 @@ library ("fixture_tt_025C_1v80") {
                 }
                 related_pin : "A2";
                 rise_power ("power_outputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2251100, 0.2251200, 0.2251300, 0.2251400, 0.2251500, 0.2251600, 0.2251700", \
                         "0.2252100, 0.2252200, 0.2252300, 0.2252400, 0.2252500, 0.2252600, 0.2252700", \
@@ -423,7 +426,7 @@ library ("fixture_tt_025C_1v80") {
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2361100, 0.2361200, 0.2361300, 0.2361400, 0.2361500, 0.2361600, 0.2361700", \
                         "0.2362100, 0.2362200, 0.2362300, 0.2362400, 0.2362500, 0.2362600, 0.2362700", \
@@ -435,7 +438,7 @@ library ("fixture_tt_025C_1v80") {
                 }
                 related_pin : "B1";
                 rise_power ("power_outputs_1") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2351100, 0.2351200, 0.2351300, 0.2351400, 0.2351500, 0.2351600, 0.2351700", \
                         "0.2352100, 0.2352200, 0.2352300, 0.2352400, 0.2352500, 0.2352600, 0.2352700", \
@@ -448,7 +451,7 @@ library ("fixture_tt_025C_1v80") {
             }
             timing () {
                 cell_fall ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2131100, 0.2131200, 0.2131300, 0.2131400, 0.2131500, 0.2131600, 0.2131700", \
                         "0.2132100, 0.2132200, 0.2132300, 0.2132400, 0.2132500, 0.2132600, 0.2132700", \
@@ -459,7 +462,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.2137100, 0.2137200, 0.2137300, 0.2137400, 0.2137500, 0.2137600, 0.2137700");
                 }
                 cell_rise ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2111100, 0.2111200, 0.2111300, 0.2111400, 0.2111500, 0.2111600, 0.2111700", \
                         "0.2112100, 0.2112200, 0.2112300, 0.2112400, 0.2112500, 0.2112600, 0.2112700", \
@@ -470,7 +473,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.2117100, 0.2117200, 0.2117300, 0.2117400, 0.2117500, 0.2117600, 0.2117700");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2141100, 0.2141200, 0.2141300, 0.2141400, 0.2141500, 0.2141600, 0.2141700", \
                         "0.2142100, 0.2142200, 0.2142300, 0.2142400, 0.2142500, 0.2142600, 0.2142700", \
@@ -482,7 +485,7 @@ library ("fixture_tt_025C_1v80") {
                 }
                 related_pin : "A1";
                 rise_transition ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2121100, 0.2121200, 0.2121300, 0.2121400, 0.2121500, 0.2121600, 0.2121700", \
                         "0.2122100, 0.2122200, 0.2122300, 0.2122400, 0.2122500, 0.2122600, 0.2122700", \
@@ -497,7 +500,7 @@ library ("fixture_tt_025C_1v80") {
             }
             timing () {
                 cell_fall ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2231100, 0.2231200, 0.2231300, 0.2231400, 0.2231500, 0.2231600, 0.2231700", \
                         "0.2232100, 0.2232200, 0.2232300, 0.2232400, 0.2232500, 0.2232600, 0.2232700", \
@@ -508,7 +511,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.2237100, 0.2237200, 0.2237300, 0.2237400, 0.2237500, 0.2237600, 0.2237700");
                 }
                 cell_rise ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2211100, 0.2211200, 0.2211300, 0.2211400, 0.2211500, 0.2211600, 0.2211700", \
                         "0.2212100, 0.2212200, 0.2212300, 0.2212400, 0.2212500, 0.2212600, 0.2212700", \
@@ -519,7 +522,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.2217100, 0.2217200, 0.2217300, 0.2217400, 0.2217500, 0.2217600, 0.2217700");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2241100, 0.2241200, 0.2241300, 0.2241400, 0.2241500, 0.2241600, 0.2241700", \
                         "0.2242100, 0.2242200, 0.2242300, 0.2242400, 0.2242500, 0.2242600, 0.2242700", \
@@ -531,7 +534,7 @@ library ("fixture_tt_025C_1v80") {
                 }
                 related_pin : "A2";
                 rise_transition ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2221100, 0.2221200, 0.2221300, 0.2221400, 0.2221500, 0.2221600, 0.2221700", \
                         "0.2222100, 0.2222200, 0.2222300, 0.2222400, 0.2222500, 0.2222600, 0.2222700", \
@@ -546,7 +549,7 @@ library ("fixture_tt_025C_1v80") {
             }
             timing () {
                 cell_fall ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2331100, 0.2331200, 0.2331300, 0.2331400, 0.2331500, 0.2331600, 0.2331700", \
                         "0.2332100, 0.2332200, 0.2332300, 0.2332400, 0.2332500, 0.2332600, 0.2332700", \
@@ -557,7 +560,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.2337100, 0.2337200, 0.2337300, 0.2337400, 0.2337500, 0.2337600, 0.2337700");
                 }
                 cell_rise ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2311100, 0.2311200, 0.2311300, 0.2311400, 0.2311500, 0.2311600, 0.2311700", \
                         "0.2312100, 0.2312200, 0.2312300, 0.2312400, 0.2312500, 0.2312600, 0.2312700", \
@@ -568,7 +571,7 @@ library ("fixture_tt_025C_1v80") {
                         "0.2317100, 0.2317200, 0.2317300, 0.2317400, 0.2317500, 0.2317600, 0.2317700");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2341100, 0.2341200, 0.2341300, 0.2341400, 0.2341500, 0.2341600, 0.2341700", \
                         "0.2342100, 0.2342200, 0.2342300, 0.2342400, 0.2342500, 0.2342600, 0.2342700", \
@@ -580,7 +583,7 @@ library ("fixture_tt_025C_1v80") {
                 }
                 related_pin : "B1";
                 rise_transition ("del_1_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
                     index_2("0.0005000, 0.0011504, 0.0026468, 0.0060897, 0.0140109, 0.0322360, 0.0741677");
                     values("0.2321100, 0.2321200, 0.2321300, 0.2321400, 0.2321500, 0.2321600, 0.2321700", \
                         "0.2322100, 0.2322200, 0.2322300, 0.2322400, 0.2322500, 0.2322600, 0.2322700", \
