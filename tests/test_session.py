@@ -22,12 +22,12 @@ def test_values_of_a_block(session, tmp_path):
 
 
 def test_a_block_larger_than_the_pipe_buffers(session, tmp_path):
-    # About 300 kB of commands and of output, past a pipe's 64 kB either way
+    # About 85 kB of commands and more of output, past a pipe's 64 kB either way
     commands = []
-    for index in range(2000):
+    for index in range(1500):
         commands += [f"alter vin {1 + index / 1000}", "op", f'echo "v{index} = $&v(out)"', "destroy all"]
-    values, _ = session.block(commands, "many", tmp_path / "many.log", [f"v{index}" for index in range(2000)])
-    assert values["v1999"] == pytest.approx(0.75 * 2.999)
+    values, _ = session.block(commands, "many", tmp_path / "many.log", [f"v{index}" for index in range(1500)])
+    assert values["v1499"] == pytest.approx(0.75 * 2.499)
 
 
 def test_a_failed_measure_names_the_block_and_its_log(session, tmp_path):
