@@ -476,11 +476,22 @@ landed abstracts of commit 9e006a7. Four faults were shown.
      - medium
      - The plan's budget is re-derived from the measured rates with a
        pin-access row. Its 43 minutes assume one ngspice process per worker
-       and corner holding a queue of arcs, which is not built yet: the
-       characteriser still starts one process per arc and corner.
-     - The README's CI timing table, which gains the pin-access step
-       measured on two pinned cores. The queue of arcs per worker belongs
-       to the characterisation repairs and is not covered yet.
+       and corner holding a queue of arcs. The characteriser now runs
+       ngspice in pipe mode, one process per worker and corner, with queues
+       of neighbouring arcs cut by their count of transients. A process
+       reads the models once per cell it holds, because one circuit holding
+       several cells made every transient slower (0.4 s for a kit nand2_1
+       alone, 1.5 s beside three idle cells, scratch runs).
+     - The README's CI timing table on two pinned cores (commit 352c259:
+       characterisation 4 min 24 s with 8 model reads, where 36 processes
+       took 5 min 8 s). ``tests/test_characterise.py``:
+       ``test_queues_hold_neighbours_of_near_equal_transients``,
+       ``test_queues_cut_at_the_heavier_side_in_either_order``,
+       ``test_queue_count_leaves_the_library_unchanged`` and
+       ``test_a_failed_block_stops_the_run_naming_the_arc``, on stub
+       sessions. ``tests/test_session.py`` on ngspice itself, with a block
+       past the pipe buffers. The committed Liberty files and those of a run
+       with one arc per process are the same byte for byte.
    * - P4
      - DRT-0073 is an error that ends ``pin_access``, so a run with the
        landed we_oai21_1 abstract stopped after four errors and reported no

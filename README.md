@@ -116,7 +116,7 @@ Every arc is characterised in the slowest side state that lets its input switch 
 
 Internal power follows the kit's convention, which the Liberty header states. Each output entry is the energy drawn from VPWR during the event less half of C_L VDD^2, so falling-output entries are mostly negative. Input pins carry the energy of a transition that leaves Y unchanged, over the seven slews, in the quiet side state that draws most at the mid slew. Leakage is subtracted from every energy, as the mean of the DC leakage of the states before and after the event over the run's window.
 
-Input-pin energy is measured from a steady state. Each quiet run toggles its input once, rise and fall, before the two edges it measures, because a node that the side state cuts off keeps the charge that the last edge left. In we_nand2_1 with A = 0, n1 lies between the two NMOS devices and is cut off while B is low, so its level depends on the last edge of B. A unit test simulates B toggling ten times with A = 0 in a deck of its own and requires the Liberty's rise plus fall entries of B at the mid slew to match the last cycle's energy within 0.1 fJ. That deck gives 0.004 fJ per cycle. The committed tt Liberty gives 0.032 fJ, and the tt Liberty of commit f1c0403, whose quiet runs started from the DC operating point, gave 0.960 fJ.
+Input-pin energy is measured from a steady state. Each quiet run toggles its input once, rise and fall, before the two edges it measures, because a node that the side state cuts off keeps the charge that the last edge left. In we_nand2_1 with A = 0, n1 lies between the two NMOS devices and is cut off while B is low, so its level depends on the last edge of B. A unit test simulates B toggling ten times with A = 0 in a deck of its own and requires the Liberty's rise plus fall entries of B at the mid slew to match the last cycle's energy within 0.1 fJ. That deck gives 0.004 fJ per cycle. The committed tt Liberty gives 0.033 fJ, and the tt Liberty of commit f1c0403, whose quiet runs started from the DC operating point, gave 0.960 fJ.
 
 The output tables start from the DC operating point, as signoff's arcs check does. A scratch run of B1 of we_oai21_1 at tt with one full toggle ahead of every measured cycle (not committed) moved three entries of the falling table by more than 5% and 2 ps, up to 8.7% (85.3 to 77.9 ps) at the slowest input slew and the smallest load, and the rise capacitance of B1 by 1.4%. There n1 is charged only through the A1 NMOS while B1 is low, so after a toggle it sits below its DC level. The same run on B1 of we_aoi21_1 moved no entry by more than 3.8%. The tables describe a cell that has been idle, and a cell that toggles every few nanoseconds can be up to that much faster on these entries.
 
@@ -146,26 +146,31 @@ The writer refuses a Liberty file, with one line naming the file, line, cell, ar
 
 ## CI timing
 
-Measured on a clean clone of commit 020b7fd with an empty HOME, on this project's machine with the work pinned to two cores (`taskset -c 0,1`). Each step is the make command in the table, run in order on that clone. The total is one whole run of `.ci/run` on a second clean clone of the same commit, pinned to two other cores (`taskset -c 2,3`) while the steps ran, and it passed. The budgets are the plan's, for ten cells and the block.
+Measured on a clean clone of commit 352c259 with an empty HOME, on this project's machine with the work pinned to two cores (`taskset -c 0,1`). Each step is the make command in the table, run in order on that clone. The total is one whole run of `.ci/run` on a second clean clone of the same commit, pinned to two other cores (`taskset -c 2,3`) while the steps ran, and it passed. The budgets are the plan's, for ten cells and the block.
 
 | Step | Command | Time on 2 cores | Budget on 2 cores |
 |---|---|---|---|
-| Python environment | `make .venv/.installed` | 34 s | 1 min |
-| Sizing bench (three passes to the fixed point) | `make sizing` | 23 s | 1 min |
-| Layout and LEF | `make layout` | 5.8 s | 1 min, with extraction |
-| Extracted netlists | `make extracted` | 4.3 s | |
-| Characterisation, 4 cells, 2 corners | `make lib` | 5 min 8 s | 13 min for 10 cells |
-| Verilog models | `make verilog` | 0.1 s | |
-| Unit tests | `make test` (419 tests) | 2 min 34 s | 3 min |
-| Grid check | `make grid` | 1.5 s | |
-| Pin-access check | `make pin-access` | 5.8 s | 1 min |
-| `signoff run`, whole, with its three faults | `make signoff` | 39 s | 6 min |
-| Total | `.ci/run` | 9 min 37 s | 43 min with the power check and the block |
+| Python environment | `make .venv/.installed` | 30 s | 1 min |
+| Sizing bench (three passes to the fixed point) | `make sizing` | 18 s | 1 min |
+| Layout and LEF | `make layout` | 4.9 s | 1 min, with extraction |
+| Extracted netlists | `make extracted` | 5.7 s | |
+| Characterisation, 4 cells, 2 corners | `make lib` | 4 min 24 s | 13 min for 10 cells |
+| Verilog models | `make verilog` | 1.1 s | |
+| Unit tests | `make test` (477 tests) | 2 min 56 s | 3 min |
+| Grid check | `make grid` | 1.0 s | |
+| Pin-access check | `make pin-access` | 5.9 s | 1 min |
+| `signoff run`, whole, with its ten faults | `make signoff` | 1 min 52 s | 6 min |
+| Steps above, one after another | | 10 min 19 s | |
+| Total | `.ci/run` | 9 min 53 s | 43 min with the power check and the block |
 
-Characterisation runs 8 leakage jobs, 4 load jobs, 4 side-state jobs and 20 arc jobs, 36 ngspice processes in all, two at a time, each loading the models once. Every transient holds a rising and a falling input edge. The arc jobs hold 1,078 transients over the tables (20 tables of 49 points, and 49 more for B1 of we_oai21_1 at each corner, whose rising and falling outputs are slowest in different side states), 252 of input transitions that leave Y unchanged, and 12 that compare the side states of the two B1 arcs. The load jobs add 28.
+The total is less than the sum of the steps, because each step above starts make and checks its prerequisites afresh. `make verilog` now takes a second, because the writer reads the characteriser's slew axis and so imports laygo2.
 
-Most of the unit tests' time goes to ngspice (the sizing fixed point, the stack-factor, drive-ratio and fanout-energy hand checks, and the characteriser's run that must fail on a measure, each loading the models once) and to builds run as separate processes, each of which spends about 1.7 s importing laygo2 and the matplotlib it pulls in. They stay inside the plan's 3 minutes on two cores.
+Characterisation runs two ngspice processes, one per worker, each holding the arcs of one corner. Each reads the models four times, once per cell. Every transient holds a rising and a falling input edge. The tables hold 1,078 transients (20 tables of 49 points, and 49 more for B1 of we_oai21_1 at each corner, whose rising and falling outputs are slowest in different side states). The input transitions that leave Y unchanged hold 252, each now twice as long because of the toggle ahead of the measured one. The side-state comparison of the two B1 arcs holds 12, and the load runs hold 56, 28 at each corner. Both processes ended within 12 s of each other. The run took 4 min 24 s, where the same cells took 5 min 8 s with 36 processes on commit 020b7fd. The 28 model reads saved (about 4 minutes of CPU time, 2 minutes on two cores) are partly spent again on the toggles ahead of the quiet runs and the load runs at ss.
+
+Most of the unit tests' time goes to ngspice (the sizing fixed point, the stack-factor, drive-ratio and fanout-energy hand checks, the steady-toggling check of input energy, and the characteriser's run that must fail on a measure, each loading the models once) and to builds run as separate processes, each of which spends about 1.7 s importing laygo2 and the matplotlib it pulls in. They fit the plan's 3 minutes on two cores with 4 s to spare, so the next tests that simulate must share runs with these.
+
+The ten faults take 92 s of `signoff run`. Seven of them run one of our own tests on a patched copy.
 
 ### Budget for the parts not built yet
 
-The four central cells (10 input pins) took 6 min 42 s to characterise on two cores on a clean clone of commit 58d0155 (5 min 8 s in the table's run, with the same 36 jobs), against the 10 minutes that the plan's figures (0.43 s per transient and 9 s of model load per job) gave. The first library of ten cells has 30 input pins, and its three- and four-input cells have more side states to compare, so at the same rate per arc job it needs about 20 minutes, past the plan's 13. With the power check (10 minutes), the block (6 minutes) and the rest of the run as measured here (about 4 minutes), the whole run would come to about 45 minutes, inside the 60 minutes of CI. The plan narrows the tables to 6 by 6 if the measured total on two cores passes 50 minutes, and no check is dropped.
+The four central cells (10 input pins) took 4 min 24 s to characterise on two cores. The first library of ten cells has 30 input pins, and its three- and four-input cells have more side states to compare, so at the same rate per pin it needs about 13 minutes, the plan's figure, and more for the extra side states. With the power check (12 minutes), the block (5 minutes) and the rest of the run as measured here (about 6 minutes), the whole run would come to about 36 minutes, inside the 60 minutes of CI. The plan narrows the tables to 6 by 6 if the measured total on two cores passes 50 minutes, and no check is dropped.
