@@ -5,6 +5,8 @@ import subprocess
 import threading
 from pathlib import Path
 
+MEASURE_FAILED = r"^\s*(meas\b.*\bfailed!)\s*$"
+
 
 class SpiceError(Exception):
     pass
@@ -36,19 +38,24 @@ def run(text, run_dir, name, timeout, label, wanted):
     if result.returncode != 0:
         raise SpiceError(f"{label}: ngspice exited with status {result.returncode}, see {log}")
 
+    failed = re.search(MEASURE_FAILED, result.stdout + result.stderr, re.MULTILINE | re.IGNORECASE)
+    return printed(result.stdout, wanted, failed, label, log), log
+
+
+def printed(text, wanted, failed, label, log):
+    """Values of the `name = value` lines in text; fails, naming failed as the cause, when one in wanted is missing."""
     values = {}
-    for match in re.finditer(r"^(\w+) = (\S+)\s*$", result.stdout, re.MULTILINE):
+    for match in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.MULTILINE):
         try:
             values[match.group(1)] = float(match.group(2))
         except ValueError:
             pass
     missing = [key for key in wanted if key not in values]
     if missing:
-        failed = re.search(r"^\s*(meas\b.*\bfailed!)\s*$", result.stdout + result.stderr, re.MULTILINE | re.IGNORECASE)
         cause = f" ({failed.group(1).strip()})" if failed else ""
         shown = ", ".join(missing[:6]) + (f" and {len(missing) - 6} more" if len(missing) > 6 else "")
         raise SpiceError(f"{label}: ngspice printed no value for {shown}{cause}, see {log}")
-    return values, log
+    return values
 
 
 def subckt_ports(path, cell):
@@ -128,19 +135,8 @@ class Session:
             status = self.process.wait()
             raise SpiceError(f"{label}: ngspice exited with status {status}, see {log}")
 
-        failed = (re.search(r"^\s*(meas\b.*\bfailed!)\s*$", text, re.MULTILINE | re.IGNORECASE)
-                  or ERROR_LINE.search(text))
-        values = {}
-        for match in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.MULTILINE):
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-        missing = [key for key in wanted if key not in values]
-        if missing:
-            cause = f" ({failed.group(1).strip()})" if failed else ""
-            shown = ", ".join(missing[:6]) + (f" and {len(missing) - 6} more" if len(missing) > 6 else "")
-            raise SpiceError(f"{label}: ngspice printed no value for {shown}{cause}, see {log}")
+        failed = re.search(MEASURE_FAILED, text, re.MULTILINE | re.IGNORECASE) or ERROR_LINE.search(text)
+        values = printed(text, wanted, failed, label, log)
         if failed:
             raise SpiceError(f"{label}: ngspice printed '{failed.group(1).strip()}', see {log}")
         return values, log
