@@ -55,6 +55,11 @@ def source(pin):
     return f"vin_{pin.lower()}"
 
 
+def hold(pin, value):
+    """An input source set to a steady level."""
+    return f"alter @{source(pin)}[pulse] = [ {value} {value} 0 1e-12 1e-12 1 2 ]"
+
+
 # MEASURES
 
 def measures(run):
@@ -76,9 +81,7 @@ def run_block(corner, run, rising_output):
     high = run.window - run.ramp
     lines.append(f"alter @{source(run.pin)}[pulse] = [ 0 {vdd} {START * ns:.6e} {run.ramp * ns:.6e} "
                  f"{run.ramp * ns:.6e} {high * ns:.6e} {2 * run.window * ns:.6e} ]")
-    for pin, level in run.side:
-        value = vdd if level else 0
-        lines.append(f"alter @{source(pin)}[pulse] = [ {value} {value} 0 1e-12 1e-12 1 2 ]")
+    lines += [hold(pin, vdd if level else 0) for pin, level in run.side]
     lines.append(f"alter cload {run.load * 1e-12:.6e}")
     lines.append(f"tran {run.step * ns:.4e} {run.stop * ns:.6e} 0 {run.step * ns:.4e}")
 
@@ -165,9 +168,7 @@ def leakage_block(corner, states):
     """
     lines = [f"option {LEAKAGE_OPTIONS}"]
     for index, state in enumerate(states):
-        for pin, level in state:
-            value = corner.vdd if level else 0
-            lines.append(f"alter @{source(pin)}[pulse] = [ {value} {value} 0 1e-12 1e-12 1 2 ]")
+        lines += [hold(pin, corner.vdd if level else 0) for pin, level in state]
         lines += ["op",
                   f"let leak{index} = -i(vpwr)",
                   f'echo "leak{index} = $&leak{index}"',
