@@ -14,7 +14,7 @@ KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__no
 	sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1
 FANOUT_CELLS := $(CELLS) $(filter-out sky130_fd_sc_hd__inv_1,$(KIT_CELLS))
 
-.PHONY: all layout sizing extracted lib verilog fanout-energy check test grid pin-access signoff views clean
+.PHONY: all layout sizing extracted lib verilog fanout-energy block block-kit block-tb block-energy block-report check test grid pin-access signoff views clean
 .DELETE_ON_ERROR:
 
 all: sizing layout
@@ -54,6 +54,47 @@ verilog: | $(VENV)/.installed
 fanout-energy: extracted
 	$(PY) -m wellsized.fanout_energy $(FANOUT_CELLS)
 
+# ROUTED BLOCK
+# OpenROAD-flow-scripts from $(FLOW_HOME) takes the comparator from RTL to GDS on
+# our cells (block) or on the kit's cells of the same functions (block-kit).
+# The routed results are copied out of the flow's work folder and never committed.
+BLOCK_SOURCES := $(wildcard block/comparator16/*.v block/comparator16/*.mk \
+	block/comparator16/*.sdc block/comparator16/*.tcl)
+BLOCK_RESULTS := flow/results/sky130hd/comparator16/base
+NUM_CORES ?= $(shell nproc)
+define run-block
+	rm -rf $(1) && mkdir -p $(1)
+	TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(abspath block/comparator16/config.mk) WORK_HOME=$(abspath $(1))/flow \
+		NUM_CORES=$(NUM_CORES) BLOCK_CELLS=$(2) > $(1)/flow.log 2>&1 \
+		|| { tail -n 40 $(1)/flow.log; exit 1; }
+	cp $(1)/$(BLOCK_RESULTS)/1_2_yosys.v $(1)/1_synth.v
+	for f in 6_final.odb 6_final.gds 6_final.v 6_final.def 6_final.sdc 6_final.spef; do \
+		cp $(1)/$(BLOCK_RESULTS)/$$f $(1)/$$f || exit 1; done
+endef
+
+block: build/block/comparator16/6_final.odb
+
+build/block/comparator16/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(wildcard cells/we_*/we_*.lef) $(TYPICAL_LIB)
+	$(call run-block,build/block/comparator16,we)
+
+block-kit: $(BLOCK_SOURCES)
+	$(call run-block,build/block/comparator16-kit,kit)
+
+block-tb: block
+	$(PY) -m wellsized.checks.block_tb --netlist build/block/comparator16/6_final.v
+
+# BLOCK FIGURES FROM OPENSTA AND THE LAYOUT
+block-report: | $(VENV)/.installed
+	$(PY) -m wellsized.block_report
+
+# BLOCK ENERGY AT TRANSISTOR LEVEL
+# Outside CI: both routed blocks extracted by Magic and simulated in ngspice.
+block-energy: | $(VENV)/.installed
+	test -f build/block/comparator16/6_final.gds || $(MAKE) block
+	test -f build/block/comparator16-kit/6_final.gds || $(MAKE) block-kit
+	$(PY) -m wellsized.block_energy --out build/block/energy
+
 # TESTS AND SIGN-OFF
 test: | $(VENV)/.installed
 	$(PY) -m pytest -q tests
@@ -71,6 +112,7 @@ check: all
 	$(MAKE) extracted
 	$(MAKE) lib
 	$(MAKE) verilog
+	$(MAKE) block
 	$(MAKE) test
 	$(MAKE) grid
 	$(MAKE) pin-access

@@ -101,8 +101,16 @@ First review
        despite ``DONT_USE_CELLS``.
      - medium
      - ``ADDER_MAP_FILE`` empty in the block's config, and a test of the
-       netlist's masters with a case holding ha_1.
-     - Not built yet.
+       netlist's masters with a case holding ha_1. The kit's logic cells
+       other than inverters and buffers are dont-use from synthesis on, and
+       before the floorplan's timing repair too.
+     - ``tests/test_block.py``: the masters of the synthesised netlist and of
+       the final database of ``make block`` against the allowed set, and
+       ``tests/cases/block/half_adder.v``, which must fail. A scratch
+       synthesis with the platform's adder map put back gave ten
+       sky130_fd_sc_hd__ha_1 among 121 instances, which the check refused,
+       and the ``adder_map`` fault of ``signoff/wegates.toml`` plants that
+       change in a copy and builds the block again.
 
 Second review
 -------------
