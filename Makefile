@@ -58,8 +58,8 @@ fanout-energy: extracted
 # OpenROAD-flow-scripts from $(FLOW_HOME) takes the comparator from RTL to GDS on
 # our cells (block) or on the kit's cells of the same functions (block-kit).
 # The routed results are copied out of the flow's work folder and never committed.
-BLOCK_SOURCES := $(wildcard block/comparator16/*.v block/comparator16/*.mk \
-	block/comparator16/*.sdc block/comparator16/*.tcl)
+BLOCK_SOURCES := $(addprefix block/comparator16/,comparator16.v config.mk constraint.sdc \
+	pre_floorplan.tcl)
 BLOCK_RESULTS := flow/results/sky130hd/comparator16/base
 NUM_CORES ?= $(shell nproc)
 define run-block

@@ -1,0 +1,181 @@
+import numpy as np
+import pytest
+
+from wellsized import block_energy, spice
+from wellsized.block_energy import BlockEnergyError, Delay
+
+VDD = block_energy.VDD
+PORT_LIST = " ".join(["VDD", "VSS", *block_energy.INPUTS, "eq", "gt", "lt"])
+
+
+# COMPARATOR FUNCTION
+
+def test_function_of_unequal_values_in_both_orders():
+    assert block_energy.expected(0x8000, 0x7FFF) == {"gt": 1, "eq": 0, "lt": 0}
+    assert block_energy.expected(0x7FFF, 0x8000) == {"gt": 0, "eq": 0, "lt": 1}
+    assert block_energy.expected(0x0001, 0x0000) == {"gt": 1, "eq": 0, "lt": 0}
+    assert block_energy.expected(0x0000, 0x0001) == {"gt": 0, "eq": 0, "lt": 1}
+    assert block_energy.expected(0xBEEF, 0xBEEF) == {"gt": 0, "eq": 1, "lt": 0}
+
+
+def test_sequence_is_fixed_and_holds_every_outcome():
+    pairs = block_energy.sequence(block_energy.SEED, block_energy.VECTORS)
+    assert pairs == block_energy.sequence(block_energy.SEED, block_energy.VECTORS)
+    assert len(pairs) == block_energy.VECTORS + 1
+    outcomes = {tuple(block_energy.expected(a, b).values()) for a, b in pairs[1:]}
+    assert outcomes == {(1, 0, 0), (0, 1, 0), (0, 0, 1)}
+
+
+def test_each_chunk_leads_in_with_the_last_vector_of_the_one_before():
+    pairs = block_energy.sequence(1, 10)
+    parts = block_energy.chunks("we", pairs, 3)
+    assert [part.measured for part in parts] == [4, 3, 3]
+    for before, after in zip(parts, parts[1:]):
+        assert after.pairs[0] == before.pairs[-1]
+        assert after.first == before.first + before.measured
+    with pytest.raises(BlockEnergyError):
+        block_energy.chunks("we", pairs, 11)
+
+
+# OUTPUT CHECK
+
+def test_outputs_at_the_right_rails_pass():
+    block_energy.check_outputs({"gt": 1.79, "eq": 0.01, "lt": 0.0}, (5, 3), "vector 1")
+
+
+def test_outputs_refuse_one_wrong_bit():
+    with pytest.raises(BlockEnergyError, match="lt is 1, expected 0"):
+        block_energy.check_outputs({"gt": 1.8, "eq": 0.0, "lt": 1.8}, (5, 3), "vector 1")
+
+
+def test_outputs_refuse_a_mid_rail_level():
+    with pytest.raises(BlockEnergyError, match="eq at 0.900 V"):
+        block_energy.check_outputs({"gt": 0.0, "eq": 0.9, "lt": 0.0}, (7, 7), "vector 1")
+
+
+# SUPPLY ENERGY BY HAND
+# A capacitor charged from 0 V through a resistor draws C x VDD^2 from the
+# supply, half of it stored and half lost in the resistor.
+
+CAPACITANCE = 100e-15
+RESISTANCE = 1e3
+
+
+def test_energy_of_a_synthetic_rc_charge():
+    tau = RESISTANCE * CAPACITANCE
+    moments = np.concatenate((np.linspace(0, 2 * tau, 400), np.linspace(2 * tau, 30 * tau, 300)[1:]))
+    current = -VDD / RESISTANCE * np.exp(-moments / tau)
+    energy = block_energy.drawn_energy(moments, current, 0, 30 * tau)
+    assert energy == pytest.approx(CAPACITANCE * VDD ** 2, rel=0.002)
+
+
+RC_DECK = f"""\
+* Capacitor charged from the supply through a resistor
+vdd vdd 0 {VDD}
+r1 vdd top {RESISTANCE:g}
+c1 top 0 {CAPACITANCE:g} ic=0
+.control
+set num_threads=1
+tran 1p 3n 0 5p uic
+write rc.raw i(vdd) v(top)
+.endc
+.end
+"""
+
+
+def test_energy_of_an_rc_charge_in_ngspice(tmp_path):
+    spice.run(RC_DECK, tmp_path, "rc.sp", 60, "rc", ())
+    waveforms = block_energy.read_raw(tmp_path / "rc.raw")
+    assert waveforms["top"][-1] == pytest.approx(VDD, rel=1e-6)
+    # With uic the waveform begins at the first step, 10 fs in, not at zero.
+    moments = waveforms["time"]
+    energy = block_energy.drawn_energy(moments, waveforms["i(vdd)"], moments[0], 3e-9)
+    assert energy == pytest.approx(CAPACITANCE * VDD ** 2, rel=0.005)
+
+
+def test_energy_window_outside_the_waveform_fails():
+    moments = np.linspace(0, 1e-9, 11)
+    with pytest.raises(BlockEnergyError, match="outside the waveform"):
+        block_energy.drawn_energy(moments, np.zeros(11), 0, 2e-9)
+
+
+# DELAY
+
+def test_worst_delay_of_two_in_both_orders():
+    short, long = Delay(0.8e-9, 3, "gt"), Delay(1.2e-9, 7, "eq")
+    assert block_energy.worst_delay([short, long]) == long
+    assert block_energy.worst_delay([long, short]) == long
+    with pytest.raises(BlockEnergyError):
+        block_energy.worst_delay([])
+
+
+def test_last_crossing_follows_a_glitch_to_its_end():
+    moments = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    volts = np.array([0.0, 1.8, 0.0, 0.0, 1.8, 1.8])
+    assert block_energy.last_crossing(moments, volts, 0.9, 0.0, 5.0) == pytest.approx(3.5)
+    assert block_energy.last_crossing(moments, np.zeros(6), 0.9, 0.0, 5.0) is None
+
+
+# INPUTS THAT CANNOT BE READ
+
+def netlist_text(ports=PORT_LIST, body="X0 gt a[0] VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                                       "C0 gt VSS 0.5f\nC1 eq lt 0\n"):
+    return f"* extracted\n.subckt comparator16 {ports}\n{body}.ends\n"
+
+
+def test_netlist_ports_transistors_and_capacitance(tmp_path):
+    path = tmp_path / "comparator16.spice"
+    words = PORT_LIST.split()
+    path.write_text(netlist_text(" ".join(words[:20]) + "\n+ " + " ".join(words[20:])))
+    netlist = block_energy.read_netlist(path)
+    assert netlist.ports == tuple(words)
+    assert netlist.transistors == 1
+    assert netlist.capacitance == pytest.approx(0.5e-15)
+
+
+def test_netlist_without_a_port_fails(tmp_path):
+    path = tmp_path / "comparator16.spice"
+    path.write_text(netlist_text(PORT_LIST.replace(" lt", "")))
+    with pytest.raises(BlockEnergyError, match="no port lt"):
+        block_energy.read_netlist(path)
+
+
+@pytest.mark.parametrize("text", [
+    "* no subcircuit\n",
+    netlist_text().replace(".ends\n", ""),
+    netlist_text(body="C0 gt VSS half\n"),
+])
+def test_garbled_netlist_fails(tmp_path, text):
+    path = tmp_path / "comparator16.spice"
+    path.write_text(text)
+    with pytest.raises(BlockEnergyError):
+        block_energy.read_netlist(path)
+
+
+def test_missing_gds_netlist_and_raw_fail(tmp_path):
+    with pytest.raises(BlockEnergyError, match="routed GDS .* not found"):
+        block_energy.extract("we", tmp_path / "6_final.gds", tmp_path / "extract")
+    with pytest.raises(BlockEnergyError, match="not found"):
+        block_energy.read_netlist(tmp_path / "comparator16.spice")
+    with pytest.raises(BlockEnergyError, match="not found"):
+        block_energy.read_raw(tmp_path / "chunk.raw")
+
+
+def raw_bytes(points, data_points=None):
+    header = (f"Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+              f"No. Points: {points}\nVariables:\n\t0\ttime\ttime\n\t1\ti(vdd)\tcurrent\nBinary:\n")
+    values = np.arange(2 * (points if data_points is None else data_points), dtype=np.float64)
+    return header.encode() + values.tobytes()
+
+
+@pytest.mark.parametrize("content, says", [
+    (b"", "no Binary"),
+    (raw_bytes(10).replace(b"No. Points", b"Points"), "header not understood"),
+    (raw_bytes(10, data_points=6), "bytes of data"),
+    (raw_bytes(0), "no waveform"),
+])
+def test_garbled_raw_fails(tmp_path, content, says):
+    path = tmp_path / "chunk.raw"
+    path.write_bytes(content)
+    with pytest.raises(BlockEnergyError, match=says):
+        block_energy.read_raw(path)
