@@ -8,11 +8,11 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make          # Python environment, sizing bench, GDS and LEF of every cell, all under build/
-make check    # the above, the extracted netlists, the Liberty files, the Verilog models, the unit tests,
-              # the grid check, the pin-access check, then signoff run signoff/wegates.toml
+make check    # the above, the extracted netlists, the Liberty files, the Verilog models, the routed block,
+              # the unit tests, the grid check, the pin-access check, then signoff run signoff/wegates.toml
 ```
 
-`make check` is the test command, and `.ci/run` calls it. `make views` builds the LEF and Liberty files again, copies them over the committed ones in `cells/` and `lib/`, writes the Verilog models from the Liberty just copied, and copies those into `cells/`, for a developer to commit. `make fanout-energy`, outside `make check`, runs the fanout-four energy bench on our cells and the kit's (see the note "Compact cell template"). Neither `make` nor `make check` writes a tracked file. They write `build/` and `.venv/`, pip's editable install writes `wellsized.egg-info/`, and pytest writes `.pytest_cache/`, and `.gitignore` hides all four.
+`make check` is the test command, and `.ci/run` calls it. `make views` builds the LEF and Liberty files again, copies them over the committed ones in `cells/` and `lib/`, writes the Verilog models from the Liberty just copied, and copies those into `cells/`, for a developer to commit. `make fanout-energy`, outside `make check`, runs the fanout-four energy bench on our cells and the kit's (see the note "Compact cell template"). `make block-kit`, `make block-report` and `make block-energy`, also outside it, build the comparator on the kit's cells and compare the two blocks (see "Routed block"). Neither `make` nor `make check` writes a tracked file. They write `build/` and `.venv/`, pip's editable install writes `wellsized.egg-info/`, and pytest writes `.pytest_cache/`, and `.gitignore` hides all four.
 
 ## Tools
 
@@ -20,10 +20,11 @@ make check    # the above, the extracted netlists, the Liberty files, the Verilo
 |---|---|
 | Python 3.11 with venv | the `wellsized` package, laygo2 0.6.9, gdstk, numpy, PyYAML, matplotlib, pytest (installed by `make` from `pyproject.toml`) |
 | ngspice 45 | characterisation, the sizing bench, the stack-factor and drive-ratio hand checks, and the fanout-four energy bench |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | the unit tests of the Verilog models; where either is missing, `.ci/run` installs Debian's `iverilog` package, as it does make, patch and git |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the unit tests of the Verilog models and the block's testbench; where either is missing, `.ci/run` installs Debian's `iverilog` package, as it does make, patch and git |
 | `signoff` | sign-off: DRC (KLayout and Magic), abutment, LVS (Magic and Netgen), extraction, LEF, logic, Liberty (OpenSTA and Yosys read it), arcs re-simulated in ngspice, committed views and the planted faults; `signoff extract` writes the netlists that the characteriser and the energy bench simulate |
 | Magic, Netgen, KLayout | run by `signoff` |
-| OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | the pin-access check and the long-net antenna test, with the sky130hd technology LEF and the platform's tracks; the grid check reads L1M1_PR from the same technology LEF |
+| OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | the routed comparator on the sky130hd platform, the pin-access check and the long-net antenna test, with the sky130hd technology LEF and the platform's tracks; the grid check reads L1M1_PR from the same technology LEF; OpenSTA inside openroad gives the block's delay and power |
+| Yosys 0.69 | the flow's synthesis of the comparator |
 | SKY130 PDK in `$PDK_ROOT` | sky130A: the combined models, the kit's rule decks and the sky130_fd_sc_hd cells that abutment places beside ours |
 | GNU make, patch | the build, and the planted fault patches |
 
@@ -140,9 +141,78 @@ The writer refuses a Liberty file, with one line naming the file, line, cell, ar
 | A, B or A1, A2, B1 | input | always |
 | VPWR, VGND, VPB, VNB | inout | with `USE_POWER_PINS` |
 
+## Routed block
+
+`block/comparator16/` holds a 16-bit unsigned magnitude comparator (outputs gt, eq and lt of the words a and b), its OpenROAD-flow-scripts configuration for the sky130hd platform and an SDC with a virtual clock. `make block` runs the flow from `$FLOW_HOME` (synthesis, floorplan, placement, CTS, routing and the final GDS merge; CTS finds no clock net and inserts nothing) in `build/block/comparator16/flow/`, and copies the synthesised netlist (`1_synth.v`) and the final `6_final.odb`, `.gds`, `.v`, `.def`, `.sdc` and `.spef` beside it. Routed results are never committed. The flow reads our committed LEF and tt Liberty and the GDS of `make layout`, and places the kit's tap and fill cells.
+
+| Setting | Value | Reason |
+|---|---|---|
+| `ADDER_MAP_FILE` | empty | the platform's adder map instantiates sky130_fd_sc_hd__ha_1 and fa_1 by name, past `DONT_USE_CELLS` (design review R7) |
+| `DONT_USE_CELLS` | 403 of the 428 cells of the platform's tt Liberty | every kit cell but inv, buf, clkbuf, decap and diode; tap and fill cells have no Liberty entry |
+| `PRE_FLOORPLAN_TCL` | `set_dont_use $::env(DONT_USE_CELLS)` | the floorplan step runs repair_timing (unbuffer, sizeup, swap) before its own first `set_dont_use` |
+| `LIB_FILES` | our Liberty ahead of the kit's | see below |
+| Virtual clock | 5 ns, a fifth of it as each port's budget | the block has no register |
+| Port drivers and loads | sky130_fd_sc_hd__inv_1, 5 fF | |
+| `CORE_UTILIZATION`, `PLACE_DENSITY`, `OR_SEED` | 40%, 0.60, 1 | |
+
+Yosys 0.69 merges the Liberty files into one cached SCL file for ABC. Where the first file keeps only one-input cells after dont-use, which the kit's does here, the merged file holds the second file's cells alone, so ABC has no inverter and stops with status B. With ours first the merge holds all 23 cells. In a scratch run with the kit's file first the cached SCL had the 18,761 bytes of our four cells, and with fewer than 403 dont-use names it held the kit's remaining cells as well.
+
+The comparator uses every central cell by itself, so the block needs no extra module to reach one. The flow adds a buffer at each of the 35 ports.
+
+| Master | Instances |
+|---|---|
+| we_nand2_1 | 37 |
+| we_nor2_1 | 33 |
+| we_aoi21_1 | 21 |
+| we_oai21_1 | 16 |
+| sky130_fd_sc_hd__inv_1 | 26 |
+| sky130_fd_sc_hd__buf_1 (port buffers) | 35 |
+| sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
+| sky130_fd_sc_hd__fill_1, _2, _4, _8 | 133 |
+
+The counts are from `python -m wellsized.checks.masters` on the final database of `make block` at commit 3604af9. Synthesis gives the same 133 logic cells, so no step after it swapped a cell.
+
+Three checks judge the block in CI:
+- signoff's routed check (the `[routed]` entry of `signoff/wegates.toml`) finds every row cell in the block as it is now drawn, Magic and KLayout find no DRC violation in the block's GDS, and Magic and Netgen match its 694 devices. The flow's own `make lvs` is not run: on sky130hd its deck cannot read a resistor of the kit cells' CDL, so it fails as installed.
+- `tests/test_block.py` reads the masters of `1_synth.v` and of `6_final.odb` (through openroad) and fails on any master outside our cells and the kit's inv, buf, clkbuf, tapvpwrvgnd_1, decap and fill cells. `tests/cases/block/half_adder.v` holds a sky130_fd_sc_hd__ha_1 and must fail, and a missing, cut-off or unreadable netlist and a missing or garbled database fail with one line naming the file. The `adder_map` fault puts the platform's adder map back, builds the block again in the copy and must fail the test.
+- `block/comparator16/tb/comparator16_tb.v`, run by `python -m wellsized.checks.block_tb` (`make block-tb`, and a unit test), checks the routed netlist `6_final.v` with our cells' Verilog models and the kit's functional models against the RTL in Icarus Verilog. The upper five bits of both words run through all 1,024 pairs, each with eight lower halves from seed 20261220 (random, equal, and b one above or below a), and four corner words follow: 8,196 vectors. A copy of the netlist with gt and lt exchanged must fail, and does on 8,130 of them.
+
+The detailed router ended with no violation. Every instance of our cells stands in orientation N or FS, because the rows alternate and the placer does not mirror a cell about its vertical axis, so the block shows access to our pins in those two orientations beside the neighbours its placement gave, and no more (see `signoff/pending`).
+
+### Against the kit's cells
+
+`make block-kit` runs the same RTL, SDC and flow with the kit's nand2_1, nor2_1, a21oi_1 and o21ai_1 in place of ours and everything else equal, into `build/block/comparator16-kit/`. It is outside CI. `make block-report` reads both routed databases in OpenROAD with their SPEF, and gives the figures below, from a run on commit 3604af9, whose blocks were built from the tree that commit holds.
+
+| Figure | Our cells | Kit cells | Ours / kit |
+|---|---|---|---|
+| Cells (tap and fill apart) | 168 | 168 | 1.000 |
+| Standard-cell area (um2) | 676.9 | 676.9 | 1.000 |
+| Core area (um2) | 1186.1 | 1186.1 | 1.000 |
+| Routed wirelength (um) | 1291 | 1196 | 1.079 |
+| Worst path delay at tt (ns) | 1.353 | 1.256 | 1.077 |
+| Total power at tt (uW) | 282.7 | 313.9 | 0.900 |
+| Energy per comparison from that power (fJ) | 1131 | 1256 | 0.900 |
+
+ABC chose the same cells, function by function, on both libraries (37 NAND2, 33 NOR2, 21 AOI21, 16 OAI21 and 26 inverters), and our cells' areas equal the kit's. The wirelength is the detailed router's figure. The worst path is from an input port to an output port with the SDC's driver and load and no port budget. Total power is OpenSTA's at tt with every input toggling with probability 0.5 in each 4 ns period, the period of the energy run below, and energy per comparison is that power times the period. A unit test compares the cell count, the standard-cell area, the core area and the wirelength of our block with a second reading (the masters from the database, the cell sizes from the LEFs, the rows and the routed segments of `6_final.def`).
+
+### Energy per comparison at transistor level
+
+The library's headline figure does not rest on two Liberty files made by different characterisers. `make block-energy` (`python -m wellsized.block_energy`, outside CI) extracts both routed blocks with Magic (`block/comparator16/extract.tcl`: capacitance and coupling to every wire, no resistance, flat), checks that each netlist has exactly the 37 ports, and simulates both in ngspice 45 at tt, 1.8 V and 25 C on the same 256 input pairs from seed 16, one pair every 4 ns. One pair in eight is equal and one in eight differs in a single bit, because uniform random pairs are almost never equal, so the sequence holds 103 gt, 37 eq and 116 lt. Inputs are ideal ramps of 100 ps from rail to rail, and each output carries 5 fF. Each block runs as four ngspice processes of 64 vectors, each after a lead-in vector that is the last vector of the run before, with `ngbehavior=hsa`, KLU, one thread and a 20 ps largest step. At the end of every vector gt, eq and lt must lie within 0.1 VDD of the rail that the comparator's function gives, and any miss stops the run. Energy is the charge drawn from VDD over the measured vectors times VDD, so it includes leakage, and the energy that the ideal sources deliver into the input pins is not counted.
+
+| Block | Transistors | Extracted capacitance (pF) | Energy per comparison (fJ) | Leakage (nW) | Worst delay seen (ps) |
+|---|---|---|---|---|---|
+| Our cells | 694 | 0.450 | 999.7 | 1.26 | 1415 (vector 68, gt) |
+| Kit cells | 694 | 0.460 | 1123.2 | 1.22 | 1455 (vector 99, gt) |
+
+Our block draws 0.890 of the kit block's energy per comparison. The figures are from one run of `make block-energy` on the blocks of commit 3604af9, which took 11.4 minutes with four processes. The module and the Magic script were not committed yet, and went into f918267 unchanged but for comments and one debugging line of the script removed after the run. The four runs of 64 vectors gave 960 to 1021 fJ per comparison for ours and 1072 to 1156 fJ for the kit's, and on the same vectors every run ranks the blocks the same way. One run of four vectors at a 5 ps largest step moved the energy by 0.08% and the worst delay by 4 ps. Leakage, from a DC operating point at each lead-in vector, is 0.005 fJ per period and does not matter here. A unit test holds the integrator to C VDD^2 for a capacitor charged through a resistor in ngspice (within 0.5%), and others refuse a wrong or mid-rail output, a netlist without a port and a cut-off raw file.
+
+OpenSTA's power in the table above, times the period, gives 1131 fJ for ours and 1256 fJ for the kit's, 13.1% and 11.8% above the transistor-level figures, and a ratio of 0.900 against 0.890. Both differences are under 20%. The two methods differ in the input drivers (the SDC's inv_1 against ideal ramps), in the parasitics (the flow's SPEF against Magic's extraction) and in activity, which OpenSTA propagates as a probability while the simulation has the real glitches.
+
+The worst delay seen is a different measure from OpenSTA's worst path. It runs from the 50% point of an input ramp to the last 50% crossing of any output in that vector, over these 256 vectors only. For our block it is 1.415 ns against OpenSTA's 1.353 ns (4.6% more), and for the kit's 1.455 ns against 1.256 ns (15.8% more). Our Liberty was made on Magic's extraction of our cells, as this simulation is, while the kit's comes from the kit's own characterisation. We have not traced the kit block's gap to a path.
+
 ## Sign-off configuration
 
-`signoff/wegates.limits.toml` is the specification's part, an exact copy of the locked file, and is never edited here. `signoff/wegates.toml` includes it and lists the cells, views, each corner's Liberty file, the `[[rebuilt]]` comparisons of LEF, Liberty and Verilog, and the planted faults. The grid check reads geometry rather than a netlist, so it is no `[[bench]]`. It runs as `make grid`, and as the command of its fault's `[[fault]]` entry. The `[[fault]]` list also plants a bug for each own test that guards the characteriser, the Verilog writer and the fanout bench, and runs that test on the copy, which must fail: the fastest side state swept in place of the slowest, a 10% lower slew threshold, each of three checks removed from the Verilog writer, a fanout bench whose falling half ends a quarter period early, and B of we_nand2_1 with its input energy as it was from the DC operating point. `signoff/pending` holds every item that does not pass yet, with its reason, and a row for every cell, corner, fault and proof of the specification that is not built yet.
+`signoff/wegates.limits.toml` is the specification's part, an exact copy of the locked file, and is never edited here. `signoff/wegates.toml` includes it and lists the cells, views, each corner's Liberty file, the routed block (`[routed]`), the `[[rebuilt]]` comparisons of LEF, Liberty and Verilog, and the planted faults. The grid check reads geometry rather than a netlist, so it is no `[[bench]]`. It runs as `make grid`, and as the command of its fault's `[[fault]]` entry. The `[[fault]]` list also plants a bug for each own test that guards the characteriser, the Verilog writer and the fanout bench, and runs that test on the copy, which must fail: the fastest side state swept in place of the slowest, a 10% lower slew threshold, each of three checks removed from the Verilog writer, a fanout bench whose falling half ends a quarter period early, B of we_nand2_1 with its input energy as it was from the DC operating point, and the platform's adder map put back into the comparator's configuration, which builds the block again in the copy. `signoff/pending` holds every item that does not pass yet, with its reason, and a row for every cell, corner, fault and proof of the specification that is not built yet.
 
 ## CI timing
 
