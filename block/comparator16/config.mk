@@ -23,6 +23,9 @@ export ADDER_MAP_FILE :=
 # variant keeps the kit's cells of our four functions instead of ours.
 KIT_LIB := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_LIB_CELLS := $(shell sed -n 's/^ *cell *( *"\{0,1\}\(sky130_fd_sc_hd__[a-z0-9_]*\)"\{0,1\} *).*/\1/p' $(KIT_LIB))
+ifeq ($(strip $(KIT_LIB_CELLS)),)
+$(error no cell read from $(KIT_LIB); FLOW_HOME must hold the sky130hd platform)
+endif
 KEPT := sky130_fd_sc_hd__inv_% sky130_fd_sc_hd__buf_% sky130_fd_sc_hd__clkbuf_% \
 	sky130_fd_sc_hd__tap% sky130_fd_sc_hd__fill_% sky130_fd_sc_hd__decap_% sky130_fd_sc_hd__diode_%
 KIT_FUNCTIONS := sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__a21oi_1 \

@@ -1,7 +1,5 @@
-# Figures of one routed comparator for the README's comparison with the kit.
-# Run by `python -m wellsized.block_report`, which takes the routed wirelength
-# from the detailed router's metrics. BLOCK_DIR, LIBS, PERIOD and ACTIVITY come
-# from the environment.
+# ROUTED DATABASE AND PARASITICS
+# python -m wellsized.block_report sets BLOCK_DIR, LIBS, PERIOD and ACTIVITY.
 read_db $::env(BLOCK_DIR)/6_final.odb
 foreach lib $::env(LIBS) {
     read_liberty $lib
