@@ -65,7 +65,7 @@ def test_energy_of_a_synthetic_rc_charge():
     tau = RESISTANCE * CAPACITANCE
     moments = np.concatenate((np.linspace(0, 2 * tau, 400), np.linspace(2 * tau, 30 * tau, 300)[1:]))
     current = -VDD / RESISTANCE * np.exp(-moments / tau)
-    energy = block_energy.drawn_energy(moments, current, 0, 30 * tau)
+    energy = spice.drawn_energy(moments, current, 0, 30 * tau, VDD)
     assert energy == pytest.approx(CAPACITANCE * VDD ** 2, rel=0.002)
 
 
@@ -85,18 +85,18 @@ write rc.raw i(vdd) v(top)
 
 def test_energy_of_an_rc_charge_in_ngspice(tmp_path):
     spice.run(RC_DECK, tmp_path, "rc.sp", 60, "rc", ())
-    waveforms = block_energy.read_raw(tmp_path / "rc.raw")
+    waveforms = spice.read_raw(tmp_path / "rc.raw")
     assert waveforms["top"][-1] == pytest.approx(VDD, rel=1e-6)
     # With uic the waveform begins at the first step, 10 fs in, not at zero.
     moments = waveforms["time"]
-    energy = block_energy.drawn_energy(moments, waveforms["i(vdd)"], moments[0], 3e-9)
+    energy = spice.drawn_energy(moments, waveforms["i(vdd)"], moments[0], 3e-9, VDD)
     assert energy == pytest.approx(CAPACITANCE * VDD ** 2, rel=0.005)
 
 
 def test_energy_window_outside_the_waveform_fails():
     moments = np.linspace(0, 1e-9, 11)
-    with pytest.raises(BlockEnergyError, match="outside the waveform"):
-        block_energy.drawn_energy(moments, np.zeros(11), 0, 2e-9)
+    with pytest.raises(spice.SpiceError, match="outside the waveform"):
+        spice.drawn_energy(moments, np.zeros(11), 0, 2e-9, VDD)
 
 
 # DELAY
@@ -157,8 +157,8 @@ def test_missing_gds_netlist_and_raw_fail(tmp_path):
         block_energy.extract("we", tmp_path / "6_final.gds", tmp_path / "extract")
     with pytest.raises(BlockEnergyError, match="not found"):
         block_energy.read_netlist(tmp_path / "comparator16.spice")
-    with pytest.raises(BlockEnergyError, match="not found"):
-        block_energy.read_raw(tmp_path / "chunk.raw")
+    with pytest.raises(spice.SpiceError, match="not found"):
+        spice.read_raw(tmp_path / "chunk.raw")
 
 
 def raw_bytes(points, data_points=None):
@@ -177,5 +177,5 @@ def raw_bytes(points, data_points=None):
 def test_garbled_raw_fails(tmp_path, content, says):
     path = tmp_path / "chunk.raw"
     path.write_bytes(content)
-    with pytest.raises(BlockEnergyError, match=says):
-        block_energy.read_raw(path)
+    with pytest.raises(spice.SpiceError, match=says):
+        spice.read_raw(path)

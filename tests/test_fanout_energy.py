@@ -2,10 +2,9 @@ import re
 import subprocess
 import sys
 
-import numpy as np
 import pytest
 
-from wellsized import fanout_energy
+from wellsized import fanout_energy, spice
 
 ROOT = fanout_energy.ROOT
 CELL = "we_nand2_1"
@@ -57,24 +56,14 @@ def test_extra_load_by_hand(loaded):
 
 def supply_current(path):
     """Time and supply current from the binary raw file the deck writes."""
-    header, body = path.read_bytes().split(b"Binary:\n", 1)
-    lines = header.decode().splitlines()
-    fields = dict(line.split(":", 1) for line in lines if ":" in line)
-    variables = int(fields["No. Variables"])
-    points = int(fields["No. Points"])
-    start = lines.index("Variables:") + 1
-    names = [line.split()[1] for line in lines[start:start + variables]]
-    assert fields["Flags"].strip() == "real" and names == ["time", "i(vcut)"], f"{path}: {fields['Flags']} {names}"
-    values = np.frombuffer(body, np.float64, variables * points).reshape(points, variables)
-    return values[:, 0], values[:, 1]
+    waveforms = spice.read_raw(path)
+    assert list(waveforms) == ["time", "i(vcut)"], f"{path}: {list(waveforms)}"
+    return waveforms["time"], waveforms["i(vcut)"]
 
 
 def drawn(time, current, start, stop):
     """Energy drawn from VDD between start and stop, in fJ."""
-    assert time[0] <= start and time[-1] >= stop
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    return -VDD * np.trapezoid(np.interp(points, time, current), points) * 1e15
+    return spice.drawn_energy(time, current, start, stop, VDD) * 1e15
 
 
 def test_cycle_against_waveform(loaded):

@@ -341,40 +341,6 @@ def deck(chunk, netlist, models, period=PERIOD, slew=SLEW, load=LOAD, max_step=M
     return "\n".join(lines) + "\n"
 
 
-# RAW FILE
-
-def read_raw(path):
-    """Vectors of a binary real ngspice raw file, by lower-case name without v()."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockEnergyError(f"{path}: raw file not found")
-    header, marker, body = path.read_bytes().partition(b"Binary:\n")
-    if not marker:
-        raise BlockEnergyError(f"{path}: no Binary: section, not a binary ngspice raw file")
-    lines = header.decode(errors="replace").splitlines()
-    fields = {key.strip(): value.strip() for key, _, value in (line.partition(":") for line in lines)}
-    try:
-        variables = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split()[1] for index in range(variables)]
-    except (KeyError, ValueError, IndexError):
-        raise BlockEnergyError(f"{path}: raw header not understood") from None
-    if fields.get("Flags") != "real":
-        raise BlockEnergyError(f"{path}: flags {fields.get('Flags')!r}, expected real")
-    if points < 2:
-        raise BlockEnergyError(f"{path}: {points} points, no waveform")
-    if len(body) < variables * points * 8:
-        raise BlockEnergyError(f"{path}: {len(body)} bytes of data, {variables * points * 8} expected for "
-                               f"{points} points of {variables} vectors")
-    values = np.frombuffer(body, np.float64, variables * points).reshape(points, variables)
-    if not np.isfinite(values).all():
-        raise BlockEnergyError(f"{path}: values that are not finite")
-    if not (np.diff(values[:, 0]) > 0).all():
-        raise BlockEnergyError(f"{path}: time does not rise at every point")
-    return {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): values[:, index] for index, name in enumerate(names)}
-
-
 def vector(waveforms, name, path):
     if name not in waveforms:
         raise BlockEnergyError(f"{path}: no vector {name} (holds {', '.join(waveforms)})")
@@ -382,20 +348,6 @@ def vector(waveforms, name, path):
 
 
 # MEASUREMENTS
-
-def drawn_energy(moments, current, start, stop, vdd=VDD):
-    """Energy drawn from the supply between start and stop, in J.
-
-    A source reports the current into its positive node, so the charge it
-    delivers is the negated integral, taken by the trapezoidal rule.
-    """
-    if not moments[0] <= start < stop <= moments[-1]:
-        raise BlockEnergyError(f"window {start:.4g} to {stop:.4g} s is outside the waveform, "
-                               f"{moments[0]:.4g} to {moments[-1]:.4g} s")
-    inside = (moments > start) & (moments < stop)
-    points = np.concatenate(([start], moments[inside], [stop]))
-    return -vdd * np.trapezoid(np.interp(points, moments, current), points)
-
 
 def logic_level(volts, vdd=VDD):
     if volts >= HIGH * vdd:
@@ -465,7 +417,7 @@ def analyse(chunk, waveforms, path, period=PERIOD, slew=SLEW, vdd=VDD):
             if crossing is not None:
                 delays.append(Delay(crossing - edge, chunk.first + index, output))
 
-    energy = drawn_energy(moments, current, period, stop, vdd)
+    energy = spice.drawn_energy(moments, current, period, stop, vdd)
     return energy, tuple(delays)
 
 
@@ -492,7 +444,7 @@ def run_chunk(chunk, netlist, models, out):
     if not leakage > 0:
         raise BlockEnergyError(f"{chunk.label}: leakage {values[LEAKAGE]} nW at the lead-in vector, see {log}")
     path = run_dir / RAW
-    energy, delays = analyse(chunk, read_raw(path), path)
+    energy, delays = analyse(chunk, spice.read_raw(path), path)
     if not energy > 0:
         raise BlockEnergyError(f"{chunk.label}: {energy} J drawn from VDD over {chunk.measured} vectors, see {path}")
     return ChunkResult(chunk, energy, leakage, delays)

@@ -5,6 +5,8 @@ import subprocess
 import threading
 from pathlib import Path
 
+import numpy as np
+
 MEASURE_FAILED = r"^\s*(meas\b.*\bfailed!)\s*$"
 
 
@@ -158,3 +160,51 @@ class Session:
         if self.process.poll() is None:
             self.process.kill()
         self.process.wait()
+
+
+# RAW FILES AND SUPPLY ENERGY
+
+def read_raw(path):
+    """Vectors of a binary real ngspice raw file, by lower-case name without v()."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: raw file not found")
+    header, marker, body = path.read_bytes().partition(b"Binary:\n")
+    if not marker:
+        raise SpiceError(f"{path}: no Binary: section, not a binary ngspice raw file")
+    lines = header.decode(errors="replace").splitlines()
+    fields = {key.strip(): value.strip() for key, _, value in (line.partition(":") for line in lines)}
+    try:
+        variables = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(variables)]
+    except (KeyError, ValueError, IndexError):
+        raise SpiceError(f"{path}: raw header not understood") from None
+    if fields.get("Flags") != "real":
+        raise SpiceError(f"{path}: flags {fields.get('Flags')!r}, expected real")
+    if points < 2:
+        raise SpiceError(f"{path}: {points} points, no waveform")
+    if len(body) < variables * points * 8:
+        raise SpiceError(f"{path}: {len(body)} bytes of data, {variables * points * 8} expected for "
+                         f"{points} points of {variables} vectors")
+    values = np.frombuffer(body, np.float64, variables * points).reshape(points, variables)
+    if not np.isfinite(values).all():
+        raise SpiceError(f"{path}: values that are not finite")
+    if not (np.diff(values[:, 0]) > 0).all():
+        raise SpiceError(f"{path}: time does not rise at every point")
+    return {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): values[:, index] for index, name in enumerate(names)}
+
+
+def drawn_energy(moments, current, start, stop, vdd):
+    """Energy drawn from the supply between start and stop, in J.
+
+    A source reports the current into its positive node, so the charge it
+    delivers is the negated integral, taken by the trapezoidal rule.
+    """
+    if not moments[0] <= start < stop <= moments[-1]:
+        raise SpiceError(f"window {start:.4g} to {stop:.4g} s is outside the waveform, "
+                         f"{moments[0]:.4g} to {moments[-1]:.4g} s")
+    inside = (moments > start) & (moments < stop)
+    points = np.concatenate(([start], moments[inside], [stop]))
+    return -vdd * np.trapezoid(np.interp(points, moments, current), points)
