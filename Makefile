@@ -14,7 +14,8 @@ KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__no
 	sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1
 FANOUT_CELLS := $(CELLS) $(filter-out sky130_fd_sc_hd__inv_1,$(KIT_CELLS))
 
-.PHONY: all layout sizing extracted lib verilog fanout-energy block block-kit block-tb block-energy block-report check test grid pin-access signoff views clean
+.PHONY: all layout sizing extracted lib verilog fanout-energy block block-kit block-masters block-tb block-faults \
+	block-energy block-report check test grid pin-access signoff views clean
 .DELETE_ON_ERROR:
 
 all: sizing layout
@@ -57,13 +58,17 @@ fanout-energy: extracted
 # ROUTED BLOCK
 # OpenROAD-flow-scripts from $(FLOW_HOME) takes the comparator from RTL to GDS on
 # our cells (block) or on the kit's cells of the same functions (block-kit).
-# The routed results are copied out of the flow's work folder and never committed.
+# Each build first records the commit and whether the tree was clean. The routed
+# results are copied out of the flow's work folder and never committed.
 BLOCK_SOURCES := $(addprefix block/comparator16/,comparator16.v config.mk constraint.sdc \
 	pre_floorplan.tcl)
+BLOCK := build/block/comparator16
+BLOCK_KIT := build/block/comparator16-kit
 BLOCK_RESULTS := flow/results/sky130hd/comparator16/base
 NUM_CORES ?= $(shell nproc)
 define run-block
 	rm -rf $(1) && mkdir -p $(1)
+	$(PY) -m wellsized.provenance $(1)
 	TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 		DESIGN_CONFIG=$(abspath block/comparator16/config.mk) WORK_HOME=$(abspath $(1))/flow \
 		NUM_CORES=$(NUM_CORES) BLOCK_CELLS=$(2) > $(1)/flow.log 2>&1 \
@@ -73,26 +78,37 @@ define run-block
 		cp $(1)/$(BLOCK_RESULTS)/$$f $(1)/$$f || exit 1; done
 endef
 
-block: build/block/comparator16/6_final.odb
+block: $(BLOCK)/6_final.odb
 
-build/block/comparator16/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(wildcard cells/we_*/we_*.lef) $(TYPICAL_LIB)
-	$(call run-block,build/block/comparator16,we)
+$(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(wildcard cells/we_*/we_*.lef) $(TYPICAL_LIB) | $(VENV)/.installed
+	$(call run-block,$(BLOCK),we)
 
-block-kit: $(BLOCK_SOURCES)
-	$(call run-block,build/block/comparator16-kit,kit)
+block-kit: $(BLOCK_KIT)/6_final.odb
+
+$(BLOCK_KIT)/6_final.odb: $(BLOCK_SOURCES) | $(VENV)/.installed
+	$(call run-block,$(BLOCK_KIT),kit)
+
+# BLOCK CHECKS
+# Outside pytest: the masters of the synthesised netlist and the final database,
+# the testbench on the routed netlist, and the planted faults, each a copy of the
+# routed netlist that the testbench must fail.
+block-masters: block
+	$(PY) -m wellsized.checks.masters --netlist $(BLOCK)/1_synth.v --odb $(BLOCK)/6_final.odb
 
 block-tb: block
-	$(PY) -m wellsized.checks.block_tb --netlist build/block/comparator16/6_final.v
+	$(PY) -m wellsized.checks.block_tb --netlist $(BLOCK)/6_final.v
+
+block-faults: block
+	$(PY) -m wellsized.checks.block_faults --netlist $(BLOCK)/6_final.v --pending signoff/pending \
+		--out $(BLOCK)/faults
 
 # BLOCK FIGURES FROM OPENSTA AND THE LAYOUT
-block-report: | $(VENV)/.installed
+block-report: $(BLOCK)/6_final.odb $(BLOCK_KIT)/6_final.odb | $(VENV)/.installed
 	$(PY) -m wellsized.block_report
 
 # BLOCK ENERGY AT TRANSISTOR LEVEL
 # Outside CI: both routed blocks extracted by Magic and simulated in ngspice.
-block-energy: | $(VENV)/.installed
-	test -f build/block/comparator16/6_final.gds || $(MAKE) block
-	test -f build/block/comparator16-kit/6_final.gds || $(MAKE) block-kit
+block-energy: $(BLOCK)/6_final.odb $(BLOCK_KIT)/6_final.odb | $(VENV)/.installed
 	$(PY) -m wellsized.block_energy --out build/block/energy
 
 # TESTS AND SIGN-OFF
@@ -108,15 +124,16 @@ pin-access: layout
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-check: all
-	$(MAKE) extracted
-	$(MAKE) lib
-	$(MAKE) verilog
-	$(MAKE) block
-	$(MAKE) test
-	$(MAKE) grid
-	$(MAKE) pin-access
-	$(MAKE) signoff
+# Every step runs, whatever failed before it, and signoff runs last, so that a
+# failing step never hides the signoff verdict. The target fails at the end if
+# any step failed.
+CHECK_STEPS := all extracted lib verilog block test block-masters block-tb block-faults grid pin-access
+check:
+	@failed=""; \
+	for step in $(CHECK_STEPS) signoff; do \
+		$(MAKE) --no-print-directory $$step || failed="$$failed $$step"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make check: failed:$$failed" >&2; exit 1; fi
 
 # COMMITTED VIEWS
 views: layout lib

@@ -18,16 +18,17 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 export ADDER_MAP_FILE :=
 
 # CELL SET
-# Every kit logic cell is dont-use but inverters, buffers and clock buffers; tap,
-# fill, decap and diode cells stay usable for the flow's own steps. The kit
-# variant keeps the kit's cells of our four functions instead of ours.
+# Every kit cell is dont-use but inverters, buffers and clock buffers, which is the
+# set the specification allows besides our cells, taps and fill. Decap and diode
+# cells are dont-use too. The kit variant keeps the kit's cells of our four
+# functions instead of ours.
 KIT_LIB := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_LIB_CELLS := $(shell sed -n 's/^ *cell *( *"\{0,1\}\(sky130_fd_sc_hd__[a-z0-9_]*\)"\{0,1\} *).*/\1/p' $(KIT_LIB))
 ifeq ($(strip $(KIT_LIB_CELLS)),)
 $(error no cell read from $(KIT_LIB); FLOW_HOME must hold the sky130hd platform)
 endif
 KEPT := sky130_fd_sc_hd__inv_% sky130_fd_sc_hd__buf_% sky130_fd_sc_hd__clkbuf_% \
-	sky130_fd_sc_hd__tap% sky130_fd_sc_hd__fill_% sky130_fd_sc_hd__decap_% sky130_fd_sc_hd__diode_%
+	sky130_fd_sc_hd__tap% sky130_fd_sc_hd__fill_%
 KIT_FUNCTIONS := sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__a21oi_1 \
 	sky130_fd_sc_hd__o21ai_1
 
@@ -53,3 +54,9 @@ export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/pre_floorplan.tcl
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export OR_SEED = 1
+
+# ANTENNAS
+# No diode may be inserted, so the flow's antenna repair is off and a violation
+# stays in the routed block, where make block-report counts it.
+export SKIP_ANTENNA_REPAIR = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
