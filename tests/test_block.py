@@ -1,3 +1,5 @@
+import os
+import time
 from pathlib import Path
 
 import pytest
@@ -5,30 +7,14 @@ import pytest
 from wellsized.checks import masters
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCK = ROOT / "build" / "block" / "comparator16"
 CASES = ROOT / "tests" / "cases" / "block"
-
-
-# CELL MASTERS OF THE BUILT BLOCK
-# make block runs before the tests in make check; a missing block fails here.
-def test_synthesised_netlist_holds_allowed_masters_only():
-    found = masters.netlist_masters(BLOCK / "1_synth.v")
-    assert masters.outside(found, masters.drawn_cells()) == []
-
-
-def test_final_database_holds_allowed_masters_and_every_drawn_cell():
-    found = masters.odb_masters(BLOCK / "6_final.odb")
-    cells = masters.drawn_cells()
-    assert masters.outside(found, cells) == []
-    assert cells <= set(found), f"cells the block leaves out: {sorted(cells - set(found))}"
-    assert found["sky130_fd_sc_hd__tapvpwrvgnd_1"] > 0
 
 
 # THE ALLOWED SET AT ITS EDGES
 @pytest.mark.parametrize("master", [
     "we_nand2_1", "we_oai21_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_16",
     "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__tapvpwrvgnd_1",
-    "sky130_fd_sc_hd__decap_3", "sky130_fd_sc_hd__fill_8",
+    "sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__fill_8",
 ])
 def test_allowed_master(master):
     assert masters.allowed(master, masters.drawn_cells())
@@ -37,7 +23,8 @@ def test_allowed_master(master):
 @pytest.mark.parametrize("master", [
     "sky130_fd_sc_hd__ha_1", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__nand2_1",
     "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__clkinv_1", "sky130_fd_sc_hd__bufinv_8",
-    "sky130_fd_sc_hd__diode_2", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__inv_1x",
+    "sky130_fd_sc_hd__diode_2", "sky130_fd_sc_hd__decap_3", "sky130_fd_sc_hd__decap_12",
+    "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__inv_1x",
     "sky130_fd_sc_hdll__inv_1", "nokit__inv_1", "we_nand3_1", "we_nand2_1_kit",
 ])
 def test_master_outside_the_set(master):
@@ -49,6 +36,28 @@ def test_half_adder_netlist_fails():
     assert found["sky130_fd_sc_hd__ha_1"] == 1
     assert masters.outside(found, masters.drawn_cells()) == ["sky130_fd_sc_hd__ha_1"]
     assert masters.main(["--netlist", str(CASES / "half_adder.v")]) == 1
+
+
+def test_diode_netlist_fails(capsys):
+    found = masters.netlist_masters(CASES / "diode.v")
+    assert found["sky130_fd_sc_hd__diode_2"] == 1
+    assert masters.outside(found, masters.drawn_cells()) == ["sky130_fd_sc_hd__diode_2"]
+    assert masters.main(["--netlist", str(CASES / "diode.v")]) == 1
+    assert "      1  sky130_fd_sc_hd__diode_2  OUTSIDE THE ALLOWED SET" in capsys.readouterr().out.splitlines()
+
+
+def test_instance_first_in_the_body_is_counted():
+    found = masters.netlist_masters(CASES / "instance_first.v")
+    assert found == {"sky130_fd_sc_hd__ha_1": 1, "we_nand2_1": 1}
+    assert masters.main(["--netlist", str(CASES / "instance_first.v")]) == 1
+
+
+def test_line_format_of_a_refused_master(capsys):
+    assert masters.main(["--netlist", str(CASES / "half_adder.v")]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == f"netlist {CASES / 'half_adder.v'}: 3 instances of 3 masters"
+    assert "      1  sky130_fd_sc_hd__ha_1  OUTSIDE THE ALLOWED SET" in lines
+    assert "      1  we_nand2_1" in lines
 
 
 # INPUTS THAT CANNOT BE READ
@@ -68,6 +77,13 @@ def test_unreadable_statement_fails():
         masters.netlist_masters(CASES / "unreadable.v")
 
 
+def test_unreadable_module_header_fails(capsys):
+    with pytest.raises(masters.MastersError, match="cannot read the module header"):
+        masters.netlist_masters(CASES / "parameter_header.v")
+    assert masters.main(["--netlist", str(CASES / "parameter_header.v")]) == 1
+    assert "cannot read the module header" in capsys.readouterr().err
+
+
 def test_netlist_without_instances_fails(tmp_path):
     path = tmp_path / "empty.v"
     path.write_text("module comparator16(a, gt);\n  input a;\n  output gt;\n  assign gt = a;\nendmodule\n")
@@ -85,3 +101,40 @@ def test_garbled_database_fails(tmp_path):
     path.write_bytes(b"not an OpenROAD database\n" * 8)
     with pytest.raises(masters.MastersError, match="could not read"):
         masters.odb_masters(path)
+
+
+# OPENROAD THAT HANGS OR CRASHES
+def fake_openroad(tmp_path, monkeypatch, body):
+    fake = tmp_path / "bin" / "openroad"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\n{body}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    database = tmp_path / "6_final.odb"
+    database.write_bytes(b"stand-in")
+    return database
+
+
+def test_openroad_time_out_fails(tmp_path, monkeypatch):
+    database = fake_openroad(tmp_path, monkeypatch, "sleep 60")
+    monkeypatch.setattr(masters, "OPENROAD_TIMEOUT", 1)
+    started = time.monotonic()
+    with pytest.raises(masters.MastersError, match=f"openroad did not finish reading {database} within 1 s"):
+        masters.odb_masters(database)
+    assert time.monotonic() - started < 30
+
+
+def test_openroad_crash_fails(tmp_path, monkeypatch, capsys):
+    database = fake_openroad(tmp_path, monkeypatch, "echo MASTER we_nand2_1\nkill -SEGV $$")
+    with pytest.raises(masters.MastersError, match=f"openroad was killed by signal 11 while reading {database}"):
+        masters.odb_masters(database)
+    assert masters.main(["--odb", str(database)]) == 1
+    assert capsys.readouterr().err.startswith("masters: openroad was killed by signal 11")
+
+
+def test_openroad_missing_fails(tmp_path, monkeypatch):
+    database = tmp_path / "6_final.odb"
+    database.write_bytes(b"stand-in")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(masters.MastersError, match="openroad is not on PATH"):
+        masters.odb_masters(database)

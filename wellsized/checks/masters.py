@@ -1,6 +1,8 @@
 import argparse
+import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -8,13 +10,14 @@ from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+OPENROAD_TIMEOUT = 300              # s, reading the routed block takes under a second
 
 # ALLOWED MASTERS
 # Our drawn cells, and of the kit only inverters, buffers, clock buffers, the
-# tap, decap and fill cells. Every other kit cell, the half and full adders
-# among them, is outside the set.
-KIT_ALLOWED = re.compile(
-    r"sky130_fd_sc_hd__(inv_\d+|buf_\d+|clkbuf_\d+|tapvpwrvgnd_1|decap_\d+|fill_\d+)")
+# tap and the fill cells. Every other kit cell is outside the set: the half and
+# full adders, and also the decap and diode cells, which the block's flow has
+# as dont-use with its antenna repair off.
+KIT_ALLOWED = re.compile(r"sky130_fd_sc_hd__(inv_\d+|buf_\d+|clkbuf_\d+|tapvpwrvgnd_1|fill_\d+)")
 DECLARATIONS = ("input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1", "assign")
 INSTANCE = re.compile(r"^(\\?[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*(\[[^\]]*\]\s*)?\((.*)\)$", re.S)
 
@@ -98,16 +101,38 @@ def odb_masters(path):
     with tempfile.TemporaryDirectory() as folder:
         script = Path(folder) / "masters.tcl"
         script.write_text(ODB_SCRIPT % ("{" + str(path.resolve()) + "}"))
-        done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                              capture_output=True, text=True, cwd=folder)
-    lines = done.stdout.splitlines()
-    if done.returncode != 0 or "MASTERS-END" not in lines:
-        tail = "\n".join((done.stdout + done.stderr).splitlines()[-10:])
+        status, output = run_openroad(script, folder, path)
+    lines = output.splitlines()
+    if status < 0:
+        raise MastersError(f"openroad was killed by signal {-status} while reading {path}")
+    if status != 0 or "MASTERS-END" not in lines:
+        tail = "\n".join(lines[-10:])
         raise MastersError(f"openroad could not read {path}:\n{tail}")
     masters = Counter(line.split()[1] for line in lines if line.startswith("MASTER "))
     if not masters:
         raise MastersError(f"{path}: the block has no instance")
     return masters
+
+
+def run_openroad(script, folder, path):
+    """Exit status and output of the openroad run that reads path; a run past OPENROAD_TIMEOUT fails."""
+    # The run has a process group of its own, so a time-out ends whatever openroad started too.
+    try:
+        process = subprocess.Popen(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True, errors="replace", start_new_session=True)
+    except OSError as error:
+        raise MastersError(f"cannot start openroad ({error})") from None
+    try:
+        output, _ = process.communicate(timeout=OPENROAD_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        process.communicate()
+        raise MastersError(f"openroad did not finish reading {path} within {OPENROAD_TIMEOUT} s") from None
+    return process.returncode, output
 
 
 def outside(masters, cells):
