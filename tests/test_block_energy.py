@@ -1,9 +1,16 @@
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from wellsized import block_energy, spice
+from wellsized import block_energy, provenance, spice
 from wellsized.block_energy import BlockEnergyError, Delay
 
+ROOT = Path(__file__).resolve().parent.parent
 VDD = block_energy.VDD
 PORT_LIST = " ".join(["VDD", "VSS", *block_energy.INPUTS, "eq", "gt", "lt"])
 
@@ -179,3 +186,257 @@ def test_garbled_raw_fails(tmp_path, content, says):
     path.write_bytes(content)
     with pytest.raises(spice.SpiceError, match=says):
         spice.read_raw(path)
+
+
+def test_two_point_raw_is_read_and_one_point_refused(tmp_path):
+    path = tmp_path / "chunk.raw"
+    path.write_bytes(raw_bytes(2))
+    waveforms = spice.read_raw(path)
+    assert list(waveforms["time"]) == [0.0, 2.0]
+    assert list(waveforms["i(vdd)"]) == [1.0, 3.0]
+    path.write_bytes(raw_bytes(1))
+    with pytest.raises(spice.SpiceError, match="1 points, no waveform"):
+        spice.read_raw(path)
+
+
+# SPICE NUMBERS
+
+@pytest.mark.parametrize("text, value", [
+    ("7", 7.0), ("-0.25", -0.25), ("1e-3", 1e-3), ("2.5m", 2.5e-3), ("2.5M", 2.5e-3), ("3meg", 3e6),
+    ("3MEG", 3e6), ("4u", 4e-6), ("0.5f", 0.5e-15), ("0.5fF", 0.5e-15), ("12p", 12e-12), ("1.5e2f", 150e-15),
+])
+def test_spice_number(text, value):
+    assert block_energy.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "half", "1.2.3f", "f"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        block_energy.spice_number(text)
+
+
+# CROSSINGS BY HAND
+# Level 0.45 V on a fall from 1.8 V to 0 is three quarters of the way down,
+# and on a fall from 1.6 V to 0.2 V, 0.55 V is too.
+
+def test_last_crossing_of_a_fall():
+    moments = np.array([0.0, 2.0, 6.0, 8.0])
+    assert block_energy.last_crossing(moments, np.array([1.8, 1.8, 0.0, 0.0]), 0.45, 0.0, 8.0) == pytest.approx(5.0)
+    assert block_energy.last_crossing(moments, np.array([1.6, 1.6, 0.2, 0.2]), 0.55, 0.0, 8.0) == pytest.approx(5.0)
+
+
+def test_last_crossing_of_a_rise_off_the_middle():
+    moments = np.array([0.0, 2.0, 6.0, 8.0])
+    assert block_energy.last_crossing(moments, np.array([0.0, 0.0, 1.8, 1.8]), 0.45, 0.0, 8.0) == pytest.approx(3.0)
+
+
+def test_last_crossing_is_the_fall_after_a_rise():
+    moments = np.array([0.0, 1.0, 2.0, 3.0, 5.0, 6.0])
+    volts = np.array([0.0, 1.8, 1.8, 1.8, 0.0, 0.0])
+    assert block_energy.last_crossing(moments, volts, 0.45, 0.0, 6.0) == pytest.approx(4.5)
+
+
+def test_last_crossing_reads_the_point_before_the_window():
+    # The fall starts at 2, before the window opens at 3
+    moments = np.array([0.0, 2.0, 6.0, 8.0])
+    volts = np.array([1.8, 1.8, 0.0, 0.0])
+    assert block_energy.last_crossing(moments, volts, 0.45, 3.0, 8.0) == pytest.approx(5.0)
+    assert block_energy.last_crossing(moments, volts, 0.45, 6.0, 8.0) is None
+
+
+# ANALYSIS OF A SYNTHETIC TRANSIENT
+# The lead-in pair has gt high. At the second vector gt falls with its 50%
+# point 200 ps after the 50% point of the input ramp, and lt rises 300 ps after
+# it. The supply draws 2 uA throughout.
+
+PERIOD = block_energy.PERIOD
+EDGE = PERIOD + block_energy.SLEW / 2
+DRAWN = 2e-6
+
+
+def synthetic(stop=2 * PERIOD):
+    moments = np.linspace(0, stop, int(round(stop / 10e-12)) + 1)
+
+    def ramp(middle, start, end):
+        return np.interp(moments, [middle - 50e-12, middle + 50e-12], [start, end])
+
+    return {"time": moments, "i(vdd)": np.full(moments.size, -DRAWN),
+            "out_gt": ramp(EDGE + 200e-12, VDD, 0.0), "out_eq": np.zeros(moments.size),
+            "out_lt": ramp(EDGE + 300e-12, 0.0, VDD)}
+
+
+SYNTHETIC_CHUNK = block_energy.Chunk("we", 0, 5, ((0x0001, 0x0000), (0x0000, 0x0001)))
+
+
+def test_analyse_a_synthetic_transient(tmp_path):
+    energy, delays = block_energy.analyse(SYNTHETIC_CHUNK, synthetic(), tmp_path / "chunk.raw")
+    assert energy == pytest.approx(VDD * DRAWN * PERIOD, rel=1e-9)
+    found = {delay.output: delay for delay in delays}
+    assert set(found) == {"gt", "lt"}
+    assert found["gt"].seconds == pytest.approx(200e-12, abs=1e-15)
+    assert found["lt"].seconds == pytest.approx(300e-12, abs=1e-15)
+    assert found["lt"].vector == 6
+    assert block_energy.worst_delay(delays) == found["lt"]
+
+
+def test_analyse_a_transient_that_ends_early_fails(tmp_path):
+    with pytest.raises(BlockEnergyError, match="waveform ends at 7.000 ns"):
+        block_energy.analyse(SYNTHETIC_CHUNK, synthetic(7e-9), tmp_path / "chunk.raw")
+
+
+def test_analyse_a_wrong_output_fails(tmp_path):
+    waveforms = synthetic()
+    waveforms["out_eq"] = waveforms["out_lt"]
+    with pytest.raises(BlockEnergyError, match="vector 6, a=0x0000 b=0x0001: eq is 1, expected 0"):
+        block_energy.analyse(SYNTHETIC_CHUNK, waveforms, tmp_path / "chunk.raw")
+
+
+# REPORT
+
+CLEAN = provenance.Provenance("0123456789abcdef0123456789abcdef01234567", True)
+CHANGED = provenance.Provenance("fedcba9876543210fedcba9876543210fedcba98", False)
+
+
+def block_result(block, energy):
+    netlist = block_energy.Netlist(Path(f"{block}.spice"), (), 1200, 2.5e-12)
+    return block_energy.BlockResult(block, netlist, 8, energy, 3e-9, Delay(1.1e-9, 4, "gt"))
+
+
+def test_report_names_the_run_time_and_every_source():
+    results = {"we": block_result("we", 60e-15), "kit": block_result("kit", 80e-15)}
+    lines = block_energy.report(results, 16, 2, 12.34, {"we": CLEAN, "kit": CHANGED}, CLEAN,
+                                "python -m wellsized.block_energy --out run").splitlines()
+    assert "| Run time | 12.3 min |" in lines
+    assert f"| routed block, ours (we_) | {CLEAN.commit} | clean |" in lines
+    assert f"| routed block, kit (sky130_fd_sc_hd) | {CHANGED.commit} | uncommitted changes |" in lines
+    assert f"| energy run | {CLEAN.commit} | clean |" in lines
+    assert "Energy ratio (ours / kit): 0.750" in lines
+    assert "| Vectors | 8 measured, in 2 runs per block, each after a lead-in vector |" in lines
+
+
+def stand_in_blocks(tmp_path, monkeypatch, written=("we", "kit")):
+    blocks = {}
+    for block in ("we", "kit"):
+        folder = tmp_path / block
+        folder.mkdir()
+        (folder / "6_final.gds").write_bytes(b"stand-in")
+        if block in written:
+            (folder / provenance.FILE).write_text(f"commit {CLEAN.commit}\nclean yes\n")
+        blocks[block] = folder / "6_final.gds"
+    monkeypatch.setattr(block_energy, "BLOCKS", blocks)
+    return blocks
+
+
+def test_sources_of_the_built_blocks(tmp_path, monkeypatch):
+    blocks = stand_in_blocks(tmp_path, monkeypatch)
+    (blocks["kit"].parent / provenance.FILE).write_text(f"commit {CHANGED.commit}\nclean no\n")
+    assert block_energy.sources(blocks) == {"we": CLEAN, "kit": CHANGED}
+
+
+def test_garbled_provenance_fails(tmp_path, monkeypatch):
+    blocks = stand_in_blocks(tmp_path, monkeypatch)
+    (blocks["kit"].parent / provenance.FILE).write_text("commit 5510020\nclean yes\n")
+    with pytest.raises(BlockEnergyError, match="'5510020' is not a commit"):
+        block_energy.sources(blocks)
+
+
+# COMMAND LINE
+
+@pytest.mark.parametrize("options, says", [
+    (["--jobs", "0"], "--jobs 0: need at least 1"),
+    (["--jobs", "-2"], "--jobs -2: need at least 1"),
+    (["--vectors", "0"], "--vectors 0: need at least 1"),
+    (["--vectors", "-4", "--chunks", "1"], "--vectors -4: need at least 1"),
+    (["--vectors", "4", "--chunks", "0"], "--chunks 0 for 4 vectors: need between 1 and 4"),
+    (["--vectors", "4", "--chunks", "5"], "--chunks 5 for 4 vectors: need between 1 and 4"),
+])
+def test_options_out_of_range_fail_in_one_line(tmp_path, options, says):
+    with pytest.raises(SystemExit) as stop:
+        block_energy.main(["--out", str(tmp_path / "run"), *options])
+    assert stop.value.code == f"{block_energy.COMMAND}: {says}"
+    assert not (tmp_path / "run").exists()
+
+
+def test_no_jobs_on_the_command_line_ends_without_a_traceback(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "wellsized.block_energy", "--out", str(tmp_path), "--jobs", "0"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert (done.returncode, done.stdout) == (1, "")
+    assert done.stderr.splitlines() == [f"{block_energy.COMMAND}: --jobs 0: need at least 1"]
+
+
+def test_missing_provenance_fails_before_any_simulation(tmp_path, monkeypatch):
+    stand_in_blocks(tmp_path, monkeypatch, written=("we",))
+
+    def refuse(*arguments):
+        raise AssertionError("a tool ran")
+
+    monkeypatch.setattr(block_energy, "extract", refuse)
+    monkeypatch.setattr(block_energy, "run_chunk", refuse)
+    with pytest.raises(SystemExit) as stop:
+        block_energy.main(["--out", str(tmp_path / "run"), "--vectors", "4", "--chunks", "1"])
+    assert stop.value.code == (f"{block_energy.COMMAND}: {tmp_path / 'kit' / provenance.FILE} is missing, "
+                               "so the tree that built it is unknown; build it again")
+    assert not (tmp_path / "run").exists()
+
+
+# TOOLS THAT HANG OR CRASH
+
+def stand_in_tool(tmp_path, monkeypatch, name, body):
+    tool = tmp_path / "bin" / name
+    tool.parent.mkdir()
+    tool.write_text(f"#!/bin/sh\n{body}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
+
+
+def stand_in_magic(tmp_path, monkeypatch, body):
+    stand_in_tool(tmp_path, monkeypatch, "magic", body)
+    pdk = tmp_path / "pdk"
+    (pdk / block_energy.MAGICRC).parent.mkdir(parents=True)
+    (pdk / block_energy.MAGICRC).write_text("# stand-in\n")
+    monkeypatch.setattr(block_energy, "pdk_folder", lambda: pdk)
+    gds = tmp_path / "6_final.gds"
+    gds.write_bytes(b"stand-in")
+    return gds
+
+
+def test_magic_time_out_fails(tmp_path, monkeypatch):
+    gds = stand_in_magic(tmp_path, monkeypatch, "echo started\nsleep 60")
+    monkeypatch.setattr(block_energy, "MAGIC_TIMEOUT", 1)
+    started = time.monotonic()
+    with pytest.raises(BlockEnergyError, match="we: Magic did not finish within 1 s, see "):
+        block_energy.extract("we", gds, tmp_path / "extract")
+    assert time.monotonic() - started < 30
+    assert (tmp_path / "extract" / "magic.log").read_text() == "started\n"
+
+
+def test_magic_crash_fails(tmp_path, monkeypatch):
+    gds = stand_in_magic(tmp_path, monkeypatch, "echo EXTRACT FINISHED\nkill -SEGV $$")
+    with pytest.raises(BlockEnergyError, match="we: Magic was killed by signal 11, see "):
+        block_energy.extract("we", gds, tmp_path / "extract")
+
+
+def test_magic_exiting_non_zero_fails(tmp_path, monkeypatch):
+    gds = stand_in_magic(tmp_path, monkeypatch, "echo EXTRACT FINISHED\nexit 3")
+    with pytest.raises(BlockEnergyError, match="we: Magic exited with status 3 before the end of extract.tcl"):
+        block_energy.extract("we", gds, tmp_path / "extract")
+
+
+def stand_in_chunk(tmp_path):
+    netlist = block_energy.Netlist(tmp_path / "comparator16.spice", tuple(PORT_LIST.split()), 1, 0.0)
+    return block_energy.Chunk("we", 0, 0, ((1, 0), (0, 1))), netlist
+
+
+def test_ngspice_time_out_fails(tmp_path, monkeypatch):
+    stand_in_tool(tmp_path, monkeypatch, "ngspice", "exec sleep 60")
+    monkeypatch.setattr(block_energy, "SPICE_TIMEOUT", 1)
+    chunk, netlist = stand_in_chunk(tmp_path)
+    with pytest.raises(BlockEnergyError, match="we chunk 0: ngspice did not finish within 1 s"):
+        block_energy.run_chunk(chunk, netlist, tmp_path / "models.lib", tmp_path / "run")
+
+
+def test_ngspice_crash_fails(tmp_path, monkeypatch):
+    stand_in_tool(tmp_path, monkeypatch, "ngspice", "kill -SEGV $$")
+    chunk, netlist = stand_in_chunk(tmp_path)
+    with pytest.raises(BlockEnergyError, match="we chunk 0: ngspice exited with status -11"):
+        block_energy.run_chunk(chunk, netlist, tmp_path / "models.lib", tmp_path / "run")

@@ -4,6 +4,7 @@ import random
 import re
 import shlex
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -13,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import provenance
 from . import rules as rule_table
 from . import spice
 
@@ -247,20 +249,29 @@ def extract(block, gds, run_dir):
     run_dir.mkdir(parents=True)
     log = run_dir / "magic.log"
     environment = dict(os.environ, BLOCK_GDS=str(gds.resolve()), BLOCK_TOP=TOP)
+
+    # Magic runs in a process group of its own, so a time-out also ends whatever it started.
+    process = subprocess.Popen([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(EXTRACT_SCRIPT)],
+                               cwd=run_dir, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, errors="replace", start_new_session=True)
     try:
-        result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(EXTRACT_SCRIPT)],
-                                cwd=run_dir, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=MAGIC_TIMEOUT)
+        output, _ = process.communicate(timeout=MAGIC_TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise BlockEnergyError(f"{block}: Magic did not finish within {MAGIC_TIMEOUT} s, in {run_dir}") from None
-    output = result.stdout + result.stderr
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        log.write_text(process.communicate()[0])
+        raise BlockEnergyError(f"{block}: Magic did not finish within {MAGIC_TIMEOUT} s, see {log}") from None
     log.write_text(output)
 
+    if process.returncode < 0:
+        raise BlockEnergyError(f"{block}: Magic was killed by signal {-process.returncode}, see {log}")
     error = re.search(r"^Error: (.*)$", output, re.MULTILINE)
     if error:
         raise BlockEnergyError(f"{block}: Magic stopped: {error.group(1).strip()}, see {log}")
-    if result.returncode != 0 or "EXTRACT FINISHED" not in output:
-        raise BlockEnergyError(f"{block}: Magic exited with status {result.returncode} before the end "
+    if process.returncode != 0 or "EXTRACT FINISHED" not in output:
+        raise BlockEnergyError(f"{block}: Magic exited with status {process.returncode} before the end "
                                f"of {EXTRACT_SCRIPT.name}, see {log}")
     return read_netlist(run_dir / f"{TOP}.spice")
 
@@ -459,26 +470,33 @@ def combine(block, netlist, results):
     return BlockResult(block, netlist, vectors, energy, leakage, worst)
 
 
-def commit():
+def sources(blocks):
+    """The tree each routed block was built from, by block, from the provenance beside its GDS."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (git failed)"
-    return f"{head} with uncommitted changes" if changed else head
+        return {block: provenance.read(Path(gds).parent) for block, gds in blocks.items()}
+    except provenance.ProvenanceError as error:
+        raise BlockEnergyError(str(error)) from None
 
 
 # REPORT
 
-def report(results, seed, chunk_count, minutes, revision, command):
+def tree(found):
+    return "clean" if found.clean else "uncommitted changes"
+
+
+def report(results, seed, chunk_count, minutes, built, running, command):
     ours, kit = results["we"], results["kit"]
     vectors = ours.vectors
     lines = [
         f"# {TOP} energy per comparison",
         "",
-        f"Written by `{command}` on commit {revision}.",
+        f"Written by `{command}`.",
+        "",
+        "| Source | Commit | Tree |",
+        "|---|---|---|",
+        f"| routed block, ours (we_) | {built['we'].commit} | {tree(built['we'])} |",
+        f"| routed block, kit (sky130_fd_sc_hd) | {built['kit'].commit} | {tree(built['kit'])} |",
+        f"| energy run | {running.commit} | {tree(running)} |",
         "",
         "Both routed blocks were extracted by Magic as flat transistor netlists with every wiring capacitance "
         f"and simulated in ngspice at tt, {VDD:g} V and 25 C, on the same sequence of input pairs.",
@@ -536,10 +554,17 @@ def main(arguments=None):
     try:
         if options.jobs < 1:
             raise BlockEnergyError(f"--jobs {options.jobs}: need at least 1")
+        if options.vectors < 1:
+            raise BlockEnergyError(f"--vectors {options.vectors}: need at least 1")
+        if not 1 <= options.chunks <= options.vectors:
+            raise BlockEnergyError(f"--chunks {options.chunks} for {options.vectors} vectors: "
+                                   f"need between 1 and {options.vectors}")
         missing = [f"{block}: {gds}" for block, gds in BLOCKS.items() if not gds.is_file()]
         if missing:
             raise BlockEnergyError(f"routed GDS not found ({'; '.join(missing)}); "
                                    "make block and make block-kit write them")
+        built = sources(BLOCKS)
+        running = provenance.current()
         models = spice.models(rule_table.load(), COMMAND)
         pairs = sequence(options.seed, options.vectors)
         work = {block: chunks(block, pairs, options.chunks) for block in BLOCKS}
@@ -558,10 +583,11 @@ def main(arguments=None):
             except BaseException:
                 pool.shutdown(wait=True, cancel_futures=True)
                 raise
-    except (BlockEnergyError, spice.SpiceError, rule_table.RuleError) as error:
+    except (BlockEnergyError, spice.SpiceError, rule_table.RuleError, provenance.ProvenanceError) as error:
         raise SystemExit(f"{COMMAND}: {error}") from None
 
-    text = report(results, options.seed, options.chunks, (time.monotonic() - started) / 60, commit(), command)
+    minutes = (time.monotonic() - started) / 60
+    text = report(results, options.seed, options.chunks, minutes, built, running, command)
     out.mkdir(parents=True, exist_ok=True)
     (out / "report.md").write_text(text)
     print(text, end="")
