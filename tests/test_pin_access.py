@@ -57,6 +57,31 @@ def test_fewest_and_mean_without_placements():
         pin_access.fewest_and_mean([])
 
 
+# TABLE
+# Every figure differs from every other, so a column printed from the wrong field shows.
+def test_table_rows_and_columns():
+    layout = pin_access.placements([])
+    cells = {name: pin_access.Cell(name, 460, ["A"], []) for name in ("probe", "lone", "kit_probe")}
+    results = {
+        "probe": pin_access.Result(counts={("R0_alone", "A"): 6, ("MX_alone", "A"): 2, ("MY_alone", "A"): 1,
+                                           ("R180_alone", "A"): 3}),
+        "kit_probe": pin_access.Result(counts={("R0_alone", "A"): 4, ("MX_alone", "A"): 7, ("MY_alone", "A"): 5,
+                                               ("R180_alone", "A"): 6}),
+        "lone": pin_access.Result(counts={("R0_alone", "A"): 2, ("MX_alone", "A"): 2, ("MY_alone", "A"): 2},
+                                  failures={("MX_alone", "A")}),
+    }
+    rows = pin_access.table_rows(["probe", "lone"], {"probe": "kit_probe"}, cells, results, layout)
+    assert rows == [("probe", "A", "1", "3.0", "kit_probe", "4", "5.5"), ("lone", "A", "-", "-", "", "", "")]
+
+    results["lone"].counts["R180_alone", "A"] = 4
+    rows = pin_access.table_rows(["lone", "probe"], {"probe": "kit_probe"}, cells, results, layout)
+    assert rows[0] == ("lone", "A", "0", "2.0", "", "", "")
+    lines = pin_access.table(rows)
+    assert [line.split() for line in lines] == [["cell", "pin", "fewest", "mean", "kit", "cell", "fewest", "mean"],
+                                                ["lone", "A", "0", "2.0"],
+                                                ["probe", "A", "1", "3.0", "kit_probe", "4", "5.5"]]
+
+
 # LOG READER
 LOG = """PA: pass 1 0
 PA: count R0_alone A 0 2
@@ -127,9 +152,9 @@ def test_one_orientation_without_access(built, tmp_path, capsys):
     match = NO_ACCESS.fullmatch(err[0])
     assert match and match.group(1, 2, 3) == ("orientation_case", "A", "R180") and match[4] == match[5]
 
-    fewest, mean, kit, kit_fewest, _ = table(out)["orientation_case", "A"]
+    fewest, mean, kit, kit_fewest, kit_mean = table(out)["orientation_case", "A"]
     assert fewest == 0 and mean > 0
-    assert kit == "sky130_fd_sc_hd__inv_1" and int(kit_fewest) > 0
+    assert kit == "sky130_fd_sc_hd__inv_1" and float(kit_mean) >= int(kit_fewest) > 0
 
 
 def test_kit_nearest_cells_pass(built, tmp_path, capsys, monkeypatch):
@@ -195,6 +220,18 @@ def test_garbled_lef(built, tmp_path, capsys):
     status, out, err = run_main(capsys, "--build", built, "--out", tmp_path / "run", "--lef", lef)
     assert (status, out, len(err)) == (2, [], 1)
     assert err[0].startswith(f"pin access check: {lef}:") and "SIZE" in err[0]
+
+
+def test_macro_without_signal_pin(built, tmp_path, capsys):
+    text = ORIENTATION_CASE.read_text()
+    lef = tmp_path / "orientation_case.lef"
+    lef.write_text(text[:text.index("  PIN A")] + text[text.index("  PIN VGND"):])
+    with pytest.raises(pin_access.CheckError, match="MACRO orientation_case has no signal pin"):
+        pin_access.our_cell(lef)
+    status, out, err = run_main(capsys, "--build", built, "--out", tmp_path / "run", "--lef", lef,
+                                "--kit", "orientation_case=sky130_fd_sc_hd__inv_1", "orientation_case")
+    assert (status, out) == (2, [])
+    assert err == [f"pin access check: {lef}: MACRO orientation_case has no signal pin"]
 
 
 def test_no_openroad(built, tmp_path):

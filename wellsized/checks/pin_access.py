@@ -385,6 +385,18 @@ def figures(result, pin, layout):
     return str(fewest), f"{mean:.1f}"
 
 
+def table_rows(under_test, twins, cells, results, layout):
+    """Fewest and mean access points of each pin under test, beside those of its kit cell."""
+    rows = []
+    for name in under_test:
+        twin = twins.get(name)
+        for pin in cells[name].pins:
+            fewest, mean = figures(results[name], pin, layout)
+            kit_fewest, kit_mean = figures(results[twin], pin, layout) if twin else ("", "")
+            rows.append((name, pin, fewest, mean, twin or "", kit_fewest, kit_mean))
+    return rows
+
+
 def table(rows):
     lines = [("cell", "pin", "fewest", "mean", "kit cell", "fewest", "mean"), *rows]
     widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
@@ -493,13 +505,7 @@ def main(argv=None):
     errors = []
     for name in runs:
         errors += results[name].errors + no_access(name, cells[name], results[name], layout)
-    rows = []
-    for name in under_test:
-        twin = twins.get(name)
-        for pin in cells[name].pins:
-            fewest, mean = figures(results[name], pin, layout)
-            kit_fewest, kit_mean = figures(results[twin], pin, layout) if twin else ("", "")
-            rows.append((name, pin, fewest, mean, twin or "", kit_fewest, kit_mean))
+    rows = table_rows(under_test, twins, cells, results, layout)
     print(f"access points over {len(layout)} placements of each cell, {len(runs)} OpenROAD runs in {seconds:.1f} s")
     for line in table(rows):
         print(line)
