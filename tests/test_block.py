@@ -38,12 +38,14 @@ def test_half_adder_netlist_fails():
     assert masters.main(["--netlist", str(CASES / "half_adder.v")]) == 1
 
 
-def test_diode_netlist_fails(capsys):
-    found = masters.netlist_masters(CASES / "diode.v")
-    assert found["sky130_fd_sc_hd__diode_2"] == 1
-    assert masters.outside(found, masters.drawn_cells()) == ["sky130_fd_sc_hd__diode_2"]
-    assert masters.main(["--netlist", str(CASES / "diode.v")]) == 1
-    assert "      1  sky130_fd_sc_hd__diode_2  OUTSIDE THE ALLOWED SET" in capsys.readouterr().out.splitlines()
+@pytest.mark.parametrize("case, master", [("diode.v", "sky130_fd_sc_hd__diode_2"),
+                                          ("decap.v", "sky130_fd_sc_hd__decap_3")])
+def test_diode_and_decap_netlists_fail(capsys, case, master):
+    found = masters.netlist_masters(CASES / case)
+    assert found[master] == 1
+    assert masters.outside(found, masters.drawn_cells()) == [master]
+    assert masters.main(["--netlist", str(CASES / case)]) == 1
+    assert f"      1  {master}  OUTSIDE THE ALLOWED SET" in capsys.readouterr().out.splitlines()
 
 
 def test_instance_first_in_the_body_is_counted():
@@ -77,10 +79,11 @@ def test_unreadable_statement_fails():
         masters.netlist_masters(CASES / "unreadable.v")
 
 
-def test_unreadable_module_header_fails(capsys):
+@pytest.mark.parametrize("case", ["parameter_header.v", "header_without_semicolon.v"])
+def test_unreadable_module_header_fails(capsys, case):
     with pytest.raises(masters.MastersError, match="cannot read the module header"):
-        masters.netlist_masters(CASES / "parameter_header.v")
-    assert masters.main(["--netlist", str(CASES / "parameter_header.v")]) == 1
+        masters.netlist_masters(CASES / case)
+    assert masters.main(["--netlist", str(CASES / case)]) == 1
     assert "cannot read the module header" in capsys.readouterr().err
 
 

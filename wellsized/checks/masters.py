@@ -55,8 +55,10 @@ def netlist_masters(path):
         statements = [s.strip() for s in body.split(";")]
         if statements[-1]:
             raise MastersError(f"{path}: statement without ';' before endmodule: {statements[-1][:60]!r}")
+        # The port list may hold no parentheses, so that a header which has lost its ';'
+        # cannot swallow the instance after it.
         header = statements[0]
-        if not re.match(r"^\\?[A-Za-z_][\w$]*\s*(\(.*\))?$", header, flags=re.S):
+        if not re.fullmatch(r"\\?[A-Za-z_][\w$]*\s*(\([^()]*\))?", header):
             raise MastersError(f"{path}: cannot read the module header {header[:60]!r}")
         for statement in statements[1:-1]:
             if not statement:

@@ -1,4 +1,4 @@
-// An antenna diode on an input net, as the flow's antenna repair inserts it.
+// An antenna diode on an input net, as antenna repair would insert it.
 // The masters check must refuse it.
 module comparator16(a, b, gt, eq, lt);
   input [15:0] a;
