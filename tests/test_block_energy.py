@@ -3,6 +3,7 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -343,25 +344,61 @@ def test_garbled_provenance_fails(tmp_path, monkeypatch):
 # COMMAND LINE
 
 @pytest.mark.parametrize("options, says", [
-    (["--jobs", "0"], "--jobs 0: need at least 1"),
-    (["--jobs", "-2"], "--jobs -2: need at least 1"),
-    (["--vectors", "0"], "--vectors 0: need at least 1"),
-    (["--vectors", "-4", "--chunks", "1"], "--vectors -4: need at least 1"),
-    (["--vectors", "4", "--chunks", "0"], "--chunks 0 for 4 vectors: need between 1 and 4"),
-    (["--vectors", "4", "--chunks", "5"], "--chunks 5 for 4 vectors: need between 1 and 4"),
+    (["--jobs", "0"], "argument --jobs: 0: need at least 1"),
+    (["--jobs", "-2"], "argument --jobs: -2: need at least 1"),
+    (["--jobs", "two"], "argument --jobs: 'two' is not a whole number"),
+    (["--vectors", "0"], "argument --vectors: 0: need at least 1"),
+    (["--vectors", "4", "--chunks", "0"], "argument --chunks: 0: need at least 1"),
+    (["--vectors", "4", "--chunks", "5"], "--chunks 5 for 4 vectors: need at most 4"),
 ])
-def test_options_out_of_range_fail_in_one_line(tmp_path, options, says):
+def test_options_out_of_range_fail_in_one_line(tmp_path, capsys, options, says):
     with pytest.raises(SystemExit) as stop:
         block_energy.main(["--out", str(tmp_path / "run"), *options])
-    assert stop.value.code == f"{block_energy.COMMAND}: {says}"
+    assert stop.value.code == 2
+    assert capsys.readouterr().err.splitlines()[-1] == f"{block_energy.COMMAND}: error: {says}"
     assert not (tmp_path / "run").exists()
 
 
 def test_no_jobs_on_the_command_line_ends_without_a_traceback(tmp_path):
     done = subprocess.run([sys.executable, "-m", "wellsized.block_energy", "--out", str(tmp_path), "--jobs", "0"],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert (done.returncode, done.stdout) == (1, "")
-    assert done.stderr.splitlines() == [f"{block_energy.COMMAND}: --jobs 0: need at least 1"]
+    assert (done.returncode, done.stdout) == (2, "")
+    lines = done.stderr.splitlines()
+    assert lines[0].startswith(f"usage: {block_energy.COMMAND} ")
+    assert lines[-1] == f"{block_energy.COMMAND}: error: argument --jobs: 0: need at least 1"
+    assert "Traceback" not in done.stderr
+
+
+# A WHOLE RUN ON STAND-IN TOOLS
+# Extraction and the chunk runs are replaced, and the clock reads 738 s between
+# the start and the report, which is 12.3 min.
+
+def test_whole_run_writes_the_report(tmp_path, monkeypatch):
+    stand_in_blocks(tmp_path, monkeypatch)
+    drawn = {"we": 60e-15, "kit": 80e-15}
+    moments = iter([1000.0, 1738.0])
+
+    def extract(block, gds, run_dir):
+        return block_energy.Netlist(Path(f"{block}.spice"), (), 1200, 2.5e-12)
+
+    def run_chunk(chunk, netlist, models, out):
+        delay = Delay(1e-9 + chunk.number * 1e-12, chunk.first + 1, "gt")
+        return block_energy.ChunkResult(chunk, drawn[chunk.block] * chunk.measured, 3e-9, (delay,))
+
+    monkeypatch.setattr(block_energy, "extract", extract)
+    monkeypatch.setattr(block_energy, "run_chunk", run_chunk)
+    monkeypatch.setattr(block_energy.spice, "models", lambda table, label: tmp_path / "models.lib")
+    monkeypatch.setattr(block_energy.provenance, "current", lambda: CHANGED)
+    monkeypatch.setattr(block_energy, "time", SimpleNamespace(monotonic=lambda: next(moments)))
+    block_energy.main(["--out", str(tmp_path / "run"), "--vectors", "6", "--chunks", "3", "--jobs", "1"])
+
+    lines = (tmp_path / "run" / "report.md").read_text().splitlines()
+    assert "| Run time | 12.3 min |" in lines
+    assert f"| routed block, ours (we_) | {CLEAN.commit} | clean |" in lines
+    assert f"| energy run | {CHANGED.commit} | uncommitted changes |" in lines
+    assert "Energy ratio (ours / kit): 0.750" in lines
+    assert "| Vectors | 6 measured, in 3 runs per block, each after a lead-in vector |" in lines
+    assert "| ours (we_) | 1200 | 2.500 | 60.0 | 3.00 | 1002 | 5, gt |" in lines
 
 
 def test_missing_provenance_fails_before_any_simulation(tmp_path, monkeypatch):

@@ -535,30 +535,35 @@ def report(results, seed, chunk_count, minutes, built, running, command):
     return "\n".join(lines) + "\n"
 
 
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value}: need at least 1")
+    return value
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog=COMMAND,
                                      description=f"Energy per comparison of the routed {TOP} blocks on our "
                                                  "cells and on the kit's, from Magic extraction and ngspice.")
     parser.add_argument("--out", required=True, help="folder for the run folders and report.md")
-    parser.add_argument("--vectors", type=int, default=VECTORS, help=f"measured vectors (default {VECTORS})")
-    parser.add_argument("--chunks", type=int, default=CHUNKS,
+    parser.add_argument("--vectors", type=count, default=VECTORS, help=f"measured vectors (default {VECTORS})")
+    parser.add_argument("--chunks", type=count, default=CHUNKS,
                         help=f"ngspice runs per block, each with a lead-in vector (default {CHUNKS})")
-    parser.add_argument("--jobs", type=int, default=JOBS, help=f"processes at once (default {JOBS})")
+    parser.add_argument("--jobs", type=count, default=JOBS, help=f"processes at once (default {JOBS})")
     parser.add_argument("--seed", type=int, default=SEED, help=f"seed of the input pairs (default {SEED})")
     arguments = sys.argv[1:] if arguments is None else list(arguments)
     options = parser.parse_args(arguments)
+    if options.chunks > options.vectors:
+        parser.error(f"--chunks {options.chunks} for {options.vectors} vectors: need at most {options.vectors}")
     command = " ".join([COMMAND, *map(shlex.quote, arguments)])
     out = Path(options.out)
     started = time.monotonic()
 
     try:
-        if options.jobs < 1:
-            raise BlockEnergyError(f"--jobs {options.jobs}: need at least 1")
-        if options.vectors < 1:
-            raise BlockEnergyError(f"--vectors {options.vectors}: need at least 1")
-        if not 1 <= options.chunks <= options.vectors:
-            raise BlockEnergyError(f"--chunks {options.chunks} for {options.vectors} vectors: "
-                                   f"need between 1 and {options.vectors}")
         missing = [f"{block}: {gds}" for block, gds in BLOCKS.items() if not gds.is_file()]
         if missing:
             raise BlockEnergyError(f"routed GDS not found ({'; '.join(missing)}); "
@@ -575,11 +580,12 @@ def main(arguments=None):
             netlists = {block: future.result() for block, future in extracting.items()}
 
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            running = {block: [pool.submit(run_chunk, chunk, netlists[block], models, out) for chunk in chunk_list]
-                       for block, chunk_list in work.items()}
+            simulating = {block: [pool.submit(run_chunk, chunk, netlists[block], models, out)
+                                  for chunk in chunk_list]
+                          for block, chunk_list in work.items()}
             try:
                 results = {block: combine(block, netlists[block], [future.result() for future in futures])
-                           for block, futures in running.items()}
+                           for block, futures in simulating.items()}
             except BaseException:
                 pool.shutdown(wait=True, cancel_futures=True)
                 raise
