@@ -388,6 +388,28 @@ def test_characterise_arc_sweeps_the_slowest_side_state(stub, tmp_path, slow):
     assert tables.edges["rise", flow.MID, flow.MID].delay == pytest.approx(0.09)
 
 
+# Seven slews by seven loads make a table of 49 runs, and each quiet state adds one run per slew.
+# A single side state needs no comparison run, and two need two.
+TWO_STATES = cells.Arc("A", ((("B", 1), ("C", 0)), (("B", 0), ("C", 1))), ((("B", 0), ("C", 0)),), False)
+
+
+def test_transients_of_an_arc_with_one_side_state():
+    arc = {arc.pin: arc for arc in NAND2.arcs()}["A"]
+    assert flow.transients(NAND2, arc, False) == 49 + 7
+    assert flow.transients(NAND2, arc, True) == 49 + 7 + 2 * (1 + 1)
+
+
+def test_transients_of_an_arc_with_two_side_states():
+    assert flow.transients(NAND2, TWO_STATES, False) == 2 + 49 + 7
+
+
+def test_transients_of_the_aoi21_arcs():
+    arcs = {arc.pin: arc for arc in AOI21.arcs()}
+    assert flow.transients(AOI21, arcs["A1"], False) == 49 + 3 * 7
+    assert flow.transients(AOI21, arcs["B1"], False) == 3 + 49 + 7
+    assert flow.transients(AOI21, arcs["B1"], True) == 3 + 49 + 7 + 2 * (1 + 1 + 3)
+
+
 def test_queues_hold_neighbours_of_near_equal_transients():
     items = [flow.Item(TT, NAND2, arc, count) for arc, count in zip("abcd", (10, 1, 1, 10))]
     found = flow.queues(items, 2)
