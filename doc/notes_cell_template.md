@@ -1,0 +1,74 @@
+# Cell template and generator
+
+The gates stand on their own pitch, not on the li1 track columns: 0.43 um where a source/drain contact lies between two gates (poly.1a, twice licon.11 and licon.1), and 0.36 um over shared diffusion (poly.2). Where the diffusion changes width between two gates, the pitch is 0.475 um, so that the wider finger keeps poly.7's 0.25 um beyond its gate and the narrower gate keeps poly.4's 0.075 um from that diffusion. Diffusion ends 0.265 um beyond the outer gates (licon.11, licon.1 and licon.5a) and 0.135 um from the cell edge, so two gates with a contact between them fill exactly 3 sites. The cell is the fewest whole sites that hold the gates. The NMOS and PMOS strips first share their gate columns, each on the pitch that both strips need there. Where each strip on its own pitch fits in fewer sites, each keeps its own gate centres, and a gate whose centres differ jogs between them along its poly bar in the contact row. In we_aoi21_1 the NMOS strip needs 0.475 um beside the 0.42 um B1 finger and the PMOS strip 0.43 um, and on shared columns the three gates would need 1.855 um, 0.015 um more than 4 sites. On their own pitches the A1 gate jogs by 0.015 um and the cell is 4 sites, as the kit's. we_oai21_1 is the same with the strips exchanged, and there the A2 gate jogs. NMOS diffusion stands on y = 0.235 um and PMOS diffusion hangs from y = 2.485 um, so every gate's poly runs the same length. A PMOS finger is at most 0.975 um, because Magic's full rules keep a poly contact 0.235 um from P-diffusion.
+
+## Contacts and inner nets
+
+The gate contacts share one row between the strips, licon from y = 1.105 to 1.275 um, with npc from cell edge to cell edge. Each input pin is an li1 rectangle centred on an li1 track crossing in that row. The fingers of one input share one gate contact, whose poly joins their gates across the row. Where a gate contact lies more than half an li1 width off its track, a short li1 jog joins it to the pin. Source and drain contacts stay li.3 clear of the rails and the contact row. Those that carry a rail run on li1 into the li1 rail under the met1 rail. An inner net that a strip reaches at more than one contact is joined on li1, as the kit joins its inner nets, by a horizontal lane of li1 from its first to its last column. Each contact of another net between them is cut back to its own side of the lane, a rail contact towards its rail and any other towards the contact row, and carries li1 0.33 um wide across the column that ends with its licon, so the lane can pass li.3 from it. The joined net's own contacts get one licon each, as near the lane as their diffusion allows. The lanes tried lie on the li1 tracks and at each end of the strip's free height, with room for zero, one or more wires beyond them. In we_oai21_1 n1 runs at y 0.255 to 0.425 um under the Y contact between its columns, and in we_aoi21_1 p1 runs at y 1.865 to 2.035 um under the cut VPWR contact, which leaves room for the Y jog below it. Only where no lane fits is a net joined on a met1 track (y = 0.51 um in the NMOS strip, 2.21 or 1.87 um in the PMOS strip), with one licon at the rail end of each of its columns, and no central cell needs one.
+
+## Output
+
+The output Y is one vertical li1 strip that crosses the contact row in a gap between the gate contacts, and short li1 jogs reach the Y contacts that lie off the strip. Where the strip stands on an li1 track, its part centred on the contact row is the rectangle the router lands on. Otherwise it is the li1 rectangle, 0.17 by 0.34 um and centred on a track crossing, that adds the least li1 to Y. Where Y is joined on met1 in a strip, the li1 strip needs to reach only one of its contacts there. Y may sit anywhere along a strip, so the parallel devices of a NAND2 or NOR2 share one drain on Y (VPWR-Y-VPWR, VGND-Y-VGND), which takes about half the output diffusion of Y at both ends.
+
+## Search
+
+The generator searches a small space and keeps the first layout that holds every li1, met1 and poly spacing it draws and gives every pin a clear landing. It tries the narrowest cell first. Within one width it tries every layout whose inner nets join on li1 before any that needs a met1 join, then the strip orders that the gate order allows (fewest Y contacts first, then fewest contacts), then the gate placements (least jog first), the slack of the last site (centred, at either end, then between two gates), and last the lanes of the li1 joins (rail side first). For each layout it tries every assignment of input tracks and pad positions (each pad nearest its track or at either end of its room) with every strip position in each gap of the row (on a track, over a Y contact, then at the gap's ends), and keeps the one that routes with the least li1 on Y, the first found on a tie, because Y is the net that switches at every output edge. Keeping the first that routed had taken the Y strip of we_aoi21_1 round its p1 lane, with 0.18 um2 more li1 on Y and 1.59 fJ more energy per cycle at fanout four (the note "Compact cell template"). That energy figure comes from the AOI21 rows of that note, which were run on a tree with uncommitted code, and a run on a committed tree will replace it. The li1 areas come from the generator of commits 5dc2491 and 3c92365. With three gates, pushing the outer pads to the ends of their room leaves Y a gap of at least 0.51 um in the row, which the plan had taken to be 0.505 um at most. The spacing rules held during the search are the generator's own aid to placement, and signoff's drc judges the result.
+
+## Networks and refusals
+
+The generator takes the pull-down network as a series-parallel expression (`&` series, `|` parallel) and the gate order. In a series chain the first operand is nearest the rail. It refuses, each with one error naming the cell (or the rule table, where the fault is there), an order that is no Euler path of both networks, an input named like a fixed pin, a finger count that is no whole number of at least 1, an input whose NMOS and PMOS finger counts differ, a finger under 0.42 um or over the finger limit, and a cell that no candidate routes. It draws no diffusion break.
+
+A build that fails leaves neither GDS nor LEF of that cell in `build/`, prints one line naming the file at fault (the generator, the rule table or the view), and ends with a non-zero status.
+
+## Pins
+
+Pins are drawn as the kit draws them. The LEF port of a signal pin holds every li1 shape of its net, and any met1 that joins Y, so the router can land an mcon anywhere on the net. One of its rectangles is centred on an li1 track crossing and is a clear landing: the met1 pad of the technology LEF's L1M1_PR via (0.29 by 0.23 um), centred there, keeps m1.2's 0.14 um from every met1 shape of the cell. The generator refuses any candidate without one, and ranks the Y rectangles on that before the li1 they add. The GDS has a pin shape (67/16) and a label on every rectangle of the port, as the kit labels its pins at several places. The LEF writes the li1 rails, the inner nets and any met1 join of an inner net as OBS, cut into rectangles around the pins, so that no OBS covers a pin. ANTENNAGATEAREA is the drawn gate area of each input, and ANTENNADIFFAREA on Y the drawn diffusion of every Y source/drain between its gates, the poly.7 overhang at a width step included.
+
+## met1 besides the rails
+
+| Cell | Before (um2) | After (um2) |
+|---|---|---|
+| we_nand2_1 | 0 | 0 |
+| we_nor2_1 | 0 | 0 |
+| we_aoi21_1 | 0.268 | 0 |
+| we_oai21_1 | 0.268 | 0 |
+
+The met1 areas are the drawn met1 of the built GDS less the two rails, before from `python -m wellsized.build` on commit 9e006a7 (the met1 bar that joined p1 of we_aoi21_1 and n1 of we_oai21_1, 1.165 by 0.23 um) and after on commit 5dc2491, where every inner net of the four cells is joined on li1.
+
+## Where laygo2 is not used
+
+- GDS output is gdstk, because laygo2's own GDS export needs gdspy, which is no longer maintained.
+- The GDS cell is flat, as the kit's are. laygo2 places each stack as a template instance, and `wellsized.gds` writes the template's shapes straight into the cell at its origin, each with a GDS property (attribute 1, "TEMPLATE X Y") that the grid check reads. A hierarchical cell would be extracted wrongly by Magic when a user's block is read without flattening, because the implants lie in the parent.
+- Wells, implants, the npc layer, the areaid.standardc and prBoundary markers, the contact arrays and the gate pads are drawn as plain rectangles at rule-table coordinates, because they do not lie on a routing grid. They are still laygo2 `Rect` objects in the design, written by `wellsized.gds`.
+- li1 and met1 wires and mcon cuts are drawn as plain rectangles, the pins centred on crossings of the laygo2 li1 track grid, because a laygo2 `RoutingGrid` needs via templates of the kit that we do not have. The search for a legal arrangement is the generator's own, not laygo2's.
+
+## Grid check
+
+The grid check (`python -m wellsized.checks.grid`, `make grid`) reads each built GDS and LEF. It holds the width to whole sites and to the rule table's count, the rails to the rule table, and the GDS to one flat cell whose template shapes all carry an origin on the placement grid. Every pin label must lie on the 0.005 um manufacturing grid, because the kit's DRC deck as signoff runs it reads no labels. Every signal pin must have a rectangle in the LEF, which is what the router reads, centred on an li1 track crossing whose landing is clear against every met1 RECT of the pins and obstructions. The via's met1 pad is read from L1M1_PR in the technology LEF, not from the rule table that the generator uses. An li1 obstruction that touches a pin fails, because it is part of the pin's net left out of the port.
+
+The check leaves to signoff what signoff judges. signoff's lef check holds the LEF true to the layout, so the GDS pin shapes are not compared with the LEF RECTs here, and signoff's drc holds every drawn shape to the grid. The grid check reads geometry rather than a netlist, so it is no `[[bench]]` of `signoff/wegates.toml`. It runs as `make grid`, and as the command of its fault's `[[fault]]` entry (`grid_offset`, a template placed half a site off grid).
+
+## Pin-access check
+
+The pin-access check (`python -m wellsized.checks.pin_access`, `make pin-access`) places every cell in four rows, one per orientation (R0 and MY in N rows, MX and R180 in FS rows). In each row the cell stands alone and between two of each neighbour, our four cells and the kit's inv_1, nand2_1 and tapvpwrvgnd_1, which makes 32 placements per cell. OpenROAD reads the sky130hd technology LEF, the platform's merged kit LEF and our built LEF, sources the platform's `make_tracks.tcl`, and runs `pin_access` once per cell on one thread inside `catch`. Each orientation is placed as a master of its own, so that the access points of a master pin belong to exactly one unique instance. After a DRT-0073 the pins it names are disconnected and `pin_access` runs once more, so that the cell's other pins are still counted. The check fails on any DRT-0073, on any signal pin without an access point, on a pin access index other than 0, and on any OpenROAD error, crash, missing report line or run over 120 s. The kit's nearest cell is placed and counted the same way.
+
+| Cell | Pin | Fewest | Mean | Kit cell | Fewest | Mean |
+|---|---|---|---|---|---|---|
+| we_nand2_1 | A | 9 | 9.0 | sky130_fd_sc_hd__nand2_1 | 16 | 16.0 |
+| we_nand2_1 | B | 9 | 9.0 | sky130_fd_sc_hd__nand2_1 | 6 | 6.0 |
+| we_nand2_1 | Y | 7 | 7.0 | sky130_fd_sc_hd__nand2_1 | 6 | 6.0 |
+| we_nor2_1 | A | 9 | 9.0 | sky130_fd_sc_hd__nor2_1 | 4 | 4.0 |
+| we_nor2_1 | B | 9 | 9.0 | sky130_fd_sc_hd__nor2_1 | 4 | 4.0 |
+| we_nor2_1 | Y | 8 | 8.0 | sky130_fd_sc_hd__nor2_1 | 6 | 6.0 |
+| we_aoi21_1 | A1 | 3 | 3.0 | sky130_fd_sc_hd__a21oi_1 | 3 | 3.0 |
+| we_aoi21_1 | A2 | 9 | 9.0 | sky130_fd_sc_hd__a21oi_1 | 16 | 16.0 |
+| we_aoi21_1 | B1 | 9 | 9.0 | sky130_fd_sc_hd__a21oi_1 | 9 | 9.0 |
+| we_aoi21_1 | Y | 3 | 3.0 | sky130_fd_sc_hd__a21oi_1 | 6 | 7.0 |
+| we_oai21_1 | A1 | 9 | 9.0 | sky130_fd_sc_hd__o21ai_1 | 14 | 14.0 |
+| we_oai21_1 | A2 | 3 | 3.0 | sky130_fd_sc_hd__o21ai_1 | 4 | 4.0 |
+| we_oai21_1 | B1 | 9 | 9.0 | sky130_fd_sc_hd__o21ai_1 | 10 | 10.0 |
+| we_oai21_1 | Y | 3 | 3.0 | sky130_fd_sc_hd__o21ai_1 | 4 | 4.0 |
+
+The figures are access points per pin over the 32 placements, from `make pin-access` on the tree of commit e55d9c9 (8 OpenROAD runs, 4.4 s on 8 cores). Every pin of our cells has access in every orientation. Our counts are equal in all four orientations. The kit's a21oi_1 Y has 6 points in R0 and MX and 8 in MY and R180, because the router rounds pin centres in chip coordinates. The thinnest of our pins are Y and one input of we_aoi21_1 and we_oai21_1, at 3 points each, where the kit's cells give 3 to 6 at the fewest on the same pins.
+
+Note that OpenROAD 26Q2 does not let a neighbouring instance take away an access point. A neighbour with a met1 obstruction 0.09 um from a via pad left the counts unchanged, while the same obstruction inside the cell removed the access (a scratch run of the check, not committed). The neighbours are placed as the plan asks, but today they cannot change the result, so access beside every neighbour is not proven by this check and stays on `signoff/pending` until a routed block shows it. With the committed LEF of we_oai21_1 from commit 9e006a7 (kept in `tests/cases/pin_access/`), Y has no access point in any orientation, while the cell's other pins and every other cell are still reported.
