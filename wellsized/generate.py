@@ -854,11 +854,28 @@ def _obstructions(shapes, pins):
 
 def _labels(table, design, pins):
     """A pin shape and a label on every rectangle of a signal pin, and one on each rail and well."""
+    grid = rules.nm(table, "kit", "grid")
     for name, pin in pins.items():
         boxes = pin_boxes(pin) if pin["use"] == "SIGNAL" else [(pin["layer"], pin["rects"][0])]
-        for index, (layer, (x0, y0, x1, y1)) in enumerate(boxes):
+        for index, (layer, box) in enumerate(boxes):
+            x0, y0, x1, y1 = box
+            point = label_point(grid, box, f"{design.name}: {layer} shape {' '.join(map(_um, box))} of pin {name}")
             design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=name, name=f"{name}.{index}"))
-            design.append(Text(xy=[(x0 + x1) // 2, (y0 + y1) // 2], layer=[layer, "label"], text=name))
+            design.append(Text(xy=point, layer=[layer, "label"], text=name))
+
+
+def label_point(grid, box, what):
+    """The centre of a box snapped down to the manufacturing grid, and kept inside the box."""
+    # Magic rescales its internal grid by 5 on reading one label off the 0.005 um grid, so a label
+    # never takes the integer-nm centre of its box.
+    point = []
+    for low, high in ((box[0], box[2]), (box[1], box[3])):
+        value = max((low + high) // 2 // grid * grid, -(-low // grid) * grid)
+        if value > high:
+            raise GenerateError(f"{what} holds no point of the {grid / rules.NM:.3f} um grid, "
+                                f"so its label cannot be placed")
+        point.append(value)
+    return point
 
 
 # ANTENNA AREAS
