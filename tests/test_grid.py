@@ -104,23 +104,6 @@ def edit_top(path, change):
     library.write_gds(str(path))
 
 
-def move_pin_shape(table, path, name, dx=0, dy=0, layer="li1"):
-    """Moves the GDS pin shape holding a label, and the label, by dx and dy (database units)."""
-    shape_layer = rules.layer(table, f"{layer}_pin")
-    label_layer = rules.layer(table, f"{layer}_label")
-
-    def move(top):
-        label = next(label for label in top.labels
-                     if label.text == name and (label.layer, label.texttype) == label_layer)
-        x, y = label.origin
-        shape = next(polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == shape_layer
-                     and polygon.contain(label.origin))
-        shape.translate(dx / rules.NM, dy / rules.NM)
-        label.origin = (x + dx / rules.NM, y + dy / rules.NM)
-
-    edit_top(path, move)
-
-
 def move_template(top, suffix, dx, dy):
     """Moves every shape of one template, and the origin in its GDS property, by dx and dy."""
     for polygon in top.polygons:
@@ -199,10 +182,8 @@ def test_pin_off_track(table, tmp_path):
     rect = layout.pins["A"]["rects"][0]
     edit_lef(lef_path, rect_line(rect), rect_line(shifted(rect, dx=5)))
     errors = check(gds_path, lef_path, table)
-    assert len(errors) == 3
+    assert len(errors) == 1
     assert str(lef_path) in errors[0] and "pin A" in errors[0] and "li1 track" in errors[0]
-    assert str(gds_path) in errors[1] and "pin A shape" in errors[1] and "equals no LEF li1 RECT" in errors[1]
-    assert str(gds_path) in errors[2] and "of pin A has no pin shape" in errors[2]
 
 
 def test_pin_off_manufacturing_grid(table, tmp_path):
@@ -288,9 +269,8 @@ def test_lef_rail_wrong_width(table, tmp_path):
     rect = layout.pins["VGND"]["rects"][0]
     edit_lef(lef_path, rect_line(rect), rect_line((rect[0], rect[1] + 40, rect[2], rect[3] - 40)), pin="VGND")
     errors = check(gds_path, lef_path, table)
-    assert len(errors) == 2
-    assert "VGND rail" in errors[0]
-    assert "pin VGND shape" in errors[1] and "equals no LEF met1 RECT" in errors[1]
+    assert len(errors) == 1
+    assert "VGND rail" in errors[0] and str(lef_path) in errors[0]
 
 
 def test_gds_rail_wrong_width(table, tmp_path):
@@ -324,148 +304,14 @@ def test_two_lef_edits_in_either_order(table, tmp_path, rail_first):
         lef_path.write_text(text)
         assert text.index("PIN VGND") < text.index("PIN A")
     errors = check(gds_path, lef_path, table)
-    assert len(errors) == 5
+    assert len(errors) == 2
     assert sum("pin A" in error and "li1 track" in error for error in errors) == 1
     assert sum("VGND rail" in error for error in errors) == 1
-    assert sum("pin A shape" in error and "equals no LEF" in error for error in errors) == 1
-    assert sum("of pin A has no pin shape" in error for error in errors) == 1
-    assert sum("pin VGND shape" in error and "equals no LEF" in error for error in errors) == 1
 
     result = run_cli(tmp_path, "we_nand2_1")
     assert result.returncode == 1
-    assert result.stdout.splitlines() == ["errors = 5"]
-    assert len(result.stderr.splitlines()) == 5
-
-
-# GDS PIN SHAPES
-@pytest.mark.parametrize("name, dx", [("A", -165), ("B", -125), ("Y", -360)])
-def test_gds_pin_shape_off_track(table, tmp_path, name, dx):
-    _, gds_path, lef_path = build(table, tmp_path)
-    move_pin_shape(table, gds_path, name, dx=dx)
-    errors = check(gds_path, lef_path, table)
-    assert len(errors) == 3
-    assert errors[0].startswith(f"{gds_path}: pin {name} shape") and "equals no LEF li1 RECT" in errors[0]
-    assert errors[1].startswith(f"{gds_path}: LEF li1 RECT") and f"of pin {name} has no pin shape" in errors[1]
-    assert errors[2].startswith(f"{gds_path}: pin {name} shapes has no rectangle centred on an li1 track")
-
-
-def test_gds_pin_shape_off_track_in_y(table, tmp_path):
-    _, gds_path, lef_path = build(table, tmp_path)
-    move_pin_shape(table, gds_path, "A", dy=rules.nm(table, "tracks", "li1_y_pitch") // 2)
-    errors = check(gds_path, lef_path, table)
-    assert len(errors) == 3
-    assert "pin A shape" in errors[0] and "equals no LEF li1 RECT" in errors[0]
-    assert "of pin A has no pin shape" in errors[1]
-    assert "pin A shapes has no rectangle centred on an li1 track crossing" in errors[2]
-
-
-@pytest.mark.parametrize("rail, dy", [("VGND", -5), ("VPWR", 5)])
-def test_gds_rail_pin_shape_off_lef(table, tmp_path, rail, dy):
-    _, gds_path, lef_path = build(table, tmp_path)
-    move_pin_shape(table, gds_path, rail, dy=dy, layer="met1")
-    errors = check(gds_path, lef_path, table)
-    assert len(errors) == 1
-    assert f"pin {rail} shape" in errors[0] and "equals no LEF met1 RECT" in errors[0]
-
-
-def test_pin_shape_without_label(table, tmp_path):
-    layout, gds_path, lef_path = build(table, tmp_path)
-    edit_top(gds_path, lambda top: top.remove(*[label for label in top.labels if label.text == "A"]))
-    errors = check(gds_path, lef_path, table)
-    assert len(errors) == 2
-    box = " ".join(f"{value / rules.NM:.3f}" for value in layout.pins["A"]["rects"][0])
-    assert f"li1 pin shape {box} holds no li1 label" in errors[0]
-    assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[1]
-
-
-def test_label_without_pin_shape(table, tmp_path):
-    layout, gds_path, lef_path = build(table, tmp_path)
-    shape_layer = rules.layer(table, "li1_pin")
-    box = tuple(value / rules.NM for value in layout.pins["A"]["rects"][0])
-
-    def strip(top):
-        top.remove(*[polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == shape_layer
-                     and same_box(polygon, box)])
-
-    edit_top(gds_path, strip)
-    errors = check(gds_path, lef_path, table)
-    assert len(errors) == 2
-    centre = ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    assert f"li1 label A at ({centre[0]:.3f}, {centre[1]:.3f}) lies in no li1 pin shape" in errors[0]
-    assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[1]
-
-
-@pytest.mark.parametrize("step, caught", [(0, False), (5, True)])
-def test_label_on_pin_shape_corner(table, tmp_path, step, caught):
-    layout, gds_path, lef_path = build(table, tmp_path)
-    x1, y1 = (value / rules.NM for value in layout.pins["A"]["rects"][0][2:])
-
-    def move(top):
-        label = next(label for label in top.labels if label.text == "A")
-        label.origin = (x1 + step / rules.NM, y1)
-
-    edit_top(gds_path, move)
-    errors = check(gds_path, lef_path, table)
-    assert bool(errors) is caught
-    if caught:
-        assert any(f"label A at ({x1 + 0.005:.3f}, {y1:.3f}) lies in no li1 pin shape" in error for error in errors)
-
-
-def test_pin_shape_with_two_labels(table, tmp_path):
-    layout, gds_path, lef_path = build(table, tmp_path)
-    label_layer = rules.layer(table, "li1_label")
-    x0, y0, x1, y1 = (value / rules.NM for value in layout.pins["A"]["rects"][0])
-    edit_top(gds_path, lambda top: top.add(gdstk.Label("B", ((x0 + x1) / 2, y0 + 0.05), layer=label_layer[0],
-                                                       texttype=label_layer[1])))
-    errors = check(gds_path, lef_path, table)
-    assert len(errors) == 2
-    assert "holds labels A, B, expected one" in errors[0]
-    assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[1]
-
-
-def test_pin_shape_not_rectangle(table, tmp_path):
-    layout, gds_path, lef_path = build(table, tmp_path)
-    shape_layer = rules.layer(table, "li1_pin")
-    x0, y0, x1, y1 = (value / rules.NM for value in layout.pins["A"]["rects"][0])
-
-    def bend(top):
-        shape = next(polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == shape_layer
-                     and same_box(polygon, (x0, y0, x1, y1)))
-        top.remove(shape)
-        top.add(gdstk.Polygon([(x0, y0), (x1, y0), (x1, y1 - 0.1), (x0 + 0.1, y1 - 0.1), (x0 + 0.1, y1), (x0, y1)],
-                              layer=shape_layer[0], datatype=shape_layer[1]))
-
-    edit_top(gds_path, bend)
-    errors = check(gds_path, lef_path, table)
-    assert len(errors) == 3
-    assert f"li1 pin shape within {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} is not a rectangle" in errors[0]
-    assert "li1 label A" in errors[1] and "lies in no li1 pin shape" in errors[1]
-    assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[2]
-
-
-def test_pin_shape_of_unknown_pin(table, tmp_path):
-    _, gds_path, lef_path = build(table, tmp_path)
-
-    def rename(top):
-        next(label for label in top.labels if label.text == "A").text = "C"
-
-    edit_top(gds_path, rename)
-    errors = check(gds_path, lef_path, table)
-    assert len(errors) == 2
-    assert "li1 pin shape of C has no LEF li1 RECT of a pin C to match" in errors[0]
-    assert "pin A has LEF li1 RECTs but no li1 pin shape" in errors[1]
-
-
-@pytest.mark.parametrize("extra_first", [False, True])
-def test_lef_rect_without_pin_shape(table, tmp_path, extra_first):
-    layout, gds_path, lef_path = build(table, tmp_path)
-    rect = layout.pins["A"]["rects"][0]
-    moved = shifted(rect, dy=rules.nm(table, "tracks", "li1_y_pitch"))
-    lines = [rect_line(moved), rect_line(rect)] if extra_first else [rect_line(rect), rect_line(moved)]
-    edit_lef(lef_path, rect_line(rect), "\n        ".join(lines), pin="A")
-    assert pin_block(lef_path.read_text(), "A").count("RECT ") == 2
-    box = " ".join(f"{value / rules.NM:.3f}" for value in moved)
-    assert check(gds_path, lef_path, table) == [f"{gds_path}: LEF li1 RECT {box} of pin A has no pin shape"]
+    assert result.stdout.splitlines() == ["errors = 2"]
+    assert len(result.stderr.splitlines()) == 2
 
 
 # PIN LANDINGS
@@ -506,7 +352,7 @@ def test_met1_beside_the_landing(table, tmp_path, gap, caught):
                       if caught else [])
 
 
-def test_pin_under_met1_in_lef_and_gds(table, tmp_path):
+def test_pin_under_met1_reported_from_lef(table, tmp_path):
     layout, gds_path, lef_path = build(table, tmp_path)
     x0, y0, x1, y1 = layout.pins["A"]["rects"][0]
     cover = (x0, y0 + 100, x1, y1 - 100)
@@ -516,9 +362,8 @@ def test_pin_under_met1_in_lef_and_gds(table, tmp_path):
                                                            (cover[2] / rules.NM, cover[3] / rules.NM),
                                                            layer=met1[0], datatype=met1[1])))
     errors = check(gds_path, lef_path, table)
-    assert len(errors) == 2
+    assert len(errors) == 1
     assert errors[0].startswith(f"{lef_path}: pin A has no clear landing")
-    assert errors[1].startswith(f"{gds_path}: pin A shapes has no clear landing")
 
 
 def test_li1_of_a_pin_written_as_obstruction(table, tmp_path):
@@ -599,11 +444,9 @@ def test_template_whole_site(table, tmp_path):
 def test_pin_one_step_off(table, tmp_path, dx, dy):
     layout, gds_path, lef_path = build(table, tmp_path)
     move_lef_pin(layout, lef_path, "B", dx, dy)
-    move_pin_shape(table, gds_path, "B", dx, dy)
     errors = check(gds_path, lef_path, table)
-    assert len(errors) == 2
+    assert len(errors) == 1
     assert errors[0].startswith(f"{lef_path}:") and "pin B" in errors[0] and "li1 track" in errors[0]
-    assert errors[1].startswith(f"{gds_path}: pin B shape") and "li1 track" in errors[1]
 
 
 @pytest.mark.parametrize("dx, dy", [(-460, 0), (0, 340)])
@@ -612,7 +455,6 @@ def test_pin_whole_pitch(table, tmp_path, dx, dy):
     assert (abs(dx), abs(dy)) in ((rules.nm(table, "tracks", "li1_x_pitch"), 0),
                                   (0, rules.nm(table, "tracks", "li1_y_pitch")))
     move_lef_pin(layout, lef_path, "A", dx, dy)
-    move_pin_shape(table, gds_path, "A", dx, dy)
     assert check(gds_path, lef_path, table) == []
 
 
@@ -632,7 +474,6 @@ def test_rail_one_step(table, tmp_path, rail, dy):
     rect = layout.pins[rail]["rects"][0]
     box = tuple(value / rules.NM for value in rect)
     edit_lef(lef_path, rect_line(rect), rect_line(shifted(rect, dy=dy)), pin=rail)
-    move_pin_shape(table, gds_path, rail, dy=dy, layer="met1")
 
     def move(top):
         drawn = next(polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == met1

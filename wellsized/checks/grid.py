@@ -191,17 +191,26 @@ class Units:
         self.grid = rules.nm(table, "kit", "grid")
         self.errors = errors
 
-    def nm(self, value, what):
+    def on_grid(self, value):
         exact = Decimal(str(value)) * rules.NM
         units = int(exact.to_integral_value())
         # GDS coordinates arrive as floats, so allow far less than a database unit of noise
-        if abs(exact - units) > Decimal("0.001") or units % self.grid:
+        return abs(exact - units) <= Decimal("0.001") and units % self.grid == 0
+
+    def nm(self, value, what):
+        if not self.on_grid(value):
             self.errors.append(f"{what}: {float(value):.4f} um is off the {self.grid / rules.NM:.3f} um grid")
-        return units
+        return int((Decimal(str(value)) * rules.NM).to_integral_value())
 
 
 def _um(value):
     return f"{value / rules.NM:.3f}"
+
+
+def _position(value):
+    """A coordinate in um, to the picometre where the nm are not whole."""
+    whole, fraction = f"{value:.6f}".split(".")
+    return f"{whole}.{fraction.rstrip('0').ljust(3, '0')}"
 
 
 def _box(box):
@@ -291,9 +300,10 @@ def check_cell(gds_path, lef_path, table, via):
                           f"{_um(width)} BY {_um(size_height)}")
 
     # SIGNAL PINS
-    # Every pin needs one rectangle centred on an li1 track crossing where the router's via keeps
-    # met1 spacing from every met1 shape of the cell. An li1 obstruction that touches a pin is part
-    # of its net left out of the port.
+    # Every pin needs one LEF rectangle centred on an li1 track crossing where the router's via keeps
+    # met1 spacing from every met1 RECT and OBS of the LEF. The GDS is not read here, because signoff
+    # holds the LEF true of the layout. An li1 obstruction that touches a pin is part of its net left
+    # out of the port.
     lef_metal = [tuple(units.nm(value, f"{lef_path}:{line}: met1 RECT") for value in values)
                  for pin in macro.pins.values() for layer, *values, line in pin.rects if layer == "met1"]
     lef_metal += [tuple(units.nm(value, f"{lef_path}:{line}: met1 OBS") for value in values)
@@ -339,40 +349,14 @@ def check_cell(gds_path, lef_path, table, via):
         if drawn:
             errors.append(f"{gds_path}: {pin_name} {drawn}, expected met1 covering exactly {_box(expected)}")
 
-    # GDS PIN SHAPES
-    # A pin shape belongs to the pin whose label lies inside it. The pin shapes of a pin on one layer
-    # must be exactly its LEF RECTs on that layer, and on li1 hold a clear landing of their own.
-    drawn_metal = []
-    for polygon in metal:
-        box = _rectangle(polygon, units, f"{gds_path}: met1")
-        if box is None:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            box = tuple(round(value * rules.NM) for value in (x0, y0, x1, y1))
-        drawn_metal.append(box)
-    for layer in ("li1", "met1"):
-        labelled = _pin_shapes(top, table, layer, units, gds_path, errors)
-        for pin_name, boxes in labelled.items():
-            pin = macro.pins.get(pin_name)
-            rects = {_exact(values) for rect_layer, *values, _ in (pin.rects if pin else []) if rect_layer == layer}
-            if not rects:
-                errors.append(f"{gds_path}: {layer} pin shape of {pin_name} has no LEF {layer} RECT "
-                              f"of a pin {pin_name} to match")
-                continue
-            for box in boxes:
-                if box not in rects:
-                    errors.append(f"{gds_path}: pin {pin_name} shape {_box(box)} on {layer} equals no "
-                                  f"LEF {layer} RECT of {pin_name}")
-            missing = sorted(rects - set(boxes)) if pin.use == "SIGNAL" else []
-            for rect in missing:
-                errors.append(f"{gds_path}: LEF {layer} RECT {_box(tuple(int(v) for v in rect))} of pin {pin_name} "
-                              f"has no pin shape")
-            if layer == "li1" and pin.use == "SIGNAL":
-                error = _landing_error(boxes, drawn_metal, via, li1_tracks, table)
-                if error:
-                    errors.append(f"{gds_path}: pin {pin_name} shapes {error}")
-        for pin in macro.pins.values():
-            if pin.name not in labelled and any(rect[0] == layer for rect in pin.rects):
-                errors.append(f"{gds_path}: pin {pin.name} has LEF {layer} RECTs but no {layer} pin shape")
+    # LABELS
+    # The DRC deck reads no text, while Magic rescales its internal grid on reading one label off
+    # the manufacturing grid. Every label of the cell is held to the grid, whatever its layer.
+    for label in top.labels:
+        x, y = label.origin
+        if not (units.on_grid(x) and units.on_grid(y)):
+            errors.append(f"{gds_path}: label {label.text} on {label.layer}/{label.texttype} at "
+                          f"({_position(x)}, {_position(y)}) is off the {_um(units.grid)} um grid")
     return errors
 
 
@@ -404,48 +388,6 @@ def _gap(a, b):
 
 def _touch(a, b):
     return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
-
-
-def _pin_shapes(top, table, layer, units, gds_path, errors):
-    """Pin shapes on one layer by the label they hold, as boxes in database units."""
-    shape_layer = rules.layer(table, f"{layer}_pin")
-    label_layer = rules.layer(table, f"{layer}_label")
-    polygons = top.get_polygons(depth=0, layer=shape_layer[0], datatype=shape_layer[1])
-    labels = [(label.text, tuple(round(value * rules.NM) for value in label.origin))
-              for label in top.get_labels(depth=0, layer=label_layer[0], texttype=label_layer[1])]
-
-    boxes = []
-    for polygon in polygons:
-        box = _rectangle(polygon, units, f"{gds_path}: {layer} pin shape")
-        if box is None:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            errors.append(f"{gds_path}: {layer} pin shape within {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} "
-                          f"is not a rectangle")
-        else:
-            boxes.append(box)
-
-    def inside(point, box):
-        return box[0] <= point[0] <= box[2] and box[1] <= point[1] <= box[3]
-
-    by_pin = {}
-    for box in boxes:
-        names = sorted({text for text, point in labels if inside(point, box)})
-        if not names:
-            errors.append(f"{gds_path}: {layer} pin shape {_box(box)} holds no {layer} label")
-        elif len(names) > 1:
-            errors.append(f"{gds_path}: {layer} pin shape {_box(box)} holds labels {', '.join(names)}, "
-                          f"expected one")
-        else:
-            by_pin.setdefault(names[0], []).append(box)
-    for text, point in labels:
-        if not any(inside(point, box) for box in boxes):
-            errors.append(f"{gds_path}: {layer} label {text} at ({_um(point[0])}, {_um(point[1])}) "
-                          f"lies in no {layer} pin shape")
-    return by_pin
-
-
-def _exact(values):
-    return tuple(Decimal(value) * rules.NM for value in values)
 
 
 def _on_crossing(tracks, box):
