@@ -378,6 +378,142 @@ def test_li1_of_a_pin_written_as_obstruction(table, tmp_path):
     assert any("li1 OBS" in error and "touches pin Y" in error for error in errors)
 
 
+# Pin A of we_nand2_1 is 0.135 1.025 0.325 1.355 on li1, with no other li1 within 0.1 um of it
+@pytest.mark.parametrize("side", ["left", "right", "below", "above"])
+@pytest.mark.parametrize("gap, caught", [(0, True), (5, False)])
+def test_li1_obstruction_beside_a_pin(table, tmp_path, side, gap, caught):
+    layout, gds_path, lef_path = build(table, tmp_path)
+    x0, y0, x1, y1 = layout.pins["A"]["rects"][0]
+    obstruction = {"left": (x0 - gap - 100, y0, x0 - gap, y1), "right": (x1 + gap, y0, x1 + gap + 100, y1),
+                   "below": (x0, y0 - gap - 100, x1, y0 - gap), "above": (x0, y1 + gap, x1, y1 + gap + 100)}[side]
+    anchor = "  OBS\n    LAYER li1 ;\n"
+    text = lef_path.read_text()
+    assert text.count(anchor) == 1
+    lef_path.write_text(text.replace(anchor, f"{anchor}      {rect_line(obstruction)}\n"))
+    line = lef_path.read_text().splitlines().index(f"      {rect_line(obstruction)}") + 1
+    box = " ".join(f"{value / rules.NM:.3f}" for value in obstruction)
+    assert check(gds_path, lef_path, table) == ([f"{lef_path}:{line}: li1 OBS {box} touches pin A, so part of "
+                                                 f"its net is left out of its port"] if caught else [])
+
+
+# LABELS
+def move_label(path, text, origin, precision=None):
+    """Moves the one label of a text to origin (um), writing the GDS at a finer precision if given."""
+    library = gdstk.read_gds(str(path))
+    top = next(cell for cell in library.cells if cell.name == path.stem)
+    (label,) = [label for label in top.labels if label.text == text]
+    label.origin = origin
+    if precision:
+        library.precision = precision
+    library.write_gds(str(path))
+
+
+@pytest.mark.parametrize("x, y, shown", [(0.690, 2.187, "(0.690, 2.187)"), (0.690, 2.185, None),
+                                         (0.692, 2.185, "(0.692, 2.185)"), (0.690, 2.1851, "(0.690, 2.1851)"),
+                                         (0.6901, 2.185, "(0.6901, 2.185)")])
+def test_label_off_grid(table, tmp_path, x, y, shown):
+    _, gds_path, lef_path = build(table, tmp_path, "we_nor2_1")
+    move_label(gds_path, "VPB", (x, y), precision=1e-10)
+    errors = check(gds_path, lef_path, table)
+    assert errors == ([f"{gds_path}: label VPB on 64/5 at {shown} is off the 0.005 um grid"] if shown else [])
+
+
+@pytest.mark.parametrize("layer, texttype", [(68, 20), (235, 4), (0, 0)])
+def test_label_off_grid_on_any_layer(table, tmp_path, layer, texttype):
+    _, gds_path, lef_path = build(table, tmp_path)
+    edit_top(gds_path, lambda top: top.add(gdstk.Label("note", (0.5, 1.003), layer=layer, texttype=texttype)))
+    assert check(gds_path, lef_path, table) == [
+        f"{gds_path}: label note on {layer}/{texttype} at (0.500, 1.003) is off the 0.005 um grid"]
+
+
+@pytest.mark.parametrize("first, second", [((0.501, 1.0), (0.5, 1.004)), ((0.5, 1.004), (0.501, 1.0))])
+def test_each_label_off_grid_reported(table, tmp_path, first, second):
+    _, gds_path, lef_path = build(table, tmp_path)
+
+    def add(top):
+        top.add(gdstk.Label("one", first, layer=67, texttype=5), gdstk.Label("two", second, layer=67, texttype=5))
+
+    edit_top(gds_path, add)
+    assert check(gds_path, lef_path, table) == [
+        f"{gds_path}: label one on 67/5 at ({first[0]:.3f}, {first[1]:.3f}) is off the 0.005 um grid",
+        f"{gds_path}: label two on 67/5 at ({second[0]:.3f}, {second[1]:.3f}) is off the 0.005 um grid"]
+
+
+# Labels of we_nor2_1 as built on commit 5510020, at the integer-nm centre of each pin shape
+LABELS_5510020 = [("A", 67, 5, 230, 1190), ("B", 67, 5, 1150, 1190), ("VGND", 68, 5, 690, 0),
+                  ("VNB", 64, 59, 690, 0), ("VPB", 64, 5, 690, 2107), ("VPWR", 68, 5, 690, 2720),
+                  ("Y", 67, 5, 690, 465), ("Y", 67, 5, 690, 1190), ("Y", 67, 5, 690, 2187),
+                  ("Y", 67, 5, 905, 2210), ("Y", 67, 5, 1120, 2040)]
+
+
+def centre_labels(table, layout):
+    labels = []
+    for name, pin in layout.pins.items():
+        boxes = generate.pin_boxes(pin) if pin["use"] == "SIGNAL" else [(pin["layer"], pin["rects"][0])]
+        for layer, (x0, y0, x1, y1) in boxes:
+            number, texttype = gds._layer(table, layer, "label")
+            labels.append(gdstk.Label(name, ((x0 + x1) // 2 / rules.NM, (y0 + y1) // 2 / rules.NM),
+                                      layer=number, texttype=texttype))
+    return labels
+
+
+def test_labels_of_commit_5510020(table, tmp_path, capsys):
+    layout, gds_path, _ = build(table, tmp_path, "we_nor2_1")
+    labels = centre_labels(table, layout)
+    assert sorted((label.text, label.layer, label.texttype, *(round(value * rules.NM) for value in label.origin))
+                  for label in labels) == LABELS_5510020
+
+    def replace(top):
+        top.remove(*top.labels)
+        top.add(*labels)
+
+    edit_top(gds_path, replace)
+    assert run_main(capsys, "--build", tmp_path, "we_nor2_1") == (1, ["errors = 2"], [
+        f"{gds_path}: label Y on 67/5 at (0.690, 2.187) is off the 0.005 um grid",
+        f"{gds_path}: label VPB on 64/5 at (0.690, 2.107) is off the 0.005 um grid"])
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_generated_labels_on_grid_inside_their_shapes(table, name):
+    layout = generate.generate(runpy.run_path(str(ROOT / "cells" / name / f"{name}.py"))["CELL"], table)
+    shapes = [(pin.netname, pin.layer[0], pin.xy.tolist()) for pin in layout.design.pins.values()]
+    texts = list(layout.design.texts.values())
+    assert len(texts) == len(shapes)
+    for text in texts:
+        x, y = (int(value) for value in text.xy)
+        assert x % 5 == 0 and y % 5 == 0, (text.text, x, y)
+        assert any(net == text.text and layer == text.layer[0] and x0 <= x <= x1 and y0 <= y <= y1
+                   for net, layer, [[x0, y0], [x1, y1]] in shapes), (text.text, x, y)
+
+
+@pytest.mark.parametrize("box, point", [
+    ((600, 1655, 780, 2720), [690, 2185]),         # centre (690, 2187.5) snapped down
+    ((600, 1655, 784, 2719), [690, 2185]),
+    ((1001, 0, 1005, 100), [1005, 50]),            # the one grid point at the box edge
+    ((1001, 1001, 1009, 1009), [1005, 1005]),
+    ((1003, 0, 1003, 100), None),
+    ((1001, 0, 1004, 100), None),
+    ((0, 1001, 100, 1004), None),
+])
+def test_label_point(box, point):
+    if point is None:
+        with pytest.raises(generate.GenerateError, match="holds no point of the 0.005 um grid"):
+            generate.label_point(5, box, "shape")
+    else:
+        assert generate.label_point(5, box, "shape") == point
+
+
+def test_label_without_grid_point_refused(table):
+    design = generate.laygo2.object.database.Design(name="we_test", libname="wellsized")
+    pins = {"A": {"layer": "li1", "rects": [(135, 1025, 325, 1355)], "use": "SIGNAL"},
+            "Y": {"layer": "li1", "rects": [(605, 470, 775, 1910)], "extra": [("li1", (1001, 470, 1004, 640))],
+                  "use": "SIGNAL"}}
+    with pytest.raises(generate.GenerateError) as caught:
+        generate._labels(table, design, pins)
+    assert str(caught.value) == ("we_test: li1 shape 1.001 0.470 1.004 0.640 of pin Y holds no point of the "
+                                 "0.005 um grid, so its label cannot be placed")
+
+
 # TECHNOLOGY LEF
 def test_landing_via_from_the_technology_lef():
     assert grid.read_via_pad(grid.tech_lef_path(None)) == (-145, -115, 145, 115)
