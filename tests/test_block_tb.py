@@ -1,4 +1,3 @@
-import re
 import shutil
 from pathlib import Path
 
@@ -7,30 +6,32 @@ import pytest
 from wellsized.checks import block_tb
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCK = ROOT / "build" / "block" / "comparator16"
+RTL = ROOT / "block" / "comparator16" / "comparator16.v"
 CASES = ROOT / "tests" / "cases" / "block"
+VECTORS = 32 * 32 * 8 + 17 * 64 * 2 + 4
 
 
-# ROUTED NETLIST AGAINST THE RTL
-def test_routed_netlist_matches_rtl():
-    passed, vectors, misses, output = block_tb.run(BLOCK / "6_final.v")
+# THE BENCH ON HAND-WRITTEN COMPARATORS
+# The routed netlist runs in make block-tb and make block-faults, outside pytest.
+def test_rtl_as_netlist_passes_every_vector():
+    passed, vectors, misses, output = block_tb.run(RTL)
     assert passed, output[-2000:]
-    assert vectors == 32 * 32 * 8 + 4
+    assert vectors == VECTORS
     assert misses == 0
 
 
-def test_routed_netlist_with_gt_and_lt_exchanged_fails(tmp_path):
-    text = (BLOCK / "6_final.v").read_text()
-    swapped = re.sub(r"\b(gt|lt)\b", lambda m: {"gt": "lt", "lt": "gt"}[m.group(1)], text)
-    assert swapped != text
-    path = tmp_path / "6_final_swapped.v"
-    path.write_text(swapped)
-    passed, vectors, misses, output = block_tb.run(path)
+def test_one_bit_apart_pairs_catch_an_eq_that_ignores_bit_9():
+    passed, vectors, misses, output = block_tb.run(CASES / "comparator16_eq_bit9.v")
     assert not passed
-    assert vectors == 32 * 32 * 8 + 4
-    assert 0 < misses < vectors
+    assert vectors == VECTORS
+    assert misses == 64
+    for line in output.splitlines():
+        if line.startswith("MISS"):
+            a, b = (int(word.split("=")[1], 16) for word in line.split()[1:3])
+            assert a ^ b == 1 << 9
 
 
+# INPUTS THAT CANNOT BE READ
 def test_testbench_refuses_missing_netlist(tmp_path):
     with pytest.raises(block_tb.TestbenchError, match="missing"):
         block_tb.run(tmp_path / "6_final.v")
@@ -41,3 +42,4 @@ def test_testbench_refuses_a_netlist_that_does_not_compile(tmp_path):
     shutil.copy(CASES / "truncated.v", path)
     with pytest.raises(block_tb.TestbenchError, match="iverilog failed"):
         block_tb.run(path)
+

@@ -1,18 +1,17 @@
-// Routed comparator against its RTL. The upper UPPER bits of a and b run
-// through every pair; for each pair the lower bits take LOWER draws from a
-// fixed seed: random pairs, equal halves and neighbours that differ by one.
+// Routed comparator against its RTL on exhaustive upper bits and shared-prefix pairs.
 `timescale 1ns / 1ps
 
 module comparator16_tb;
-    parameter UPPER = 5;
-    parameter LOWER = 8;
+    parameter UPPER = 5;          // upper bits run through every pair
+    parameter LOWER = 8;          // lower halves drawn for each upper pair
+    parameter PAIRS = 64;         // pairs for each shared-prefix length
     parameter SEED = 20261220;
 
     reg  [15:0] a, b;
     wire gt, eq, lt;
     wire gt_rtl, eq_rtl, lt_rtl;
     integer seed, i, j, k, vectors, misses;
-    reg [15:0] low_a, low_b;
+    reg [15:0] low_a, low_b, upper_mask, lower_mask, pair_a, pair_b;
 
     comparator16 routed (.a(a), .b(b), .gt(gt), .eq(eq), .lt(lt));
     comparator16_rtl rtl (.a(a), .b(b), .gt(gt_rtl), .eq(eq_rtl), .lt(lt_rtl));
@@ -37,6 +36,8 @@ module comparator16_tb;
         seed = SEED;
         vectors = 0;
         misses = 0;
+
+        // EXHAUSTIVE UPPER BITS
         for (i = 0; i < (1 << UPPER); i = i + 1) begin
             for (j = 0; j < (1 << UPPER); j = j + 1) begin
                 for (k = 0; k < LOWER; k = k + 1) begin
@@ -53,13 +54,36 @@ module comparator16_tb;
                 end
             end
         end
-        // Corners of the range
+
+        // SHARED PREFIXES
+        // The words share their upper k bits, a holds 1 and b holds 0 at bit
+        // 15-k, and k = 16 gives equal words. Below that bit even pairs draw
+        // a and b apart, and odd pairs keep them equal, so that the words
+        // differ in bit 15-k alone and every lower bit must compare as equal.
+        for (k = 0; k <= 16; k = k + 1) begin
+            upper_mask = ~(16'hffff >> k);
+            lower_mask = 16'hffff >> (k + 1);
+            for (i = 0; i < PAIRS; i = i + 1) begin
+                low_a = $random(seed);
+                low_b = $random(seed);
+                if (i % 2)
+                    low_b = low_a;
+                pair_a = (low_a & (upper_mask | lower_mask)) | (16'h8000 >> k);
+                pair_b = (low_a & upper_mask) | (low_b & lower_mask);
+                apply(pair_a, pair_b);
+                apply(pair_b, pair_a);
+            end
+        end
+
+        // CORNERS OF THE RANGE
         apply(16'h0000, 16'h0000);
         apply(16'hffff, 16'hffff);
         apply(16'h0000, 16'hffff);
         apply(16'hffff, 16'h0000);
+
         if (misses == 0)
-            $display("PASS %0d vectors, upper %0d bits exhaustive, seed %0d", vectors, UPPER, SEED);
+            $display("PASS %0d vectors, upper %0d bits exhaustive, %0d pairs per shared prefix, seed %0d",
+                     vectors, UPPER, PAIRS, SEED);
         else
             $display("FAIL %0d of %0d vectors miss", misses, vectors);
         $finish;
