@@ -1,3 +1,4 @@
+import os
 import shutil
 from pathlib import Path
 
@@ -43,3 +44,35 @@ def test_testbench_refuses_a_netlist_that_does_not_compile(tmp_path):
     with pytest.raises(block_tb.TestbenchError, match="iverilog failed"):
         block_tb.run(path)
 
+
+# STAND-IN TOOLS THAT HANG OR CRASH
+# The hanging stand-in leaves a child sleeping on the output pipe, so that the
+# test also shows the whole process group is stopped.
+STAND_INS = {
+    "hang": "#!/bin/sh\nsleep 60\n",
+    "crash": "#!/bin/sh\nulimit -c 0\nkill -SEGV $$\n",
+}
+
+
+def stand_in(tmp_path, monkeypatch, tool, behaviour):
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    script = folder / tool
+    script.write_text(STAND_INS[behaviour])
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder), prepend=os.pathsep)
+
+
+@pytest.mark.parametrize("tool", ["iverilog", "vvp"])
+def test_hanging_tool_is_stopped(tmp_path, monkeypatch, tool):
+    stand_in(tmp_path, monkeypatch, tool, "hang")
+    monkeypatch.setattr(block_tb, "TOOL_TIMEOUT", 1)
+    with pytest.raises(block_tb.TestbenchError, match=f"{tool} hung"):
+        block_tb.run(RTL, tmp_path / "run")
+
+
+@pytest.mark.parametrize("tool", ["iverilog", "vvp"])
+def test_crashing_tool_fails(tmp_path, monkeypatch, tool):
+    stand_in(tmp_path, monkeypatch, tool, "crash")
+    with pytest.raises(block_tb.TestbenchError, match=f"{tool} crashed: killed by SIGSEGV"):
+        block_tb.run(RTL, tmp_path / "run")

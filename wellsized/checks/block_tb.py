@@ -2,6 +2,7 @@ import argparse
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -13,9 +14,39 @@ TB = BLOCK / "tb" / "comparator16_tb.v"
 RTL = BLOCK / "comparator16.v"
 RESULT = re.compile(r"^(PASS (\d+) vectors.*|FAIL (\d+) of (\d+) vectors miss)$", re.M)
 
+# Each of iverilog and vvp takes well under a second on the comparator, so a
+# tool still running after this long has hung.
+TOOL_TIMEOUT = 120
+
 
 class TestbenchError(Exception):
     pass
+
+
+def run_tool(command, timeout, cwd=None):
+    """Run one tool under a time-out; return its exit status and output, refusing a hang or a crash."""
+    tool = Path(command[0]).name
+    # The tool runs in a session of its own, so that a hang ends with every
+    # process it started and none of them holds the output pipe open.
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               cwd=cwd, start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        stdout, stderr = process.communicate()
+        raise TestbenchError(f"{tool} hung: no exit after {timeout} s, so it was stopped\n"
+                             + (stdout + stderr)[-3000:])
+    if process.returncode < 0:
+        try:
+            name = signal.Signals(-process.returncode).name
+        except ValueError:
+            name = f"signal {-process.returncode}"
+        raise TestbenchError(f"{tool} crashed: killed by {name}\n" + (stdout + stderr)[-3000:])
+    return process.returncode, stdout, stderr
 
 
 def kit_models():
@@ -58,17 +89,15 @@ def run(netlist, folder=None):
         if not cells:
             raise TestbenchError("no cell models in cells/we_*/")
         sources = [TB, renamed_rtl(folder), netlist, *cells, *kit_models()]
-        compile_ = subprocess.run(
+        status, _, stderr = run_tool(
             ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "comparator16_tb",
-             "-o", str(folder / "tb.vvp"), *map(str, sources)],
-            capture_output=True, text=True)
-        if compile_.returncode != 0:
-            raise TestbenchError("iverilog failed:\n" + compile_.stderr[-3000:])
-        sim = subprocess.run(["vvp", "-n", str(folder / "tb.vvp")],
-                             capture_output=True, text=True)
-        output = sim.stdout + sim.stderr
-        if sim.returncode != 0:
-            raise TestbenchError(f"vvp exited with {sim.returncode}:\n{output[-3000:]}")
+             "-o", str(folder / "tb.vvp"), *map(str, sources)], TOOL_TIMEOUT)
+        if status != 0:
+            raise TestbenchError("iverilog failed:\n" + stderr[-3000:])
+        status, stdout, stderr = run_tool(["vvp", "-n", str(folder / "tb.vvp")], TOOL_TIMEOUT)
+        output = stdout + stderr
+        if status != 0:
+            raise TestbenchError(f"vvp exited with {status}:\n{output[-3000:]}")
         found = RESULT.findall(output)
         if len(found) != 1:
             raise TestbenchError("the testbench printed no PASS or FAIL line:\n" + output[-3000:])
