@@ -87,7 +87,7 @@ Widths are from `python -m wellsized.build` in the CI run on commit e453938, and
 | tt_025C_1v80 | tt | 1.80 V | 25 C |
 | ss_100C_1v60 | ss | 1.60 V | 100 C |
 
-Delays are measured at 50% and slews from 20% to 80% (slew_derate_from_library 1.0), as in sky130_fd_sc_hd. Tables are 7 by 7, over the kit's input slews (0.01 to 1.5 ns) and a load index of each corner's own. Note that cell_leakage_power is the worst input state, as the specification asks, where sky130_fd_sc_hd gives the mean of its states. The method is in [Characterisation](doc/notes_characterisation.md).
+Each input is a straight ramp whose 20% to 80% time is the table's input slew, with delays at 50% and slews from 20% to 80% (slew_derate_from_library 1.0), as in sky130_fd_sc_hd. Tables are 7 by 7, over the kit's input slews (0.01 to 1.5 ns) and a load index of each corner's own. Note that cell_leakage_power is the worst input state, as the specification asks, where sky130_fd_sc_hd gives the mean of its states. The method is in [Characterisation](doc/notes_characterisation.md).
 
 ## Sign-off
 
