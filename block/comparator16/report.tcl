@@ -1,5 +1,5 @@
 # ROUTED DATABASE AND PARASITICS
-# python -m wellsized.block_report sets BLOCK_DIR, LIBS, PERIOD and ACTIVITY.
+# python -m wellsized.block_report sets BLOCK_DIR, LIBS, PERIOD, ACTIVITY and CHECKS_DIR.
 read_db $::env(BLOCK_DIR)/6_final.odb
 foreach lib $::env(LIBS) {
     read_liberty $lib
@@ -30,6 +30,16 @@ foreach inst [$block getInsts] {
 set core [$block getCoreArea]
 set core_area [expr {[ord::dbu_to_microns [$core dx]] * [ord::dbu_to_microns [$core dy]]}]
 
+# SLACK AT TT
+# Taken with the block's own SDC, port budgets and drivers included, before
+# the worst path below takes the budgets off. report_checks gives the second
+# reading, in files, because its output and puts reach stdout through
+# separate buffers.
+set setup_slack [sta::worst_slack -max]
+set hold_slack [sta::worst_slack -min]
+report_checks -path_delay max -digits 4 > $::env(CHECKS_DIR)/setup.rpt
+report_checks -path_delay min -digits 4 > $::env(CHECKS_DIR)/hold.rpt
+
 # WORST PATH AT TT
 # The ports' budgets are taken off, so the worst slack gives the longest path
 # from an input port to an output port, drivers and loads as in the SDC.
@@ -50,6 +60,8 @@ puts "REPORT cells $cells"
 puts "REPORT taps $taps"
 puts "REPORT cell_area_um2 [format %.3f $cell_area]"
 puts "REPORT core_area_um2 [format %.3f $core_area]"
+puts "REPORT setup_slack_ns [format %.4f $setup_slack]"
+puts "REPORT hold_slack_ns [format %.4f $hold_slack]"
 puts "REPORT worst_delay_ns [format %.4f $worst_delay]"
 puts "REPORT power_uw [format %.4f [expr {$total * 1e6}]]"
 puts "REPORT END"
