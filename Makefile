@@ -14,7 +14,7 @@ KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__no
 	sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1
 FANOUT_CELLS := $(CELLS) $(filter-out sky130_fd_sc_hd__inv_1,$(KIT_CELLS))
 
-.PHONY: all layout sizing extracted lib verilog fanout-energy block block-kit block-masters block-tb block-faults \
+.PHONY: all layout sizing extracted lib verilog fanout-energy block block-kit block-masters block-figures block-tb block-faults \
 	block-energy block-report check test grid pin-access signoff views clean
 .DELETE_ON_ERROR:
 
@@ -89,11 +89,15 @@ $(BLOCK_KIT)/6_final.odb: $(BLOCK_SOURCES) | $(VENV)/.installed
 	$(call run-block,$(BLOCK_KIT),kit)
 
 # BLOCK CHECKS
-# Outside pytest: the masters of the synthesised netlist and the final database,
+# Outside the unit tests: the masters of the synthesised netlist and the final
+# database, the report's figures against a second reading of the routed block,
 # the testbench on the routed netlist, and the planted faults, each a copy of the
 # routed netlist that the testbench must fail.
 block-masters: block
 	$(PY) -m wellsized.checks.masters --netlist $(BLOCK)/1_synth.v --odb $(BLOCK)/6_final.odb
+
+block-figures: block
+	$(PY) -m pytest -q tests/block
 
 block-tb: block
 	$(PY) -m wellsized.checks.block_tb --netlist $(BLOCK)/6_final.v
@@ -113,7 +117,7 @@ block-energy: $(BLOCK)/6_final.odb $(BLOCK_KIT)/6_final.odb | $(VENV)/.installed
 
 # TESTS AND SIGN-OFF
 test: | $(VENV)/.installed
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests --ignore=tests/block
 
 grid: layout
 	$(PY) -m wellsized.checks.grid --build build --pending signoff/pending $(CELLS)
@@ -127,7 +131,8 @@ signoff: all
 # Every step runs, whatever failed before it, and signoff runs last, so that a
 # failing step never hides the signoff verdict. The target fails at the end if
 # any step failed.
-CHECK_STEPS := all extracted lib verilog block test block-masters block-tb block-faults grid pin-access
+CHECK_STEPS := all extracted lib verilog block test block-masters block-figures block-tb block-faults \
+	grid pin-access
 check:
 	@failed=""; \
 	for step in $(CHECK_STEPS) signoff; do \
