@@ -15,7 +15,7 @@ KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__no
 FANOUT_CELLS := $(CELLS) $(filter-out sky130_fd_sc_hd__inv_1,$(KIT_CELLS))
 
 .PHONY: all layout sizing extracted lib verilog fanout-energy block block-kit block-masters block-tb block-faults \
-	block-energy block-report check test grid pin-access signoff views clean
+	block-energy block-leakage block-report check test grid pin-access signoff views clean
 .DELETE_ON_ERROR:
 
 all: sizing layout
@@ -110,6 +110,10 @@ block-report: $(BLOCK)/6_final.odb $(BLOCK_KIT)/6_final.odb | $(VENV)/.installed
 # Outside CI: both routed blocks extracted by Magic and simulated in ngspice.
 block-energy: $(BLOCK)/6_final.odb $(BLOCK_KIT)/6_final.odb | $(VENV)/.installed
 	$(PY) -m wellsized.block_energy --out build/block/energy
+
+# BLOCK LEAKAGE FROM LIBERTY
+block-leakage: $(BLOCK)/6_final.odb $(BLOCK_KIT)/6_final.odb | $(VENV)/.installed
+	$(PY) -m wellsized.block_leakage --out build/block/leakage.md
 
 # TESTS AND SIGN-OFF
 test: | $(VENV)/.installed

@@ -53,6 +53,36 @@ def test_outputs_refuse_a_mid_rail_level():
         block_energy.check_outputs({"gt": 0.0, "eq": 0.9, "lt": 0.0}, (7, 7), "vector 1")
 
 
+# OPERATING POINT
+
+def control_lines(tmp_path):
+    netlist = block_energy.Netlist(tmp_path / "comparator16.spice", tuple(PORT_LIST.split()), 1, 0.0)
+    chunk = block_energy.chunks("we", block_energy.sequence(1, 2), 1)[0]
+    lines = block_energy.deck(chunk, netlist, tmp_path / "models.lib").splitlines()
+    return lines[lines.index(".control") + 1:lines.index(".endc")]
+
+
+def test_operating_point_runs_at_low_gmin_and_abstol_and_the_transient_at_the_defaults(tmp_path):
+    lines = control_lines(tmp_path)
+    steps = [line.split()[0] for line in lines if line.split()[0] in ("option", "op", "tran")]
+    assert steps == ["option", "op", "option", "tran"]
+    assert lines[lines.index("op") - 1] == "option gmin=1e-15 abstol=1e-15"
+    assert [line for line in lines if line.startswith("option")][-1] == "option gmin=1e-12 abstol=1e-12"
+
+
+def test_operating_point_options_reach_ngspice(tmp_path):
+    # A reverse-biased diode draws its gmin times VDD, so the printed leakage
+    # shows which gmin the operating point ran at.
+    lines = control_lines(tmp_path)
+    point = lines[lines.index("op") - 1:lines.index(f"print {block_energy.LEAKAGE}") + 1]
+    text = "\n".join(["* Diode leakage at the deck's operating point options", f"vdd vdd 0 {VDD}", "d1 0 vdd dmod",
+                      ".model dmod d is=1e-20", ".control", "set num_threads=1", "op",
+                      f"let default_nw = -i(vdd) * {VDD} * 1e9", "print default_nw", *point, ".endc", ".end", ""])
+    values, _ = spice.run(text, tmp_path, "diode.sp", 60, "diode", ("default_nw", block_energy.LEAKAGE))
+    assert values["default_nw"] == pytest.approx(1e-12 * VDD * VDD * 1e9, rel=0.01)
+    assert values[block_energy.LEAKAGE] == pytest.approx(1e-15 * VDD * VDD * 1e9, rel=0.01)
+
+
 # SUPPLY ENERGY BY HAND
 # A capacitor charged from 0 V through a resistor draws C x VDD^2 from the
 # supply, half of it stored and half lost in the resistor.

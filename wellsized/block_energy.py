@@ -15,6 +15,7 @@ import numpy as np
 
 from . import rules as rule_table
 from . import spice
+from .characterise.decks import DEFAULT_OPTIONS, LEAKAGE_OPTIONS
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "comparator16"
@@ -299,6 +300,13 @@ def ramp(levels, period=PERIOD, slew=SLEW, vdd=VDD):
 
 
 def deck(chunk, netlist, models, period=PERIOD, slew=SLEW, load=LOAD, max_step=MAX_STEP):
+    """Operating point at the lead-in vector, then the transient over the chunk.
+
+    The operating point runs at the characteriser's leakage gmin and abstol,
+    because at ngspice's defaults the gmin shunts across the junctions draw
+    about 0.9 nW, three times the block's own leakage. The transient goes back
+    to the defaults.
+    """
     stop = len(chunk.pairs) * period
     last = chunk.first + chunk.measured
     lines = [
@@ -329,9 +337,11 @@ def deck(chunk, netlist, models, period=PERIOD, slew=SLEW, load=LOAD, max_step=M
         ".control",
         "set num_threads=1",
         f"save i(vdd) {saved}",
+        f"option {LEAKAGE_OPTIONS}",
         "op",
         f"let {LEAKAGE} = -i(vdd) * {VDD:g} * 1e9",
         f"print {LEAKAGE}",
+        f"option {DEFAULT_OPTIONS}",
         f"tran 1p {seconds(stop)} 0 {seconds(max_step)}",
         f"write {RAW} i(vdd) {saved}",
         ".endc",
@@ -508,7 +518,8 @@ def report(results, seed, chunk_count, minutes, revision, command):
         "",
         f"Energy is the charge drawn from VDD over the measured vectors times {VDD:g} V, divided by the number "
         "of vectors, so it includes leakage. Energy delivered by the ideal input sources is not counted. "
-        "Leakage is the mean DC supply power at the lead-in vectors, and over one period it comes to "
+        f"Leakage is the mean DC supply power at the lead-in vectors ({LEAKAGE_OPTIONS.replace('=', ' ')}), "
+        "and over one period it comes to "
         f"{ours.leakage * PERIOD * 1e15:.4f} fJ for ours and {kit.leakage * PERIOD * 1e15:.4f} fJ for the kit's. "
         "Extracted C is the sum of every capacitor in the netlist, the wiring inside the cells included. "
         "Delay runs from the 50% point of the input ramp to the last 50% crossing of any output within the "
