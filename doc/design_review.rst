@@ -525,3 +525,106 @@ hierarchically, as a user's block LVS does, extracted our NMOS devices as
 pfet_01v8 in the routed trial. ``tests/test_build.py::test_every_cell_is_flat``
 reads every built GDS and fails on any cell reference, and the grid check
 reports one too.
+
+Review of the routed comparator
+-------------------------------
+
+One reader who had no part in the plan read the specification, the plan's
+block section with its first draft of block checks (a Yosys proof against
+the RTL, dual-master faults, antenna and timing checks) and the landed
+block, and ran Yosys and the flow's scripts on trial cases. Five faults
+were shown, and the draft was cut back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - signoff's block kind has its own proof of the final netlist against
+       the RTL, its antenna check and its slack with extracted parasitics.
+       The draft wrote each again as one of our own checks, for a block
+       whose routed check is run by the cells configuration, and the
+       specification asks for none of them.
+     - high
+     - We claim none of them. The README lists the routed check's gaps
+       (timing, antennas and density) as not judged by signoff.
+       ``make block-report`` gives the flow's antenna count and OpenSTA's
+       worst setup and hold slack at tt as figures, and a non-zero antenna
+       count is a row on ``signoff/pending``. The block's own testbench
+       stays, with pairs that share their upper k bits for every k from 0
+       to 16, so that every bit position decides the outcome.
+     - The README's section on what signoff does not judge, and the block
+       report's figures from ``make block-report`` on a clean clone of
+       commit 19b115d (no antenna violation in either block, worst setup
+       slack 1.647 ns on ours).
+       ``tests/test_block_report.py``: ``test_log_and_metrics_that_disagree_fail``,
+       ``test_missing_antenna_section_fails_the_run``,
+       ``test_non_zero_antenna_count_is_printed``,
+       ``test_unconstrained_slack_fails`` and
+       ``test_slack_readings_that_disagree_fail``.
+       ``tests/test_block_tb.py::test_one_bit_apart_pairs_catch_an_eq_that_ignores_bit_9``.
+   * - B2
+     - The library has no OAI211 beside we_aoi211_1 and no double-drive
+       NOR2 beside we_nand2_2, so pairing we_nand2_2 with we_nand2_1 plants
+       a fault that changes no function. On commit 1bb4a1d the bench caught
+       every output inversion and the first instance's swap of each master,
+       yet passed 18 of the 107 swaps.
+     - high
+     - Every instance of our cells, one at a time, is given its dual's
+       master where the library holds one, and otherwise has its output
+       inverted by an added kit inv_1. The gt and lt exchange stays. A
+       fault that passes the testbench is judged by a Yosys miter and stays
+       as a ``blockfault:`` row on ``signoff/pending``.
+     - ``make block-faults`` in every ``make check``. On a clean clone of
+       commit 19b115d the testbench failed 107 of the 108 copies, and the
+       one miss changes no output and is listed.
+       ``tests/test_block_faults.py``:
+       ``test_plant_exchanges_first_then_swaps_each_of_our_instances``,
+       ``test_cell_without_drawn_dual_is_inverted``,
+       ``test_unlisted_miss_fails``, ``test_listed_miss_passes`` and
+       ``test_miter_gives_inputs_where_a_swap_changes_an_output``, on a
+       two-bit comparator of real cells.
+   * - B3
+     - With a filler module the routed top has an extra output, so a miter
+       against the comparator's RTL stops with "No matching port in gold
+       module", and the testbench never looks at that output.
+     - medium
+     - The filler module is part of the block's RTL top, its cells' outputs
+       are folded by XOR into its one extra output, and the testbench
+       compares that output too.
+     - Not built yet. Synthesis chooses all four central cells, so the
+       comparator has no filler module. The second-stage cells, each a row
+       on ``signoff/pending``, will bring the first one.
+   * - B4
+     - The flow's antenna repair inserts sky130_fd_sc_hd__diode_2, which
+       the masters test refuses. The ``check`` recipe stopped there, so the
+       landing got no signoff verdict at all.
+     - medium
+     - Diodes and decap cells are dont-use, and the flow's antenna repair
+       is off, so a violation shows as a figure. ``make check`` runs every
+       step, signoff last, and fails at the end if any step failed.
+     - ``make check`` through ``.ci/run`` on a clean clone of commit 19b115d,
+       which ended with ``SIGNOFF PASS``.
+       ``tests/test_block.py::test_diode_and_decap_netlists_fail``.
+   * - B5
+     - The kit's DRC deck as signoff runs it holds every drawn shape to the
+       0.005 um grid and reads no labels, while Magic rescaled our GDS by 5
+       on reading because pin labels lay off that grid (Y of we_nor2_1 at
+       2.187 um). The unit tests took 3 min 37 s against a 3-minute budget,
+       with no miss stated.
+     - low
+     - The generator snaps every label to the grid inside its shape, and
+       the grid check holds labels to the grid and leaves shapes and the
+       GDS-against-LEF comparison to signoff. Block checks leave the unit
+       tests for make steps of their own, and the timing table states any
+       overrun.
+     - ``tests/test_grid.py``: ``test_label_off_grid`` (2.187 um fails,
+       2.185 um passes), ``test_labels_of_commit_5510020`` and
+       ``test_generated_labels_on_grid_inside_their_shapes``. The timing
+       table of the note "CI timing", measured on commit 19b115d (unit tests
+       2 min 9 s on two pinned cores).

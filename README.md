@@ -35,7 +35,7 @@ make
 Developers use a few targets outside `make check`:
 - `make views` builds the LEF and Liberty files again, copies them over the committed ones in `cells/` and `lib/`, and writes the Verilog models from the Liberty just copied into `cells/`, for a commit.
 - `make fanout-energy` runs the fanout-four energy bench on our cells and the kit's.
-- `make block-kit`, `make block-report` and `make block-energy` build the comparator on the kit's cells and compare the two blocks.
+- `make block-kit`, `make block-report`, `make block-energy` and `make block-leakage` build the comparator on the kit's cells and compare the two blocks.
 
 ## Test
 
@@ -43,7 +43,7 @@ Developers use a few targets outside `make check`:
 make check
 ```
 
-`make check` is the test command, and `.ci/run` calls it. It runs the steps all, extracted, lib, verilog, block, test, block-masters, block-tb, block-faults, grid and pin-access in that order, each whatever failed before it, and then `signoff run signoff/wegates.toml` last. It fails at the end, naming the failed steps, if any step failed, so that a failing step never hides the signoff verdict. Its last line is `SIGNOFF PASS` only when every step passed and signoff signed the library off. `.ci/run` then prints `signoff/pending`.
+`make check` is the test command, and `.ci/run` calls it. It runs the steps all, extracted, lib, verilog, block, test, block-masters, block-figures, block-tb, block-faults, grid and pin-access in that order, each whatever failed before it, and then `signoff run signoff/wegates.toml` last. It fails at the end, naming the failed steps, if any step failed, so that a failing step never hides the signoff verdict. Its last line is `SIGNOFF PASS` only when every step passed and signoff signed the library off. `.ci/run` then prints `signoff/pending`.
 
 Besides what `make` writes, the steps write the extracted netlists of our cells and the kit's nearest ones (`build/extracted/`), the Liberty files (`build/lib/`, with logs in `build/char/`), the Verilog models (`build/verilog/`), the routed comparator and its fault copies (`build/block/comparator16/`), the pin-access runs (`build/pin_access/`) and signoff's report (`build/signoff/wegates/`). The time of each step on two cores is in [CI timing](doc/notes_ci_timing.md).
 
@@ -91,7 +91,7 @@ Each input is a straight ramp whose 20% to 80% time is the table's input slew, w
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, which the project configures and never wraps or repeats. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and no cell is signed off before a run says so. `SIGNOFF OPEN` means that every failing item is on `signoff/pending` with its reason. That file is the one list of what is open. The CI run of commit 8e6c4d3 ended with `SIGNOFF PASS` on the four central cells and the routed block. That verdict covers the checks that `signoff/wegates.toml` configured on that commit, and no release is cut while `signoff/pending` holds a row.
+Sign-off is the machine's `signoff` command, which the project configures and never wraps or repeats. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and no cell is signed off before a run says so. `SIGNOFF OPEN` means that every failing item is on `signoff/pending` with its reason. That file is the one list of what is open. The CI run of commit 19b115d ended with `SIGNOFF PASS` on the four central cells and the routed block. That verdict covers the checks that `signoff/wegates.toml` configured on that commit, and no release is cut while `signoff/pending` holds a row.
 
 `signoff/wegates.limits.toml` is the specification's part, an exact copy of the locked file, and is never edited here. `signoff/wegates.toml` includes it and lists the cells, views, each corner's Liberty file, the routed block (`[routed]`), the `[[rebuilt]]` comparisons of LEF, Liberty and Verilog, and the planted faults. Each `[[fault]]` applies a patch to a copy of the project, and a named check must fail on that copy:
 - a template half a site off grid (grid check)
@@ -115,8 +115,9 @@ These are the project's checks beyond signoff. Each fails on a missing input, an
 - Grid check (`make grid`): width in whole sites and as the rule table states, rails, template origins on the placement grid, every pin label on the 0.005 um grid, and a clear landing for the router's via on an li1 track crossing of every signal pin in the LEF.
 - Pin-access check (`make pin-access`): OpenROAD's `pin_access` on every cell in four orientations, alone and between neighbours, beside the kit's nearest cell. Access beside neighbours is not proven by it and stays on `signoff/pending`.
 - Masters check (`make block-masters`): fails on any master of the synthesised or the routed comparator outside our cells, the kit's inverters, buffers and clock buffers, tapvpwrvgnd_1 and the fill cells.
-- Block testbench (`make block-tb`): the routed netlist against the comparator's RTL in Icarus Verilog.
-- Planted block faults (`make block-faults`): copies of the routed netlist, each with one cell changed by a fixed rule, that the testbench must fail.
+- Block testbench (`make block-tb`): the routed netlist against the comparator's RTL in Icarus Verilog, on 10,372 vectors that let every bit position decide the outcome.
+- Block figures (`make block-figures`): the block report's cell count, areas and wirelength against a second reading of the database, the LEFs and the DEF.
+- Planted block faults (`make block-faults`): copies of the routed netlist, each with one cell changed by a fixed rule, that the testbench must fail. On a clean clone of commit 19b115d the testbench failed 107 of the 108 copies. The one miss, the swap of `_183_` from OAI21 to AOI21, changes no output, as a Yosys miter proves, and is a row on `signoff/pending`.
 - Unit tests (`make test`): the package's own code, with cases that must fail.
 
 The grid and pin-access checks are described in [Cell template and generator](doc/notes_cell_template.md), and the block's checks in [Routed comparator](doc/notes_block.md).
@@ -130,12 +131,15 @@ The comparator on our cells is compared with the same RTL, SDC and flow on the k
 | Cells (tap and fill apart) | 168 | 168 | 1.000 |
 | Standard-cell area (um2) | 676.9 | 676.9 | 1.000 |
 | Routed wirelength (um) | 1291 | 1196 | 1.079 |
+| Antenna violations after detailed route (nets, pins) | 0, 0 | 0, 0 | |
+| Worst setup slack at tt, own SDC (ns) | 1.647 | 1.744 | |
+| Worst hold slack at tt, own SDC (ns) | 2.456 | 2.411 | |
 | Worst path delay at tt (ns) | 1.353 | 1.256 | 1.077 |
 | Total power at tt (uW) | 282.7 | 313.9 | 0.900 |
 
-Every figure is from one run of `make block-report` on commit 3604af9, whose blocks were built from the tree that commit holds, while decap and diode cells were still usable and the flow's antenna repair was on. Delay and power are OpenSTA's, with the flow's SPEF. Total power assumes every input toggling with probability 0.5 in each 4 ns period.
+Every figure is from one run of `make block-report` on a clean clone of commit 19b115d, whose two blocks were built from that clean tree. Delay, slack and power are OpenSTA's, with the flow's SPEF. Total power assumes every input toggling with probability 0.5 in each 4 ns period. The antenna counts are those of the flow's own check_antennas at the end of detailed route, and they are figures, not a sign-off.
 
-The energy per comparison at transistor level, from both blocks extracted by Magic and simulated in ngspice, will be quoted here from a run of `make block-energy` on a committed tree. Its only run so far was made on a tree with uncommitted code, and [Routed comparator](doc/notes_block.md) gives its method and that run, marked as such.
+At transistor level, with both blocks extracted by Magic and simulated in ngspice on the same 256 input pairs, our block draws 999.7 fJ per comparison against the kit block's 1123.2 fJ, a ratio of 0.890. These figures are from `make block-energy` on a clean clone of commit 19b115d, whose blocks were built from that clean tree. [Routed comparator](doc/notes_block.md) gives the method, the leakage with its second figure from the Liberty states, and the worst delays.
 
 ## Notes
 

@@ -36,7 +36,7 @@ The comparator uses every central cell by itself, so the block needs no extra mo
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
 | sky130_fd_sc_hd__fill_1, _2, _4, _8 | 133 |
 
-The counts are from `python -m wellsized.checks.masters` on the final database of `make block` at commit 3604af9. Synthesis gives the same 133 logic cells, so no step after it swapped a cell. That block was built while decap and diode cells were still usable and the flow's antenna repair was on, and it holds neither cell.
+The counts are from `python -m wellsized.checks.masters` on `1_synth.v` and the final database of `make block` on a clean clone of commit 19b115d, with decap and diode cells dont-use and the flow's antenna repair off. Synthesis gives the same 133 logic cells, so no step after it swapped a cell. The block of commit 3604af9, built while decap and diode cells were still usable and the repair was on, held the same counts and neither cell.
 
 ## Checks
 
@@ -50,10 +50,10 @@ The masters check (`python -m wellsized.checks.masters`, `make block-masters`) r
 
 `block/comparator16/tb/comparator16_tb.v`, run by `python -m wellsized.checks.block_tb` (`make block-tb`), checks the routed netlist `6_final.v` against the RTL in Icarus Verilog, with our cells' Verilog models and the kit's functional models. Its vectors come from seed 20261220:
 - the upper five bits of both words through all 1,024 pairs, each with eight lower halves (random, equal, and b one above or below a)
-- for every k from 0 to 16, pairs that share their upper k bits and differ below, each applied in both orders
+- for every k from 0 to 16, 64 pairs that share their upper k bits and differ below, each applied in both orders (for k below 16, a holds 1 and b holds 0 at bit 15-k, and every second pair keeps the bits below equal, so that the words differ in that bit alone; k = 16 gives equal words)
 - four corner words
 
-Only 32 of the 1,024 upper pairs are equal, so on the first group alone the lower bits decide the outcome on about 256 vectors. The shared-prefix pairs let every bit position decide the outcome on many vectors. On commit 1bb4a1d the bench held only the first and last groups (8,196 vectors).
+That makes 10,372 vectors. Only 32 of the 1,024 upper pairs are equal, so on the first group alone the lower bits decide the outcome on about 256 vectors. The shared-prefix pairs let every bit position decide the outcome on many vectors. On commit 1bb4a1d the bench held only the first and last groups (8,196 vectors). Pairs whose lower bits were all drawn apart were not enough: with them the bench passed six of the swaps below, and a Yosys miter showed that five of those need two words that differ in one bit alone (swap of `_245_`, NOR2 to NAND2, at a = 16'h5f99, b = 16'h5fd9). A unit test runs the bench on a comparator whose eq ignores bit 9, which the bench of commit 1bb4a1d passed.
 
 ### Planted block faults
 
@@ -66,13 +66,15 @@ Every instance is needed. On commit 1bb4a1d the bench of 8,196 vectors caught ev
 
 A copy that passes is a miss. For each miss a Yosys miter of the copy against the unplanted netlist, with every cell read from its Liberty function, says whether the change reaches an output at all, and gives the inputs where it does. A miss stays in the list as a row on `signoff/pending`, keyed `blockfault:` and the fault's name, with that reason. The step fails on a miss without a row, on a row that names no fault of the netlist, and on a row whose fault the testbench now catches. A fault that changes no output (one of the 18 swaps on commit 1bb4a1d does) cannot be caught by any vector, and its row says so.
 
+On a clean clone of commit 19b115d the rule gives 108 faults, the gt and lt exchange and 107 swaps, because all four drawn cells have a drawn dual and no output is inverted yet. The testbench failed 107 of them, in 21 s on two jobs. The one miss is the swap of `_183_` (we_oai21_1 to we_aoi21_1), and the miter proves gt, eq and lt equal to those of the routed netlist on every input, though the cell's own net `_119_` differs. It is the row `blockfault:swap:_183_` on `signoff/pending`. The unit tests run the rule, the pending rows and the miter on a two-bit comparator of real cells (`tests/cases/block/comparator2.v`), with stand-in tools for a hang and a crash of iverilog, vvp and yosys.
+
 ### Routing
 
 The detailed router ended with no violation. Every instance of our cells stands in orientation N or FS, because the rows alternate and the placer does not mirror a cell about its vertical axis, so the block shows access to our pins in those two orientations beside the neighbours its placement gave, and no more (see `signoff/pending`).
 
 ## Against the kit's cells
 
-`make block-kit` runs the same RTL, SDC and flow with the kit's nand2_1, nor2_1, a21oi_1 and o21ai_1 in place of ours and everything else equal, into `build/block/comparator16-kit/`. It is outside CI. `make block-report` reads both routed databases in OpenROAD with their SPEF, and gives the figures below, from a run on commit 3604af9, whose blocks were built from the tree that commit holds.
+`make block-kit` runs the same RTL, SDC and flow with the kit's nand2_1, nor2_1, a21oi_1 and o21ai_1 in place of ours and everything else equal, into `build/block/comparator16-kit/`. It is outside CI. `make block-report` reads both routed databases in OpenROAD with their SPEF, and gives the figures below, from a run on a clean clone of commit 19b115d, whose two blocks were built from that clean tree.
 
 | Figure | Our cells | Kit cells | Ours / kit |
 |---|---|---|---|
@@ -80,29 +82,41 @@ The detailed router ended with no violation. Every instance of our cells stands 
 | Standard-cell area (um2) | 676.9 | 676.9 | 1.000 |
 | Core area (um2) | 1186.1 | 1186.1 | 1.000 |
 | Routed wirelength (um) | 1291 | 1196 | 1.079 |
+| Antenna violations after detailed route, nets | 0 | 0 | |
+| Antenna violations after detailed route, pins | 0 | 0 | |
+| Worst setup slack at tt, own SDC (ns) | 1.647 | 1.744 | |
+| Worst hold slack at tt, own SDC (ns) | 2.456 | 2.411 | |
 | Worst path delay at tt (ns) | 1.353 | 1.256 | 1.077 |
 | Total power at tt (uW) | 282.7 | 313.9 | 0.900 |
 | Energy per comparison from that power (fJ) | 1131 | 1256 | 0.900 |
 
-That run predates the slack and antenna figures below. ABC chose the same cells, function by function, on both libraries (37 NAND2, 33 NOR2, 21 AOI21, 16 OAI21 and 26 inverters), and our cells' areas equal the kit's. The wirelength is the detailed router's figure. The worst path is from an input port to an output port with the SDC's driver and load and no port budget. Total power is OpenSTA's at tt with every input toggling with probability 0.5 in each 4 ns period, the period of the energy run below, and energy per comparison is that power times the period. A unit test compares the cell count, the standard-cell area, the core area and the wirelength of our block with a second reading (the masters from the database, the cell sizes from the LEFs, the rows and the routed segments of `6_final.def`).
+The figures other than slack and antennas are those of the run of commit 3604af9 to the digit. ABC chose the same cells, function by function, on both libraries (37 NAND2, 33 NOR2, 21 AOI21, 16 OAI21 and 26 inverters), and our cells' areas equal the kit's. The wirelength is the detailed router's figure. The worst path is from an input port to an output port with the SDC's driver and load and no port budget. Total power is OpenSTA's at tt with every input toggling with probability 0.5 in each 4 ns period, the period of the energy run below, and energy per comparison is that power times the period. The `block-figures` step of `make check` (`tests/block/`, outside the unit tests) compares the cell count, the standard-cell area, the core area and the wirelength of our block with a second reading (the masters from the database, the cell sizes from the LEFs, the rows and the routed segments of `6_final.def`).
 
-`make block-report` also gives, for both blocks, OpenSTA's worst setup and hold slack at tt with the block's own SDC (port budgets and drivers included), and the flow's own antenna count, the nets and pins that its antenna check after detailed routing finds in violation. These are figures, not checks, because signoff's routed check leaves the block's timing and antennas out. A non-zero antenna count on our block is a row on `signoff/pending`. Every figure of the report names the commit that each block was built from and whether its tree was clean.
+`make block-report` also gives, for both blocks, OpenSTA's worst setup and hold slack at tt with the block's own SDC (port budgets and drivers included), and the flow's own antenna count, the nets and pins that its antenna check after detailed routing finds in violation. Slack is read by sta::worst_slack and again by report_checks, and the run fails unless the two agree within one step of the fourth decimal. The flow runs check_antennas once, at the end of detailed route, and its final report holds no antenna section, so the count is read from the route log (ANT-0001 and ANT-0002) and again from the route metrics, and the two must agree. A missing reading fails the run and is never taken as zero. These are figures, not checks, because signoff's routed check leaves the block's timing and antennas out. A non-zero antenna count on our block is a row on `signoff/pending`. Every figure of the report names the commit that each block was built from and whether its tree was clean.
 
 ## Energy per comparison at transistor level
 
 The library's headline figure does not rest on two Liberty files made by different characterisers. `make block-energy` (`python -m wellsized.block_energy`, outside CI) extracts both routed blocks with Magic (`block/comparator16/extract.tcl`: capacitance and coupling to every wire, no resistance, flat), checks that each netlist has exactly the 37 ports, and simulates both in ngspice 45 at tt, 1.8 V and 25 C on the same 256 input pairs from seed 16, one pair every 4 ns. One pair in eight is equal and one in eight differs in a single bit, because uniform random pairs are almost never equal, so the sequence holds 103 gt, 37 eq and 116 lt. Inputs are ideal ramps of 100 ps from rail to rail, and each output carries 5 fF. Each block runs as four ngspice processes of 64 vectors, each after a lead-in vector that is the last vector of the run before, with `ngbehavior=hsa`, KLU, one thread and a 20 ps largest step. At the end of every vector gt, eq and lt must lie within 0.1 VDD of the rail that the comparator's function gives, and any miss stops the run. Energy is the charge drawn from VDD over the measured vectors times VDD, so it includes leakage, and the energy that the ideal sources deliver into the input pins is not counted.
 
-### Run on a tree with uncommitted code
-
-The figures below come from a tree with uncommitted code, so the README does not quote them. A run of `make block-energy` on a committed tree will replace them.
+### Run on commit 19b115d
 
 | Block | Transistors | Extracted capacitance (pF) | Energy per comparison (fJ) | Leakage (nW) | Worst delay seen (ps) |
 |---|---|---|---|---|---|
-| Our cells | 694 | 0.450 | 999.7 | 1.26 | 1415 (vector 68, gt) |
-| Kit cells | 694 | 0.460 | 1123.2 | 1.22 | 1455 (vector 99, gt) |
+| Our cells | 694 | 0.450 | 999.7 | 0.32 | 1415 (vector 68, gt) |
+| Kit cells | 694 | 0.460 | 1123.2 | 0.29 | 1455 (vector 99, gt) |
 
-Our block draws 0.890 of the kit block's energy per comparison. The figures are from one run of `make block-energy` on the blocks of commit 3604af9, which took 11.4 minutes with four processes. The module and the Magic script were not committed yet, and went into f918267 unchanged but for comments and one debugging line of the script removed after the run. The four runs of 64 vectors gave 960 to 1021 fJ per comparison for ours and 1072 to 1156 fJ for the kit's, and on the same vectors every run ranks the blocks the same way. One run of four vectors at a 5 ps largest step moved the energy by 0.08% and the worst delay by 4 ps. Leakage, from a DC operating point at each lead-in vector, is 0.005 fJ per period and does not matter here. A unit test holds the integrator to C VDD^2 for a capacitor charged through a resistor in ngspice (within 0.5%), and others refuse a wrong or mid-rail output, a netlist without a port and a cut-off raw file.
+Our block draws 0.890 of the kit block's energy per comparison. The figures are from one run of `make block-energy` on a clean clone of commit 19b115d, whose two blocks were built from that clean tree, and it took 7.8 minutes with four processes. The four runs of 64 vectors gave 960 to 1021 fJ per comparison for ours and 1072 to 1156 fJ for the kit's, and on the same vectors every run ranks the blocks the same way. The energies and worst delays are those of the first run, on the blocks of commit 3604af9 with the module not yet committed, to the digit. One run of four vectors at a 5 ps largest step moved the energy by 0.08% and the worst delay by 4 ps (first run). A unit test holds the integrator to C VDD^2 for a capacitor charged through a resistor in ngspice (within 0.5%), and others refuse a wrong or mid-rail output, a netlist without a port and a cut-off raw file.
 
-OpenSTA's power in the table above, times the period, gives 1131 fJ for ours and 1256 fJ for the kit's, 13.1% and 11.8% above the transistor-level figures, and a ratio of 0.900 against 0.890. Both differences are under 20%. The two methods differ in the input drivers (the SDC's inv_1 against ideal ramps), in the parasitics (the flow's SPEF against Magic's extraction) and in activity, which OpenSTA propagates as a probability while the simulation has the real glitches.
+OpenSTA's power in the table of the block report, times the period, gives 1131 fJ for ours and 1256 fJ for the kit's, 13.1% and 11.8% above the transistor-level figures, and a ratio of 0.900 against 0.890. Both differences are under 20%. The two methods differ in the input drivers (the SDC's inv_1 against ideal ramps), in the parasitics (the flow's SPEF against Magic's extraction) and in activity, which OpenSTA propagates as a probability while the simulation has the real glitches.
 
-The worst delay seen is a different measure from OpenSTA's worst path. It runs from the 50% point of an input ramp to the last 50% crossing of any output in that vector, over these 256 vectors only. For our block it is 1.415 ns against OpenSTA's 1.353 ns (4.6% more), and for the kit's 1.455 ns against 1.256 ns (15.8% more). Our Liberty was made on Magic's extraction of our cells, as this simulation is, while the kit's comes from the kit's own characterisation. We have not traced the kit block's gap to a path.
+### Leakage
+
+Leakage is the DC supply power at each lead-in vector, at gmin 1e-15 S and abstol 1e-15 A as in characterisation, and the transient then goes back to ngspice's defaults, so energy and delay are unchanged. Over one period it comes to about 0.001 fJ and does not matter to the energy. At ngspice's default gmin of 1e-12 S the shunts added about 0.94 nW, which gave the 1.26 and 1.22 nW of the first run, while a tenfold smaller gmin than 1e-15 S moves the figures by 0.3% (scratch operating points on the extracted blocks, not committed). A unit test runs a reverse-biased diode in ngspice to show that the options reach the solver.
+
+`make block-leakage` (`python -m wellsized.block_leakage`) gives a second figure. Each routed netlist is evaluated as logic at the same lead-in vectors, the outputs are checked against the comparator's function, and every instance adds the leakage_power entry whose `when` holds for its pin levels. On commit 19b115d it gives 0.365 nW for ours and 0.363 nW for the kit's, 15% and 26% above the simulated figures. Our cells' Liberty agrees with ngspice in every state, because it is made the same way, while the kit's does not (inv_1 with A high is 10.5 pW in the kit's Liberty and 2.7 pW in ngspice on Magic's extraction), and both blocks hold the kit's inverters and port buffers. Summing ngspice's per-cell values at each instance's state instead gives 0.315 and 0.289 nW, within 0.6% and 0.1% of the block simulations (scratch runs, not committed).
+
+### Worst delay
+
+The worst delay seen is a different measure from OpenSTA's worst path. It runs from the 50% point of an input ramp to the last 50% crossing of any output in that vector, over these 256 vectors only. For our block it is 1.415 ns against OpenSTA's 1.353 ns (4.6% more), and for the kit's 1.455 ns against 1.256 ns (15.8% more). In a scratch run with every net saved, our block's worst vector follows OpenSTA's worst path, with stages from 14% faster to 24% slower than OpenSTA that net to 4.9% more.
+
+The kit block's worst vector (99) raises gt after b[15] falls, through the port buffer, `_134_` (nor2_1), `_135_` (inv_1) and `_139_` (a21oi_1, input A1). From `_139_` on, through `_226_` (o21ai_1) and `_262_` (nor2_1), this is OpenSTA's worst path, which enters `_139_` at A2 from a[15], and OpenSTA gives the vector's path 1.244 ns. Every stage is 8% to 30% slower in ngspice than in the kit's Liberty, most where the output rises through series PMOS. Single arcs of the kit's cells on Magic's extraction, at 0.1225 ns and 3.47 fF, agree: the rising output of nor2_1 from A is 1.24 times the kit's Liberty, of o21ai_1 from A1 1.21 times and of a21oi_1 from A1 1.13 times, and falling outputs lie within 7%. These were scratch runs on the blocks of commit 5510020 (a resimulation of vector 99 after vector 98 with every net saved, and the single arcs), and are not committed. Why the kit's own characterisation is faster than ngspice on Magic's extraction of its cells is not traced.

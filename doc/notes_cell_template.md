@@ -12,7 +12,7 @@ The output Y is one vertical li1 strip that crosses the contact row in a gap bet
 
 ## Search
 
-The generator searches a small space and keeps the first layout that holds every li1, met1 and poly spacing it draws and gives every pin a clear landing. It tries the narrowest cell first. Within one width it tries every layout whose inner nets join on li1 before any that needs a met1 join, then the strip orders that the gate order allows (fewest Y contacts first, then fewest contacts), then the gate placements (least jog first), the slack of the last site (centred, at either end, then between two gates), and last the lanes of the li1 joins (rail side first). For each layout it tries every assignment of input tracks and pad positions (each pad nearest its track or at either end of its room) with every strip position in each gap of the row (on a track, over a Y contact, then at the gap's ends), and keeps the one that routes with the least li1 on Y, the first found on a tie, because Y is the net that switches at every output edge. Keeping the first that routed had taken the Y strip of we_aoi21_1 round its p1 lane, with 0.18 um2 more li1 on Y and 1.59 fJ more energy per cycle at fanout four (the note "Compact cell template"). That energy figure comes from the AOI21 rows of that note, which were run on a tree with uncommitted code, and a run on a committed tree will replace it. The li1 areas come from the generator of commits 5dc2491 and 3c92365. With three gates, pushing the outer pads to the ends of their room leaves Y a gap of at least 0.51 um in the row, which the plan had taken to be 0.505 um at most. The spacing rules held during the search are the generator's own aid to placement, and signoff's drc judges the result.
+The generator searches a small space and keeps the first layout that holds every li1, met1 and poly spacing it draws and gives every pin a clear landing. It tries the narrowest cell first. Within one width it tries every layout whose inner nets join on li1 before any that needs a met1 join, then the strip orders that the gate order allows (fewest Y contacts first, then fewest contacts), then the gate placements (least jog first), the slack of the last site (centred, at either end, then between two gates), and last the lanes of the li1 joins (rail side first). For each layout it tries every assignment of input tracks and pad positions (each pad nearest its track or at either end of its room) with every strip position in each gap of the row (on a track, over a Y contact, then at the gap's ends), and keeps the one that routes with the least li1 on Y, the first found on a tie, because Y is the net that switches at every output edge. Keeping the first that routed had taken the Y strip of we_aoi21_1 round its p1 lane, with 0.18 um2 more li1 on Y and 1.59 fJ more energy per cycle at fanout four (the note "Compact cell template"). The first-plan figure of that note (45.78 fJ) was run on a tree with uncommitted code, and that layout is no longer drawn. The figure of the kept layout (44.19 fJ) is from `make fanout-energy` on commit 19b115d. The li1 areas come from the generator of commits 5dc2491 and 3c92365. With three gates, pushing the outer pads to the ends of their room leaves Y a gap of at least 0.51 um in the row, which the plan had taken to be 0.505 um at most. The spacing rules held during the search are the generator's own aid to placement, and signoff's drc judges the result.
 
 ## Networks and refusals
 

@@ -96,10 +96,12 @@ The same tests run we_aoi21_1 with its three-input setup and hold it to the same
 | Width, AOI21 and OAI21, after | `python -m wellsized.build` through `make` on commits 5dc2491 and 3c92365, 1.84 um for both cells |
 | Width, a21oi_1 and o21ai_1 | SIZE in the kit's LEF, 1.84 um for both cells |
 | wiring_fF, AOI21 and OAI21, before | the Cw capacitors summed over the netlists from `signoff extract signoff/wegates.toml we_aoi21_1 we_oai21_1` in that worktree, after the build above |
-| wiring_fF, AOI21 first plan found, OAI21 after, and kit | the Cw capacitors summed over the netlists from `signoff extract signoff/wegates.toml we_aoi21_1 we_oai21_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1` on the tree of commit 5dc2491 with the extended bench (the same sum over its we_nand2_1 netlist gives 1.84255, the after figure above) |
-| wiring_fF, AOI21 after | the same sum over the we_aoi21_1 netlist that `make views` extracts on commit 3c92365 (we_oai21_1 repeats 2.44602) |
-| Energy per cycle, AOI21 and OAI21, before | `signoff extract signoff/wegates.toml sky130_fd_sc_hd__inv_1` in the worktree for the driver (identical to the one on 5dc2491), then `.venv/bin/python -m wellsized.fanout_energy --extracted WORKTREE/build/extracted we_aoi21_1 we_oai21_1` from the tree of commit 5dc2491 with the extended bench |
-| Energy per cycle, AOI21 first plan found, OAI21 after, and kit | `.venv/bin/python -m wellsized.fanout_energy we_aoi21_1 we_oai21_1 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1` on the tree of commit 5dc2491 with the extended bench, on the netlists of the wiring_fF row above |
-| Energy per cycle, AOI21 after | the same command on commit 3c92365 with the extended bench, on the netlists that `make views` extracts there (we_oai21_1 and the kit rows repeat to the digit) |
+| wiring_fF, AOI21 first plan found | the Cw capacitors summed over the netlist from `signoff extract signoff/wegates.toml we_aoi21_1` on the tree of commit 5dc2491 with the extended bench, which held uncommitted code |
+| wiring_fF, AOI21 and OAI21 after, and kit | the Cw capacitors summed over the netlists that `make fanout-energy` extracts on commit 19b115d (the same sum over its we_nand2_1 netlist gives 1.84255, the after figure above) |
+| Energy per cycle, AOI21 and OAI21, before | `signoff extract signoff/wegates.toml sky130_fd_sc_hd__inv_1` in the worktree for the driver (identical to the one on 5dc2491), then `.venv/bin/python -m wellsized.fanout_energy --extracted WORKTREE/build/extracted we_aoi21_1 we_oai21_1` from the tree of commit 5dc2491 with the extended bench, which held uncommitted code |
+| Energy per cycle, AOI21 first plan found | `.venv/bin/python -m wellsized.fanout_energy we_aoi21_1` on the tree of commit 5dc2491 with the extended bench, which held uncommitted code, on the netlist of the wiring_fF row above |
+| Energy per cycle, AOI21 and OAI21 after, and kit | `make fanout-energy` on commit 19b115d, on a clean clone |
+
+The before and first-plan rows of AOI21 and OAI21 come from layouts that no committed generator draws any more, so no committed tree can repeat them. The after and kit rows were first run on a tree with uncommitted code, and the run of commit 19b115d repeats them to the digit.
 
 DIR holds the netlists that `signoff extract signoff/wegates.toml we_nand2_1 we_nor2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1` writes on commit 4be5819.
