@@ -4,8 +4,6 @@ import random
 import re
 import shlex
 import shutil
-import signal
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +15,7 @@ import numpy as np
 from . import provenance
 from . import rules as rule_table
 from . import spice
+from . import tools
 from .characterise.decks import DEFAULT_OPTIONS, LEAKAGE_OPTIONS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -251,28 +250,21 @@ def extract(block, gds, run_dir):
     log = run_dir / "magic.log"
     environment = dict(os.environ, BLOCK_GDS=str(gds.resolve()), BLOCK_TOP=TOP)
 
-    # Magic runs in a process group of its own, so a time-out also ends whatever it started.
-    process = subprocess.Popen([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(EXTRACT_SCRIPT)],
-                               cwd=run_dir, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True, errors="replace", start_new_session=True)
     try:
-        output, _ = process.communicate(timeout=MAGIC_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        try:
-            os.killpg(process.pid, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
-        log.write_text(process.communicate()[0])
+        status, output, _ = tools.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(EXTRACT_SCRIPT)],
+                                      MAGIC_TIMEOUT, cwd=run_dir, env=environment)
+    except tools.Hung as error:
+        log.write_text(error.output)
         raise BlockEnergyError(f"{block}: Magic did not finish within {MAGIC_TIMEOUT} s, see {log}") from None
     log.write_text(output)
 
-    if process.returncode < 0:
-        raise BlockEnergyError(f"{block}: Magic was killed by signal {-process.returncode}, see {log}")
+    if status < 0:
+        raise BlockEnergyError(f"{block}: Magic was killed by signal {-status}, see {log}")
     error = re.search(r"^Error: (.*)$", output, re.MULTILINE)
     if error:
         raise BlockEnergyError(f"{block}: Magic stopped: {error.group(1).strip()}, see {log}")
-    if process.returncode != 0 or "EXTRACT FINISHED" not in output:
-        raise BlockEnergyError(f"{block}: Magic exited with status {process.returncode} before the end "
+    if status != 0 or "EXTRACT FINISHED" not in output:
+        raise BlockEnergyError(f"{block}: Magic exited with status {status} before the end "
                                f"of {EXTRACT_SCRIPT.name}, see {log}")
     return read_netlist(run_dir / f"{TOP}.spice")
 

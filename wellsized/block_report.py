@@ -4,14 +4,13 @@ import math
 import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 from . import block_energy
 from . import provenance
+from . import tools
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "block" / "comparator16" / "report.tcl"
@@ -197,39 +196,20 @@ def energy_fj(power_uw, period_ns):
 
 
 # OPENROAD
-def stop(process):
-    # The tool runs in a session of its own, so killing the group also ends whatever it started.
-    try:
-        os.killpg(process.pid, signal.SIGKILL)
-    except ProcessLookupError:
-        pass
-    process.communicate()
-
-
 def openroad(env, label):
     if shutil.which("openroad", path=env.get("PATH")) is None:
         raise ReportError("openroad is not on PATH")
     command = ["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPT)]
-    with subprocess.Popen(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                          text=True, env=env, errors="replace", start_new_session=True) as process:
-        try:
-            stdout, stderr = process.communicate(timeout=OPENROAD_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            stop(process)
-            raise ReportError(f"openroad on {label} did not finish within {OPENROAD_TIMEOUT} s "
-                              "and was stopped") from None
-        except BaseException:
-            stop(process)
-            raise
+    try:
+        status, stdout, stderr = tools.run(command, OPENROAD_TIMEOUT, env=env, merge=False)
+    except tools.Hung:
+        raise ReportError(f"openroad on {label} did not finish within {OPENROAD_TIMEOUT} s "
+                          "and was stopped") from None
     tail = (stdout + stderr)[-2000:]
-    if process.returncode < 0:
-        try:
-            name = signal.Signals(-process.returncode).name
-        except ValueError:
-            name = f"signal {-process.returncode}"
-        raise ReportError(f"openroad on {label} was killed by {name}:\n{tail}")
-    if process.returncode != 0:
-        raise ReportError(f"openroad on {label} exited with {process.returncode}:\n{tail}")
+    if status < 0:
+        raise ReportError(f"openroad on {label} was killed by {tools.signal_name(status)}:\n{tail}")
+    if status != 0:
+        raise ReportError(f"openroad on {label} exited with {status}:\n{tail}")
     return stdout
 
 

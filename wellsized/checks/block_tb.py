@@ -2,11 +2,11 @@ import argparse
 import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from wellsized import tools
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCK = ROOT / "block" / "comparator16"
@@ -26,27 +26,15 @@ class TestbenchError(Exception):
 def run_tool(command, timeout, cwd=None):
     """Run one tool under a time-out; return its exit status and output, refusing a hang or a crash."""
     tool = Path(command[0]).name
-    # The tool runs in a session of its own, so that a hang ends with every
-    # process it started and none of them holds the output pipe open.
-    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                               cwd=cwd, start_new_session=True)
     try:
-        stdout, stderr = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        try:
-            os.killpg(process.pid, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
-        stdout, stderr = process.communicate()
+        status, stdout, stderr = tools.run(command, timeout, cwd=cwd, merge=False)
+    except tools.Hung as error:
         raise TestbenchError(f"{tool} hung: no exit after {timeout} s, so it was stopped\n"
+                             + error.output[-3000:]) from None
+    if status < 0:
+        raise TestbenchError(f"{tool} crashed: killed by {tools.signal_name(status)}\n"
                              + (stdout + stderr)[-3000:])
-    if process.returncode < 0:
-        try:
-            name = signal.Signals(-process.returncode).name
-        except ValueError:
-            name = f"signal {-process.returncode}"
-        raise TestbenchError(f"{tool} crashed: killed by {name}\n" + (stdout + stderr)[-3000:])
-    return process.returncode, stdout, stderr
+    return status, stdout, stderr
 
 
 def kit_models():

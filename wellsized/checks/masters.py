@@ -1,13 +1,12 @@
 import argparse
-import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 import tempfile
 from collections import Counter
 from pathlib import Path
+
+from wellsized import tools
 
 ROOT = Path(__file__).resolve().parents[2]
 OPENROAD_TIMEOUT = 300              # s, reading the routed block takes under a second
@@ -118,23 +117,14 @@ def odb_masters(path):
 
 def run_openroad(script, folder, path):
     """Exit status and output of the openroad run that reads path; a run past OPENROAD_TIMEOUT fails."""
-    # The run has a process group of its own, so a time-out ends whatever openroad started too.
     try:
-        process = subprocess.Popen(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
-                                   stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True, errors="replace", start_new_session=True)
+        status, output, _ = tools.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                                      OPENROAD_TIMEOUT, cwd=folder)
     except OSError as error:
         raise MastersError(f"cannot start openroad ({error})") from None
-    try:
-        output, _ = process.communicate(timeout=OPENROAD_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        try:
-            os.killpg(process.pid, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
-        process.communicate()
+    except tools.Hung:
         raise MastersError(f"openroad did not finish reading {path} within {OPENROAD_TIMEOUT} s") from None
-    return process.returncode, output
+    return status, output
 
 
 def outside(masters, cells):

@@ -2,8 +2,6 @@ import argparse
 import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +9,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from .. import build, generate, rules
+from .. import build, generate, rules, tools
 from .grid import KIT_LEF, TECH_LEF, CheckError, KitLef, kit_cell, read_lef, under_root
 
 KIT_CELLS_LEF = Path("platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef")        # under $FLOW_HOME
@@ -278,25 +276,17 @@ NO_ACCESS = re.compile(r"\[ERROR DRT-0073\] No access point for ([^/ ]+)/(\S+) \
 
 def run_openroad(openroad, script, log_path, name):
     """The log of one run, or None with an error when the run did not finish."""
-    # The run gets a process group of its own, so that a time-out also ends whatever openroad started.
-    process = subprocess.Popen([openroad, "-no_init", "-no_splash", "-exit", str(script.resolve())], cwd=script.parent,
-                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               text=True, errors="replace", start_new_session=True)
     try:
-        log, _ = process.communicate(timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        try:
-            os.killpg(process.pid, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
-        log, _ = process.communicate()
-        log_path.write_text(log)
+        status, log, _ = tools.run([openroad, "-no_init", "-no_splash", "-exit", str(script.resolve())], TIMEOUT,
+                                   cwd=script.parent)
+    except tools.Hung as error:
+        log_path.write_text(error.output)
         return None, f"{name}: openroad did not finish within {TIMEOUT} s (log {log_path})"
     log_path.write_text(log)
-    if process.returncode < 0:
-        return log, f"{name}: openroad was killed by signal {-process.returncode} (log {log_path})"
-    if process.returncode:
-        return log, f"{name}: openroad exited with status {process.returncode} (log {log_path})"
+    if status < 0:
+        return log, f"{name}: openroad was killed by signal {-status} (log {log_path})"
+    if status:
+        return log, f"{name}: openroad exited with status {status} (log {log_path})"
     return log, None
 
 
