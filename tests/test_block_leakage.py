@@ -91,6 +91,12 @@ def test_expression_precedence():
     assert block_leakage.evaluate(block_leakage.expression("!A*1+0", pins, "test"), {"A": 0}) == 1
 
 
+def test_operands_side_by_side_are_and():
+    side_by_side = block_leakage.expression("A B", ("A", "B"), "test")
+    assert block_leakage.evaluate(side_by_side, {"A": 1, "B": 1}) == 1
+    assert block_leakage.evaluate(side_by_side, {"A": 1, "B": 0}) == 0
+
+
 def test_power_unit_is_applied(tmp_path):
     assert read(tmp_path, unit="1pW")["t_inv"].leakage_at({"A": 1, "Y": 0}, "u2") == pytest.approx(0.032)
     assert read(tmp_path, unit="10uW")["t_inv"].leakage_at({"A": 0, "Y": 1}, "u2") == pytest.approx(16e4)
@@ -136,7 +142,7 @@ def test_missing_liberty_fails(tmp_path):
 @pytest.mark.parametrize("garble, match", [
     (lambda text: text[:-3], "not closed"),
     (lambda text: text.replace('when : "A&B"', 'when : "A&C"'), "not a pin"),
-    (lambda text: text.replace('when : "A&B"', 'when : "A B"'), "unexpected"),
+    (lambda text: text.replace('when : "A&B"', 'when : "A&B)"'), "unexpected"),
     (lambda text: text.replace('when : "A&B"', 'when : "A&(B"'), "unclosed"),
     (lambda text: text.replace('when : "A&B"', 'when : "A&"'), "no operand"),
     (lambda text: text.replace('when : "A&B"', 'when : "A\'"'), "cannot read"),

@@ -142,6 +142,7 @@ def test_command_line_unknown_cell(tmp_path):
     ("A1|A2^B1", "A1 | (A2 ^ B1)"),
     ("!!A1", "~~A1"),
     ("((A1))", "A1"),
+    ("A1&1|0", "(A1 & 1'b1) | 1'b0"),
 ])
 def test_function_translation(function, expected):
     assert verilog.translate(function, ("A1", "A2", "B1")) == expected

@@ -26,86 +26,28 @@ class BlockLeakageError(Exception):
 
 
 # LIBERTY EXPRESSIONS
-# As in Liberty, ! binds tightest, then ^, then & (or *), then | (or +).
-# Neither library writes AND as a space, so two operands side by side are
-# refused rather than guessed.
-
-EXPRESSION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!&*|+^()])")
-OPERATORS = {"|": "or", "+": "or", "&": "and", "*": "and", "^": "xor"}
-
+# Read by the Verilog writer's parser, so that a function or a when means the
+# same here as in the models.
 
 def expression(text, pins, source):
     """Tree of a Liberty boolean expression over pins; refuses what it cannot read."""
-    items = []
-    position = 0
-    while text[position:].strip():
-        match = EXPRESSION_TOKEN.match(text, position)
-        if not match:
-            raise BlockLeakageError(f"{source}: cannot read {text!r} at {text[position:].strip()!r}")
-        items.append(match.group(1))
-        position = match.end()
-    if not items:
-        raise BlockLeakageError(f"{source}: empty expression")
-    items.append(None)
-    index = 0
-
-    def take():
-        nonlocal index
-        index += 1
-        return items[index - 1]
-
-    def chain(operator, operand):
-        operands = [operand()]
-        while items[index] is not None and OPERATORS.get(items[index]) == operator:
-            take()
-            operands.append(operand())
-        return operands[0] if len(operands) == 1 else (operator, operands)
-
-    def either():
-        return chain("or", both)
-
-    def both():
-        return chain("and", exclusive)
-
-    def exclusive():
-        return chain("xor", unary)
-
-    def unary():
-        item = take()
-        if item == "!":
-            return ("not", unary())
-        if item == "(":
-            inner = either()
-            if take() != ")":
-                raise BlockLeakageError(f"{source}: {text!r} has an unclosed '('")
-            return inner
-        if item in ("0", "1"):
-            return ("constant", int(item))
-        if item is None or not (item[0].isalpha() or item[0] == "_"):
-            found = "its end" if item is None else repr(item)
-            raise BlockLeakageError(f"{source}: {text!r} has no operand before {found}")
-        if item not in pins:
-            raise BlockLeakageError(f"{source}: {text!r} names {item}, which is not a pin of the cell")
-        return ("pin", item)
-
-    tree = either()
-    if items[index] is not None:
-        raise BlockLeakageError(f"{source}: {text!r} has an unexpected {items[index]!r}")
-    return tree
+    try:
+        return verilog.function_tree(text, pins, source, kind="a pin of the cell")
+    except verilog.VerilogError as error:
+        raise BlockLeakageError(str(error)) from None
 
 
 def evaluate(tree, state):
-    kind = tree[0]
-    if kind == "pin":
-        return state[tree[1]]
-    if kind == "constant":
-        return tree[1]
-    if kind == "not":
+    if isinstance(tree, str):
+        return state[tree]
+    if isinstance(tree, int):
+        return tree
+    if tree[0] == "~":
         return 1 - evaluate(tree[1], state)
     values = [evaluate(operand, state) for operand in tree[1]]
-    if kind == "and":
+    if tree[0] == "&":
         return int(all(values))
-    if kind == "or":
+    if tree[0] == "|":
         return int(any(values))
     return sum(values) % 2
 

@@ -167,10 +167,15 @@ def read(path):
 # Liberty binds ^ tighter than & and Verilog does the opposite, so every
 # operand that is itself an operation is written in parentheses.
 
-FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&*|+^()])")
+FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!&*|+^()])")
 
 
 def translate(function, inputs, source="function"):
+    return expression(function_tree(function, inputs, source))
+
+
+def function_tree(function, names, source="function", kind="an input pin"):
+    """Tree of a Liberty boolean expression over names: a name, 0 or 1, ('~', node), or (operator, nodes)."""
     items = []
     position = 0
     while function[position:].strip():
@@ -188,7 +193,7 @@ def translate(function, inputs, source="function"):
         return items[index - 1]
 
     def starts_operand(item):
-        return item is not None and (item in "!(" or item[0].isalpha() or item[0] == "_")
+        return item is not None and (item in "!(01" or item[0].isalpha() or item[0] == "_")
 
     def chain(operator, operands):
         return operands[0] if len(operands) == 1 else (operator, operands)
@@ -227,19 +232,23 @@ def translate(function, inputs, source="function"):
         if item is None or not starts_operand(item):
             found = "its end" if item is None else repr(item)
             raise VerilogError(f"{source}: function {function!r} has no operand before {found}")
-        if item not in inputs:
-            raise VerilogError(f"{source}: function {function!r} names {item}, which is not an input pin")
+        if item in ("0", "1"):
+            return int(item)
+        if item not in names:
+            raise VerilogError(f"{source}: function {function!r} names {item}, which is not {kind}")
         return item
 
     tree = either()
     if items[index] is not None:
         raise VerilogError(f"{source}: function {function!r} has an unexpected {items[index]!r}")
-    return expression(tree)
+    return tree
 
 
 def expression(node, operand=False):
     if isinstance(node, str):
         return node
+    if isinstance(node, int):
+        return f"1'b{node}"
     if node[0] == "~":
         return "~" + expression(node[1], True)
     text = f" {node[0]} ".join(expression(item, True) for item in node[1])
