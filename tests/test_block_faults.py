@@ -27,7 +27,7 @@ def net(instance, pin):
 def test_parse_reads_ports_instances_and_nets():
     text = CASE.read_text()
     netlist = block_faults.parse(text)
-    assert netlist.module == "comparator2"
+    assert netlist.name == "comparator2"
     assert netlist.ports == ["eq", "gt", "lt", "a", "b"]
     assert len(netlist.instances) == 15
     found = {instance.name: instance for instance in netlist.instances}

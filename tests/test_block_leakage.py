@@ -223,12 +223,12 @@ def test_bad_netlist_state_fails(tmp_path, change, levels, match):
 
 
 @pytest.mark.parametrize("change, match", [
-    (("endmodule", ""), "does not end with endmodule"),
-    (("wire n2;", "wire n2"), "not understood"),
+    (("endmodule", ""), "0 modules"),
+    (("wire n2;", "wire n2"), "cannot read the declaration"),
     ((".B(a[1])", ".B({a[1], b})"), "not understood"),
-    (("t_inv u2", "t_inv u1"), "appears twice"),
-    ((".A(n1)", ".A(n1), .A(b)"), "connected twice"),
-    (("endmodule", "module other (x);\nendmodule"), "more than one module"),
+    (("t_inv u2", "t_inv u1"), "two instances named u1"),
+    ((".A(n1)", ".A(n1), .A(b)"), "connects A twice"),
+    (("endmodule", "module other (x);\nendmodule"), "a module begins inside module"),
 ])
 def test_garbled_netlist_fails(tmp_path, change, match):
     with pytest.raises(BlockLeakageError, match=match):

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import block_energy, provenance, verilog
+from . import netlist as structural
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = block_energy.TOP
@@ -169,15 +170,13 @@ class Netlist:
     aliases: dict                   # net: net it is assigned from
 
 
-IDENTIFIER = r"(?:[A-Za-z_][A-Za-z0-9_$]*|\\\S+)"
-NET = rf"(?:{IDENTIFIER}(?:\s*\[\s*\d+\s*\])?|1'b[01])"
-DECLARATION = re.compile(rf"(input|output|wire)\s+(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?({IDENTIFIER}(?:\s*,\s*{IDENTIFIER})*)")
-INSTANCE = re.compile(rf"({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)", re.DOTALL)
-CONNECTION = re.compile(rf"\s*\.({IDENTIFIER})\s*\(\s*({NET})?\s*\)\s*")
-ASSIGN = re.compile(rf"assign\s+({NET})\s*=\s*({NET})")
+NET = re.compile(r"(?:[A-Za-z_][A-Za-z0-9_$]*|\\\S+)(?:\s*\[\s*\d+\s*\])?|1'b[01]")
 
 
-def net_name(text):
+def net_name(text, where):
+    """A net or bit as the netlist names it, without spaces; refuses an expression."""
+    if not NET.fullmatch(text.strip()):
+        raise BlockLeakageError(f"{where}: {' '.join(text.split())!r} not understood, where a net is expected")
     return re.sub(r"\s+", "", text)
 
 
@@ -186,66 +185,37 @@ def read_netlist(path):
     path = Path(path)
     if not path.is_file():
         raise BlockLeakageError(f"{path}: netlist not found")
-    text = re.sub(r"/\*.*?\*/", " ", path.read_text(), flags=re.DOTALL)
-    text = re.sub(r"//[^\n]*", " ", text)
-    body = text.strip()
-    if not body.endswith("endmodule"):
-        raise BlockLeakageError(f"{path}: does not end with endmodule")
-    statements = [statement.strip() for statement in body[:-len("endmodule")].split(";")]
-    if statements[-1]:
-        raise BlockLeakageError(f"{path}: statement without ';' before endmodule: {statements[-1][:60]!r}")
-    statements.pop()
+    try:
+        module = structural.read(path.read_text(), path)
+    except structural.NetlistError as error:
+        raise BlockLeakageError(str(error)) from None
 
-    header = re.fullmatch(rf"module\s+({IDENTIFIER})\s*\((.*)\)", statements[0], re.DOTALL) if statements else None
-    if not header:
-        raise BlockLeakageError(f"{path}: does not begin with a module header")
-    module = header.group(1)
     ports = {"input": [], "output": []}
-    instances = []
+    for declaration in module.declarations:
+        if declaration.kind == "wire":
+            continue
+        if declaration.kind not in ports:
+            raise BlockLeakageError(f"{path}: {declaration.kind} {', '.join(declaration.names)} not understood, "
+                                    "where only input, output and wire are read")
+        for name in declaration.names:
+            if declaration.bits is None:
+                ports[declaration.kind].append(name)
+            else:
+                high, low = declaration.bits
+                step = 1 if high >= low else -1
+                ports[declaration.kind] += [f"{name}[{bit}]" for bit in range(low, high + step, step)]
+
     aliases = {}
-    for statement in statements[1:]:
-        if re.match(r"module\b", statement):
-            raise BlockLeakageError(f"{path}: holds more than one module")
-        declared = DECLARATION.fullmatch(statement)
-        if declared:
-            kind, high, low, names = declared.groups()
-            if kind == "wire":
-                continue
-            for name in re.split(r"\s*,\s*", names):
-                if high is None:
-                    ports[kind].append(name)
-                else:
-                    step = 1 if int(high) >= int(low) else -1
-                    ports[kind] += [f"{name}[{bit}]" for bit in range(int(low), int(high) + step, step)]
-            continue
-        assigned = ASSIGN.fullmatch(statement)
-        if assigned:
-            aliases[net_name(assigned.group(1))] = net_name(assigned.group(2))
-            continue
-        placed = INSTANCE.fullmatch(statement)
-        if placed:
-            instances.append(instance(path, *placed.groups()))
-            continue
-        raise BlockLeakageError(f"{path}: statement not understood: {' '.join(statement.split())[:100]!r}")
+    for assign in module.assigns:
+        where = f"{path}: assign to {assign.target}"
+        aliases[net_name(assign.target, where)] = net_name(assign.source, where)
 
-    names = [item.name for item in instances]
-    if len(set(names)) != len(names):
-        raise BlockLeakageError(f"{path}: an instance name appears twice")
-    if not instances:
-        raise BlockLeakageError(f"{path}: module {module} holds no instance")
-    return Netlist(path, module, tuple(ports["input"]), tuple(ports["output"]), tuple(instances), aliases)
-
-
-def instance(path, master, name, connections):
-    pins = {}
-    for part in connections.split(","):
-        match = CONNECTION.fullmatch(part)
-        if not match:
-            raise BlockLeakageError(f"{path}: connection {part.strip()!r} of {name} not understood")
-        if match.group(1) in pins:
-            raise BlockLeakageError(f"{path}: pin {match.group(1)} of {name} connected twice")
-        pins[match.group(1)] = net_name(match.group(2)) if match.group(2) else None
-    return Instance(name, master, pins)
+    instances = []
+    for item in module.instances:
+        pins = {pin: net_name(text, f"{path}: {item.name}/{pin}") if text else None
+                for pin, (text, _, _) in item.pins.items()}
+        instances.append(Instance(item.name, item.master, pins))
+    return Netlist(path, module.name, tuple(ports["input"]), tuple(ports["output"]), tuple(instances), aliases)
 
 
 # LOGIC STATE

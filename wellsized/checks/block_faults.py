@@ -5,9 +5,10 @@ import shutil
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
+from wellsized import netlist as structural
 from wellsized import provenance
 from wellsized.checks import block_tb
 from wellsized.checks.masters import drawn_cells
@@ -30,11 +31,6 @@ DUALS = {"nand2": "nor2", "nor2": "nand2", "aoi21": "oai21", "oai21": "aoi21",
 # going after this long has hung.
 MITER_TIMEOUT = 300
 
-DECLARATIONS = ("input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1")
-IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)"
-INSTANCE = re.compile(rf"({IDENTIFIER})\s+({IDENTIFIER})\s*(?:\[[^\]]*\]\s*)?\((.*)\)\s*", re.S)
-STATEMENT = re.compile(r"[^;]*;", re.S)
-CONNECTION = re.compile(r"\.\s*([A-Za-z_][\w$]*)\s*\(\s*([^()]*?)\s*\)", re.S)
 OUTPUT_NAME = re.compile(r"(?<![\w$.\\])(gt|lt)(?![\w$])")
 ROW = re.compile(r"blockfault:(\S+)\s+(\S.*)")
 FAULT_NAME = re.compile(r"(swap|invert):\S+|" + re.escape(EXCHANGE))
@@ -43,23 +39,6 @@ INPUT_ROW = re.compile(r"^\s*\\in_(\S+)\s+\S+\s+\S+\s+([01xz]+)\s*$", re.M)
 
 class FaultError(Exception):
     pass
-
-
-@dataclass
-class Instance:
-    master: str
-    name: str
-    master_span: tuple
-    statement_span: tuple
-    pins: dict = field(default_factory=dict)   # pin -> (net, start, end)
-
-
-@dataclass
-class Netlist:
-    module: str
-    ports: list
-    instances: list
-    assigns: list    # spans of assign statements
 
 
 @dataclass
@@ -79,58 +58,11 @@ class Result:
 
 
 # NETLIST READING
-def _masked(text):
-    """The text with comments and attributes blanked, so that offsets stay those of the text."""
-    def blank(match):
-        return re.sub(r"[^\n]", " ", match.group())
-    return re.sub(r"/\*.*?\*/|//[^\n]*|\(\*.*?\*\)", blank, text, flags=re.S)
-
-
 def parse(text, path="netlist"):
-    """Read one structural Verilog module: its ports, instances and assign statements, with offsets."""
-    masked = _masked(text)
-    modules = list(re.finditer(r"\bmodule\b(.*?)\bendmodule\b", masked, flags=re.S))
-    if len(modules) != 1:
-        raise FaultError(f"{path}: {len(modules)} modules, where one is expected")
-    module = modules[0]
-    if (masked[:module.start()] + masked[module.end():]).strip():
-        raise FaultError(f"{path}: text outside the module")
-    statements = list(STATEMENT.finditer(masked, module.start(1), module.end(1)))
-    if not statements or masked[statements[-1].end():module.end(1)].strip():
-        raise FaultError(f"{path}: statement without ';' before endmodule")
-    header = re.fullmatch(rf"\s*({IDENTIFIER})\s*(?:\((.*)\))?\s*;", statements[0].group(), flags=re.S)
-    if not header:
-        raise FaultError(f"{path}: cannot read the module header")
-    ports = [port.strip() for port in (header.group(2) or "").split(",") if port.strip()]
-    instances, assigns, names = [], [], set()
-    for statement in statements[1:]:
-        words = statement.group().split(None, 1)
-        if not words or words[0] == ";":
-            continue
-        if words[0] in DECLARATIONS:
-            continue
-        if words[0] == "assign":
-            assigns.append(statement.span())
-            continue
-        first = statement.start() + len(statement.group()) - len(statement.group().lstrip())
-        match = INSTANCE.fullmatch(masked, first, statement.end() - 1)
-        if not match:
-            raise FaultError(f"{path}: cannot read the statement {statement.group().strip()[:60]!r}")
-        name = match.group(2).lstrip("\\")
-        if name in names:
-            raise FaultError(f"{path}: two instances named {name}")
-        names.add(name)
-        instance = Instance(match.group(1).lstrip("\\"), name, match.span(1), (first, statement.end()))
-        for pin in CONNECTION.finditer(masked, match.start(3), match.end(3)):
-            if pin.group(1) in instance.pins:
-                raise FaultError(f"{path}: instance {name} connects {pin.group(1)} twice")
-            instance.pins[pin.group(1)] = (pin.group(2), pin.start(2), pin.end(2))
-        if CONNECTION.sub("", match.group(3)).replace(",", "").strip():
-            raise FaultError(f"{path}: instance {name} has a connection that is not by name")
-        instances.append(instance)
-    if not instances:
-        raise FaultError(f"{path}: no cell instance")
-    return Netlist(header.group(1), ports, instances, assigns)
+    try:
+        return structural.read(text, path)
+    except structural.NetlistError as error:
+        raise FaultError(str(error)) from None
 
 
 def _spliced(text, edits):
@@ -155,7 +87,7 @@ def exchanged(text, netlist, path):
         if port not in netlist.ports:
             raise FaultError(f"{path}: the module has no port {port}")
     spans = [(start, end) for instance in netlist.instances for _, start, end in instance.pins.values()]
-    spans += netlist.assigns
+    spans += [assign.span for assign in netlist.assigns]
     edits, seen = [], set()
     for start, end in spans:
         part = text[start:end]
@@ -437,7 +369,7 @@ def main(argv=None):
         for result in results:
             if result.passed:
                 folder = out / folder_name(result.fault.name)
-                result.miter = described(miter(args.netlist, folder / "6_final.v", netlist.module, folder))
+                result.miter = described(miter(args.netlist, folder / "6_final.v", netlist.name, folder))
     except (FaultError, block_tb.TestbenchError, provenance.ProvenanceError) as error:
         print(f"block faults: {error}", file=sys.stderr)
         return 2
