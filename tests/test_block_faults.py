@@ -301,7 +301,7 @@ def test_stand_in_yosys_fails(tmp_path, monkeypatch, behaviour, message):
 
 
 def test_miter_without_kit_liberty_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow_without_platforms"))
     with pytest.raises(FaultError, match="kit Liberty .* is missing"):
         block_faults.miter(CASE, CASE, "comparator2", tmp_path)
 

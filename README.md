@@ -49,10 +49,10 @@ Besides what `make` writes, the steps write the extracted netlists of our cells 
 
 ## Using the cells in an OpenROAD-flow-scripts design
 
-A design on the sky130hd platform reads the cells through the flow's variables for added views. The LEF and the Liberty files are committed. The GDS is not, so `make` must write it first.
+A design on the sky130hd platform reads the cells through the flow's variables for added views. The LEF and the Liberty files are committed. The GDS is not, so `make` must write it first. `WELLSIZED` names the checkout of this project, here beside the design's own folder.
 
 ```make
-WELLSIZED := /path/to/wellsized-gates
+WELLSIZED ?= $(abspath ../wellsized-gates)
 WE_CELLS := we_nand2_1 we_nor2_1 we_aoi21_1 we_oai21_1
 export ADDITIONAL_LEFS = $(foreach c,$(WE_CELLS),$(WELLSIZED)/cells/$(c)/$(c).lef)
 export ADDITIONAL_LIBS = $(WELLSIZED)/lib/wellsized__tt_025C_1v80.lib
