@@ -24,6 +24,7 @@ class Cell:
     order: list
     sizes: dict = field(default_factory=dict)   # gate -> {"nfet": (fingers, um), "pfet": ...}
     kit: str = ""                               # nearest sky130_fd_sc_hd cell
+    drive: int = 1                              # copies of every snapped finger
 
 
 @dataclass
@@ -71,9 +72,14 @@ def device_size(table, kind, depth):
 def _sizes(table, cell, gate):
     sizes = {}
     w_min = rules.nm(table, "device", "w_min")
+    drive = cell.drive
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise GenerateError(f"{cell.name}: drive {drive!r} must be a whole number of at least 1")
     for name in cell.inputs:
         for kind, net in (("nfet", gate.nmos), ("pfet", gate.pmos)):
+            # A stronger drive repeats the single-drive cell's snapped fingers rather than snapping a wider device
             fingers, finger = cell.sizes.get(name, {}).get(kind) or device_size(table, kind, net.devices[name].depth)
+            fingers = fingers * drive if isinstance(fingers, int) and not isinstance(fingers, bool) else fingers
             if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
                 raise GenerateError(f"{cell.name}: {kind} {name} has {fingers!r} fingers, "
                                     f"where a whole number of at least 1 is needed")
@@ -286,17 +292,21 @@ def placements(table, flags, widths=None):
     jogs between its NMOS and PMOS centres along its bar in the contact
     row; those placements come least jog first. Within one width the slack
     of the last site is centred, then at either end, then between two gates.
+    Cells up to [template] search_sites wider than the narrowest are tried
+    too, because the row of gate contacts may leave Y no gap at the least width.
     """
     site = rules.nm(table, "template", "site")
     grid = rules.nm(table, "kit", "grid")
     sites = lambda need: -(-need // site) * site
     shared, need = _pitched(table, flags, widths, ("nfet", "pfet"))
-    width = sites(need)
-    found = [(width, 0, index, {"nfet": placed, "pfet": placed})
-             for index, placed in enumerate(_shifted(shared, width - need, grid))]
+    found = []
+    for extra in range(_search_sites(table) + 1):
+        width = sites(need) + extra * site
+        found += [(width, 0, len(found), {"nfet": placed, "pfet": placed})
+                  for placed in _shifted(shared, width - need, grid)]
     own = {kind: _pitched(table, flags, widths, (kind,)) for kind in ("nfet", "pfet")}
     narrow = sites(max(need for _, need in own.values()))
-    if narrow < width:
+    if narrow < sites(need):
         options = {kind: _shifted(gate_x, narrow - need, grid, every=True) for kind, (gate_x, need) in own.items()}
         for nfet in options["nfet"]:
             for pfet in options["pfet"]:
@@ -305,6 +315,13 @@ def placements(table, flags, widths=None):
     found.sort(key=lambda option: option[:3])
     for width, _, _, gate_x in found:
         yield gate_x, width
+
+
+def _search_sites(table):
+    count = rules.value(table, "template", "search_sites")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+        raise GenerateError(f"{table['_path']}: [template] search_sites must be a whole number of at least 0")
+    return count
 
 
 # STACKS
@@ -371,11 +388,34 @@ def _lanes(table, kind):
     return lanes if kind == "nfet" else lanes[::-1]
 
 
+class InnerLane(int):
+    """An li1 lane that passes every met1-joined contact between its ends on the contact-row side.
+
+    Those contacts are cut back to the rail with wide li1 and reach their
+    net through the met1 bar, so the lane needs no room above them. This is
+    the one way past such a contact on a finger too narrow for a lane beside
+    the rail.
+    """
+
+
+def _met1_joined(kind, nets, net, joins):
+    rail = "VGND" if kind == "nfet" else "VPWR"
+    return net != rail and nets.count(net) > 1 and (net == "Y" or joins.get((kind, net), MET1) is MET1)
+
+
+def _passes_met1(kind, nets, name, joins):
+    """True where the lane of name has a met1-joined contact of another net between its ends."""
+    where = [column for column, net in enumerate(nets) if net == name]
+    return any(nets[column] != name and _met1_joined(kind, nets, nets[column], joins)
+               for column in range(where[0], where[-1] + 1))
+
+
 def _join_plans(table, sequences):
     """Every way to join the inner nets that recur in a strip, fewest met1 joins first.
 
     Y is left out: where it recurs in a strip it is joined on met1, which is
-    then part of its pin.
+    then part of its pin. A lane that passes a met1-joined contact is also
+    tried as an inner lane, after the plain one.
     """
     options = []
     for kind, rail in (("nfet", "VGND"), ("pfet", "VPWR")):
@@ -383,16 +423,27 @@ def _join_plans(table, sequences):
         for name in dict.fromkeys(nets):
             if name not in (rail, "Y") and nets.count(name) > 1:
                 options.append([(kind, name, lane) for lane in _lanes(table, kind)] + [(kind, name, MET1)])
-    plans = [(sum(lane is MET1 for _, _, lane in choice), {(kind, name): lane for kind, name, lane in choice})
-             for choice in itertools.product(*options)]
-    plans.sort(key=lambda plan: plan[0])
-    return plans
+    plans = []
+    for choice in itertools.product(*options):
+        joins = {(kind, name): lane for kind, name, lane in choice}
+        inner = [key for key, lane in joins.items()
+                 if lane is not MET1 and _passes_met1(key[0], sequences[key[0]], key[1], joins)]
+        met1 = sum(lane is MET1 for lane in joins.values())
+        for flips in itertools.product((False, True), repeat=len(inner)):
+            plan = dict(joins)
+            for key, flip in zip(inner, flips):
+                if flip:
+                    plan[key] = InnerLane(joins[key])
+            plans.append((met1, sum(flips), plan))
+    plans.sort(key=lambda plan: plan[:2])
+    return [(met1, plan) for met1, _, plan in plans]
 
 
 def _joins_text(joins):
     if not joins:
         return "no joins"
-    return ", ".join(f"{name} on {'met1' if lane is MET1 else 'li1 at ' + _um(lane)}"
+    return ", ".join(f"{name} on " + ("met1" if lane is MET1 else f"li1 at {_um(lane)}"
+                                      + (" inside met1 contacts" if isinstance(lane, InnerLane) else ""))
                      for (_, name), lane in joins.items())
 
 
@@ -403,6 +454,7 @@ def _joined_flags(table, sequences, flags, joins):
     Every other contact between them is cut back to its own side of the
     lane, a rail contact to the rail and any other to the contact row, and
     carries wide li1 so that it needs no li1 beyond its licon along the strip.
+    An inner lane cuts a met1-joined contact back to the rail as well.
     """
     li_width = rules.nm(table, "rules", "li_width")
     li_space = rules.nm(table, "rules", "li_space")
@@ -417,7 +469,9 @@ def _joined_flags(table, sequences, flags, joins):
             if nets[column] == name:
                 out[kind][column] = _merge(out[kind][column], templates.Span(near=lane + li_width // 2))
             elif out[kind][column]:
-                below = (nets[column] == rail) == (kind == "nfet")
+                railward = nets[column] == rail or (isinstance(lane, InnerLane)
+                                                    and _met1_joined(kind, nets, nets[column], joins))
+                below = railward == (kind == "nfet")
                 cut = templates.Span(high=lane - li_space, wide=True) if below else \
                     templates.Span(low=lane + li_width + li_space, wide=True)
                 out[kind][column] = _merge(out[kind][column], cut)
