@@ -1,3 +1,5 @@
+import copy
+
 import pytest
 
 from wellsized import build, generate, rules, templates
@@ -208,11 +210,135 @@ def test_narrower_cell_wins_over_strip_order(table, monkeypatch):
     assert all(width == 1840 for _, width in tried)
 
 
+def narrowest_only(table):
+    narrow = copy.deepcopy(table)
+    narrow["template"]["search_sites"] = 0
+    return narrow
+
+
 def test_unroutable_cell_names_the_narrowest_tries(table):
+    # At 5 sites the four gate contacts of an AOI22 leave Y no gap in the contact row
     aoi22 = cell("we_test_aoi22", ["A1", "A2", "B1", "B2"], "(A1 & A2) | (B1 & B2)", ["A1", "A2", "B2", "B1"])
     with pytest.raises(generate.GenerateError, match=r"^we_test_aoi22: no strip order routes in 54 layouts") as error:
-        generate.generate(aoi22, table)
+        generate.generate(aoi22, narrowest_only(table))
     assert str(error.value).count("with gates at") == 3
+    assert "2.300" not in str(error.value).split(":")[0]
+
+
+def test_cell_one_site_wider_where_the_narrowest_does_not_route(table):
+    layout = generate.generate(build.load_cell("we_aoi22_1"), table)
+    site = rules.nm(table, "template", "site")
+    assert layout.width == 6 * site
+    with pytest.raises(generate.GenerateError, match="no strip order routes"):
+        generate.generate(build.load_cell("we_aoi22_1"), narrowest_only(table))
+
+
+@pytest.mark.parametrize("count", [-1, 1.5, True, "two"])
+def test_search_sites_must_be_whole(table, count):
+    garbled = copy.deepcopy(table)
+    garbled["template"]["search_sites"] = count
+    with pytest.raises(generate.GenerateError, match="search_sites must be a whole number"):
+        generate.generate(build.load_cell("we_nand2_1"), garbled)
+
+
+def test_stated_sites_are_what_the_generator_draws(table):
+    site = rules.nm(table, "template", "site")
+    for name in build.cell_names():
+        assert generate.generate(build.load_cell(name), table).width == table["sites"][name] * site, name
+
+
+# DOUBLE DRIVE
+def test_double_drive_takes_the_single_fingers_twice(table):
+    layout = generate.generate(build.load_cell("we_nand2_2"), table)
+    assert sorted(layout.devices) == [("nfet", "A", 2, 655), ("nfet", "B", 2, 655),
+                                      ("pfet", "A", 2, 420), ("pfet", "B", 2, 420)]
+    assert layout.sequences["nfet"] in (["n1", "VGND", "n1", "Y", "n1"], ["n1", "Y", "n1", "VGND", "n1"])
+    assert layout.width == 5 * rules.nm(table, "template", "site")
+
+
+@pytest.mark.parametrize("drive", [0, 1.5, True, "2"])
+def test_drive_must_be_whole(table, drive):
+    nand = generate.Cell("we_test", ["A", "B"], "A & B", ["A", "B"], drive=drive)
+    with pytest.raises(generate.GenerateError, match="drive .* must be a whole number of at least 1"):
+        generate.generate(nand, table)
+
+
+# PMOS JOIN TRACKS
+def met1_bar(table, y):
+    mcon = rules.nm(table, "rules", "mcon") // 2
+    side = rules.nm(table, "rules", "met1_mcon_enclosure")
+    return (0, y - mcon - side, 1000, y + mcon + side)
+
+
+def test_pmos_join_tracks_keep_met1_spacing(table):
+    low, high = sorted(rules.to_nm(table, y, "pmos_met1_y") for y in rules.value(table, "wiring", "pmos_met1_y"))
+    space = rules.nm(table, "rules", "met1_space")
+    assert generate._gap(met1_bar(table, low), met1_bar(table, high)) == space
+    # The earlier second track at 1.87 um left 0.11 um between the bars
+    assert generate._gap(met1_bar(table, 1870), met1_bar(table, high)) == space - 30
+
+
+def test_two_pmos_met1_joins_at_once(table):
+    # Y and p1 of we_aoi22_1 in order B1 A1 A2 B2 both recur on the PMOS strip
+    aoi22 = cell("we_test_aoi22", ["A1", "A2", "B1", "B2"], "(A1 & A2) | (B1 & B2)", ["B1", "A1", "A2", "B2"])
+    layout = generate.generate(aoi22, table)
+    assert layout.sequences["pfet"] == ["Y", "p1", "VPWR", "p1", "Y"]
+    bars = sorted((box[1] + box[3]) // 2 for pin in layout.pins.values() for layer, box in pin.get("extra", [])
+                  if layer == "met1") + sorted((y0 + y1) // 2 for layer, x0, y0, x1, y1 in layout.obstructions
+                                               if layer == "met1" and y0 > 1360)
+    assert 2210 in bars
+
+
+# INNER LANES
+def inner_strip(table, lane):
+    """A PMOS strip p1 Y p1 Y VPWR with p1 on the lane and Y on the met1 bar at 2.21 um."""
+    sequences = {"nfet": ["VGND", "n1", "Y"], "pfet": ["p1", "Y", "p1", "Y", "VPWR"]}
+    joins = {("pfet", "p1"): generate.InnerLane(lane)}
+    flags = {"nfet": generate.contacted(sequences["nfet"], "VGND"),
+             "pfet": generate.contacted(sequences["pfet"], "VPWR")}
+    cut = generate._joined_flags(table, sequences, flags, joins)
+    shapes, stubs = [], {}
+    _, template_stubs, _, _ = templates.stack_geometry(table, "pfet", [845] * 4, cut["pfet"], [505, 935, 1365, 1795])
+    for column, box in template_stubs.items():
+        stubs["pfet", column] = list(box)
+    sequences = {"pfet": sequences["pfet"], "nfet": []}
+    generate._source_drain(None, table, sequences, joins, stubs, shapes)
+    # The output wiring takes each Y contact's li1 as it stands after the bar has been reached
+    shapes += [generate.Shape("li1", tuple(stubs["pfet", column]), "Y")
+               for column, net in enumerate(sequences["pfet"]) if net == "Y"]
+    return stubs, shapes
+
+
+def test_inner_lane_is_offered_past_a_met1_contact(table):
+    sequences = {"nfet": ["VGND", "n1", "Y"], "pfet": ["p1", "Y", "p1", "Y", "VPWR"]}
+    plans = [joins[("pfet", "p1")] for _, joins in generate._join_plans(table, sequences)]
+    inner = [lane for lane in plans if isinstance(lane, generate.InnerLane)]
+    plain = [lane for lane in plans if lane is not generate.MET1 and not isinstance(lane, generate.InnerLane)]
+    assert sorted(inner) == sorted(plain) and inner
+    kinds = [isinstance(lane, generate.InnerLane) for lane in plans]
+    assert kinds.index(True) > kinds.index(False)
+
+
+def test_inner_lane_keeps_its_spacing(table):
+    li_space = rules.nm(table, "rules", "li_space")
+    lane = 1785
+    stubs, shapes = inner_strip(table, lane)
+    generate._check(table, shapes)
+    lane_box = next(shape.box for shape in shapes if shape.layer == "li1" and shape.net == "p1"
+                    and shape.box[1] == lane)
+    _, row_top = templates.row_li(table)
+    assert lane_box[1] - row_top >= li_space
+    # The Y contact between the p1 columns is cut back to the rail and reaches the bar at 2.21 um
+    y0 = stubs["pfet", 1][1]
+    assert y0 - lane_box[3] == li_space
+    assert any(shape.layer == "mcon" and shape.net == "Y" and shape.box[1] >= y0 for shape in shapes)
+
+
+def test_inner_lane_too_near_the_bar(table):
+    # One lane step nearer the rail, the Y contact's li1 down to the bar comes within 0.09 um of the lane
+    stubs, shapes = inner_strip(table, 1865)
+    with pytest.raises(generate.RouteError, match="li1 of .* under 0.170 um apart"):
+        generate._check(table, shapes)
 
 
 def test_inner_net_takes_one_contact_at_the_rail_end(table):
@@ -347,13 +473,20 @@ def test_pins_hold_every_li1_shape_of_their_net(table):
             if rect.layer[0] in ("li1", "met1") and net in layout.pins and layout.pins[net]["use"] == "SIGNAL":
                 box = tuple(int(value) for point in rect.xy for value in point)
                 assert (rect.layer[0], box) in generate.pin_boxes(layout.pins[net]), (name, net, box)
-        signal = [box for pin in layout.pins.values() if pin["use"] == "SIGNAL" for _, box in generate.pin_boxes(pin)]
-        for _, *box in layout.obstructions:
-            assert not any(generate._gap(box, other) < 0 for other in signal), (name, box)
+        signal = [(layer, box) for pin in layout.pins.values() if pin["use"] == "SIGNAL"
+                  for layer, box in generate.pin_boxes(pin)]
+        for layer, *box in layout.obstructions:
+            assert not any(generate._gap(box, other) < 0 for other_layer, other in signal if other_layer == layer), \
+                (name, box)
+        # An inner net's met1 may cross a pin's li1, but never its clear landing
+        bars = [generate.Shape(layer, tuple(box)) for layer, *box in layout.obstructions if layer == "met1"]
+        for pin in layout.pins.values():
+            if pin["use"] == "SIGNAL":
+                assert generate.landing_clear(table, pin["rects"][0], bars), name
 
 
 def test_central_cells_join_inner_nets_on_li1(table):
-    for name in build.cell_names():
+    for name in ("we_nand2_1", "we_nor2_1", "we_aoi21_1", "we_oai21_1"):
         layout = generate.generate(build.load_cell(name), table)
         metal = [rect for rect in layout.design.rects.values() if rect.layer[0] == "met1"]
         assert {rect.netname for rect in metal} == {"VGND", "VPWR"}, name
