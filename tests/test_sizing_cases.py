@@ -1,4 +1,5 @@
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -17,17 +18,31 @@ def derived_width(table, kind, depth):
     return rules.value(table, "sizing", f"{kind}_k{depth}")["value"] * unit
 
 
+@dataclass
+class Miss:
+    depth: int
+    derived: float
+    snapped: float                  # single drive
+    fingers: int                    # single drive
+    finger: float
+    drive: int
+    drawn: tuple                    # (fingers, finger nm) in the layout
+
+
 def misses(table):
+    """Every sizing miss, judged per single-drive device, with the fingers the layout draws."""
     found = {}
     for name in build.cell_names():
         layout = generate.generate(build.load_cell(name), table)
+        drawn = {(kind, gate): (fingers, finger) for kind, gate, fingers, finger in layout.devices}
         for kind, network in (("nfet", layout.gate.nmos), ("pfet", layout.gate.pmos)):
             for gate, device in network.devices.items():
                 derived = derived_width(table, kind, device.depth)
                 fingers, finger = generate.device_size(table, kind, device.depth)
                 snapped = fingers * finger
                 if sizing.is_miss(derived, snapped):
-                    found[name, gate, kind] = (device.depth, derived, snapped)
+                    found[name, gate, kind] = Miss(device.depth, derived, snapped, fingers, finger,
+                                                   layout.cell.drive, drawn[kind, gate])
     return found
 
 
@@ -36,21 +51,31 @@ def cases():
     for path in sorted(CASES.glob("*.toml")):
         case = tomllib.loads(path.read_text())
         for device in case["device"]:
-            found[case["cell"], device["gate"], device["kind"]] = device
+            found[case["cell"], device["gate"], device["kind"]] = {**device, "drive": case.get("drive", 1)}
     return found
 
 
-def test_every_miss_is_a_case(table):
-    assert set(misses(table)) == set(cases())
+@pytest.fixture(scope="module")
+def current(table):
+    return misses(table)
 
 
-def test_cases_hold_current_widths(table):
-    current = misses(table)
+def test_every_miss_is_a_case(current):
+    assert set(current) == set(cases())
+
+
+def test_cases_hold_current_widths(current):
     for key, device in cases().items():
-        depth, derived, snapped = current[key]
-        assert device["depth"] == depth
-        assert device["derived"] == pytest.approx(derived, abs=0.0005)
-        assert device["snapped"] == pytest.approx(snapped, abs=0.0005)
+        miss = current[key]
+        assert device["depth"] == miss.depth
+        assert device["derived"] == pytest.approx(miss.derived, abs=0.0005)
+        assert device["snapped"] == pytest.approx(miss.snapped, abs=0.0005)
+        assert device["drive"] == miss.drive
+
+
+def test_drawn_fingers_follow_drive(current):
+    for key, miss in current.items():
+        assert miss.drawn == (miss.fingers * miss.drive, round(miss.finger * rules.NM)), key
 
 
 def test_every_case_is_on_the_miss_list():
