@@ -15,7 +15,7 @@ KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__no
 FANOUT_CELLS := $(CELLS) $(filter-out sky130_fd_sc_hd__inv_1,$(KIT_CELLS))
 
 .PHONY: all layout sizing extracted lib verilog fanout-energy block block-kit block-masters block-figures block-tb \
-	block-faults block-energy block-leakage block-report check test grid pin-access signoff views clean
+	block-faults block-energy block-leakage block-report check test grid pin-access sizing-check signoff views clean
 .DELETE_ON_ERROR:
 
 all: sizing layout
@@ -129,6 +129,9 @@ grid: layout
 pin-access: layout
 	$(PY) -m wellsized.checks.pin_access --build build --out build/pin_access $(CELLS)
 
+sizing-check: | $(VENV)/.installed
+	$(PY) -m wellsized.checks.sizing --pending signoff/pending $(CELLS)
+
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
@@ -136,7 +139,7 @@ signoff: all
 # failing step never hides the signoff verdict. The target fails at the end if
 # any step failed.
 CHECK_STEPS := all extracted lib verilog block test block-masters block-figures block-tb block-faults \
-	grid pin-access
+	grid pin-access sizing-check
 check:
 	@failed=""; \
 	for step in $(CHECK_STEPS) signoff; do \
