@@ -43,7 +43,7 @@ Developers use a few targets outside `make check`:
 make check
 ```
 
-`make check` is the test command, and `.ci/run` calls it. It runs the steps all, extracted, lib, verilog, block, test, block-masters, block-figures, block-tb, block-faults, grid and pin-access in that order, each whatever failed before it, and then `signoff run signoff/wegates.toml` last. It fails at the end, naming the failed steps, if any step failed, so that a failing step never hides the signoff verdict. Its last line is `SIGNOFF PASS` only when every step passed and signoff signed the library off. `.ci/run` then prints `signoff/pending`.
+`make check` is the test command, and `.ci/run` calls it. It runs the steps all, extracted, lib, verilog, block, test, block-masters, block-figures, block-tb, block-faults, grid, pin-access and sizing-check in that order, each whatever failed before it, and then `signoff run signoff/wegates.toml` last. It fails at the end, naming the failed steps, if any step failed, so that a failing step never hides the signoff verdict. Its last line is `SIGNOFF PASS` only when every step passed and signoff signed the library off. `.ci/run` then prints `signoff/pending`.
 
 Besides what `make` writes, the steps write the extracted netlists of our cells and the kit's nearest ones (`build/extracted/`), the Liberty files (`build/lib/`, with logs in `build/char/`), the Verilog models (`build/verilog/`), the routed comparator and its fault copies (`build/block/comparator16/`), the pin-access runs (`build/pin_access/`) and signoff's report (`build/signoff/wegates/`). The time of each step on two cores is in [CI timing](doc/notes_ci_timing.md).
 
@@ -114,6 +114,7 @@ signoff's routed check runs DRC and LVS on the block's GDS and finds every row c
 These are the project's checks beyond signoff. Each fails on a missing input, an unread report, a crash or a time-out.
 - Grid check (`make grid`): width in whole sites and as the rule table states, rails, template origins on the placement grid, every pin label on the 0.005 um grid, and a clear landing for the router's via on an li1 track crossing of every signal pin in the LEF.
 - Pin-access check (`make pin-access`): OpenROAD's `pin_access` on every cell in four orientations, alone and between neighbours, beside the kit's nearest cell. Access beside neighbours is not proven by it and stays on `signoff/pending`.
+- Sizing check (`make sizing-check`): each cell's hand-written CDL against the rule table. For every input and device kind the CDL must hold exactly the snapped fingers times the cell's drive, each of the snapped finger width to the nanometre, the drawn length and the kit's nfet or pfet model. The report gives each snap beside its derived width, and a snap more than 5% away must have its `sizing:CELL:KIND:INPUT` row on `signoff/pending`, while a row for a device within 5% fails. The check reads no layout, because signoff's lvs holds the layout to the CDL.
 - Masters check (`make block-masters`): fails on any master of the synthesised or the routed comparator outside our cells, the kit's inverters, buffers and clock buffers, tapvpwrvgnd_1 and the fill cells.
 - Block testbench (`make block-tb`): the routed netlist against the comparator's RTL in Icarus Verilog, on 10,372 vectors that let every bit position decide the outcome.
 - Block figures (`make block-figures`): the block report's cell count, areas and wirelength against a second reading of the database, the LEFs and the DEF.
