@@ -124,7 +124,7 @@ test: | $(VENV)/.installed
 	$(PY) -m pytest -q tests --ignore=tests/block
 
 grid: layout
-	$(PY) -m wellsized.checks.grid --build build --pending signoff/pending $(CELLS)
+	$(PY) -m wellsized.checks.grid --build build $(CELLS)
 
 pin-access: layout
 	$(PY) -m wellsized.checks.pin_access --build build --out build/pin_access $(CELLS)

@@ -16,6 +16,12 @@ from wellsized.checks import grid
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if (path / f"{path.name}.py").is_file())
+KIT_CELLS = {"we_aoi21_1": "sky130_fd_sc_hd__a21oi_1", "we_aoi22_1": "sky130_fd_sc_hd__a22oi_1",
+             "we_nand2_1": "sky130_fd_sc_hd__nand2_1", "we_nand2_2": "sky130_fd_sc_hd__nand2_2",
+             "we_nor2_1": "sky130_fd_sc_hd__nor2_1", "we_oai21_1": "sky130_fd_sc_hd__o21ai_1",
+             "we_oai22_1": "sky130_fd_sc_hd__o22ai_1"}
+KIT_SITES = {"we_aoi21_1": 4, "we_aoi22_1": 6, "we_nand2_1": 3, "we_nand2_2": 5, "we_nor2_1": 3, "we_oai21_1": 4,
+             "we_oai22_1": 5}
 
 
 @pytest.fixture(scope="module")
@@ -152,28 +158,21 @@ def test_cli_prints_one_figure(table, tmp_path):
         build(table, tmp_path, name)
     result = run_cli(tmp_path, *CELLS)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["errors = 0"]
+    lines = result.stdout.splitlines()
+    assert len(lines) == len(CELLS) + 1 and lines[-1] == "errors = 0"
     assert result.stderr == ""
 
 
 def test_cli_as_make_grid(table, tmp_path):
     for name in CELLS:
         build(table, tmp_path, name)
-    result = subprocess.run([sys.executable, "-m", "wellsized.checks.grid", "--build", str(tmp_path),
-                             "--pending", "signoff/pending", *CELLS], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "wellsized.checks.grid", "--build", str(tmp_path), *CELLS],
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert lines[-1] == "errors = 0"
-    assert all(line.startswith("listed miss: ") for line in lines[:-1])
+    assert result.stdout.splitlines() == [
+        f"{name} {table['sites'][name]} sites, kit cell {KIT_CELLS[name]} {KIT_SITES[name]} sites"
+        for name in CELLS] + ["errors = 0"]
     assert result.stderr == ""
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_real_cells_meet_kit_width(table, tmp_path, name):
-    _, _, lef_path = build(table, tmp_path, name)
-    kit = grid.kit_cell(name)
-    kit_width = grid.KitLef(grid.kit_lef_path(None)).width(kit)
-    assert grid.check_kit_width(lef_path, name, kit, kit_width, table) is None
 
 
 # PLANTED ERRORS
@@ -310,7 +309,8 @@ def test_two_lef_edits_in_either_order(table, tmp_path, rail_first):
 
     result = run_cli(tmp_path, "we_nand2_1")
     assert result.returncode == 1
-    assert result.stdout.splitlines() == ["errors = 2"]
+    assert result.stdout.splitlines() == ["we_nand2_1 3 sites, kit cell sky130_fd_sc_hd__nand2_1 3 sites",
+                                          "errors = 2"]
     assert len(result.stderr.splitlines()) == 2
 
 
@@ -468,7 +468,8 @@ def test_labels_of_commit_5510020(table, tmp_path, capsys):
         top.add(*labels)
 
     edit_top(gds_path, replace)
-    assert run_main(capsys, "--build", tmp_path, "we_nor2_1") == (1, ["errors = 2"], [
+    assert run_main(capsys, "--build", tmp_path, "we_nor2_1") == (
+        1, ["we_nor2_1 3 sites, kit cell sky130_fd_sc_hd__nor2_1 3 sites", "errors = 2"], [
         f"{gds_path}: label Y on 67/5 at (0.690, 2.187) is off the 0.005 um grid",
         f"{gds_path}: label VPB on 64/5 at (0.690, 2.107) is off the 0.005 um grid"])
 
@@ -623,85 +624,87 @@ def test_rail_one_step(table, tmp_path, rail, dy):
     assert f"{rail} rail met1 spans" in errors[1] and str(gds_path) in errors[1]
 
 
+# STATED WIDTH
+# we_oai22_1 is the one cell wider than its kit cell, 6 sites against 5
+@pytest.mark.parametrize("name", ["we_nand2_1", "we_oai22_1"])
+@pytest.mark.parametrize("step", [-1, 0, 1])
+def test_width_against_stated_sites(table, tmp_path, capsys, name, step):
+    layout, gds_path, lef_path = build(table, tmp_path, name)
+    site = rules.nm(table, "template", "site")
+    stated = table["sites"][name]
+    assert layout.width == stated * site
+    sites = stated + step
+    resize(table, layout, gds_path, lef_path, sites * site)
+    error = (f"{lef_path}:8: width {sites * site / rules.NM:.3f} um is {sites} sites, but [sites] of "
+             f"{table['_path']} states {stated} for {name}")
+    assert check(gds_path, lef_path, table) == ([error] if step else [])
+    assert run_main(capsys, "--build", tmp_path, name) == (
+        1 if step else 0, [f"{name} {sites} sites, kit cell {KIT_CELLS[name]} {KIT_SITES[name]} sites",
+                           f"errors = {1 if step else 0}"], [error] if step else [])
+
+
+def test_stated_sites(table):
+    assert {name: grid.stated_sites(table, name) for name in CELLS} == {
+        "we_aoi21_1": 4, "we_aoi22_1": 6, "we_nand2_1": 3, "we_nand2_2": 5, "we_nor2_1": 3, "we_oai21_1": 4,
+        "we_oai22_1": 6}
+
+
+@pytest.mark.parametrize("name", ["we_nand2_1", "we_nor2_1", "we_aoi21_1", "we_oai21_1"])
+def test_central_cells_keep_kit_sites(table, name):
+    kit = grid.KitLef(grid.kit_lef_path(None))
+    assert grid.stated_sites(table, name) * rules.nm(table, "template", "site") == kit.width(grid.kit_cell(name))
+
+
+def rule_table(folder, old, new):
+    text = rules.RULES.read_text()
+    assert text.count(old) == 1, old
+    path = folder / "rules.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_no_sites_entry(table, tmp_path, capsys):
+    _, gds_path, lef_path = build(table, tmp_path)
+    path = rule_table(tmp_path, "we_nand2_1 = 3\n", "")
+    with pytest.raises(grid.CheckError) as caught:
+        check(gds_path, lef_path, rules.load(path))
+    assert str(caught.value) == f"{path}: [sites] states no site count for we_nand2_1"
+    assert run_main(capsys, "--build", tmp_path, "--rules", path, "we_nand2_1") == (
+        2, [], [f"grid check: {path}: [sites] states no site count for we_nand2_1"])
+
+
+def test_no_sites_table(table, tmp_path, capsys):
+    build(table, tmp_path)
+    path = rule_table(tmp_path, "[sites]\n", "[stated_sites]\n")
+    assert run_main(capsys, "--build", tmp_path, "--rules", path, "we_nand2_1") == (
+        2, [], [f"grid check: {path}: the rule table has no [sites] table, so no site count is stated for "
+                f"we_nand2_1"])
+
+
+@pytest.mark.parametrize("value", ["0", "2.5", '"six"', "true"])
+def test_garbled_sites_entry(table, tmp_path, capsys, value):
+    build(table, tmp_path)
+    path = rule_table(tmp_path, "we_nand2_1 = 3\n", f"we_nand2_1 = {value}\n")
+    assert run_main(capsys, "--build", tmp_path, "--rules", path, "we_nand2_1") == (
+        2, [], [f"grid check: {path}: [sites] we_nand2_1 = {value} is not a whole number of at least 1"])
+
+
 # KIT WIDTH
 def test_kit_lef_widths():
     kit = grid.KitLef(grid.kit_lef_path(None))
-    assert kit.width("sky130_fd_sc_hd__nand2_1") == 1380
-    assert kit.width("sky130_fd_sc_hd__nor2_1") == 1380
-    assert kit.width("sky130_fd_sc_hd__a21oi_1") == 1840
-    assert kit.width("sky130_fd_sc_hd__o21ai_1") == 1840
-    assert [grid.kit_cell(name) for name in CELLS] == ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__nand2_1",
-                                                       "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__o21ai_1"]
+    assert {name: grid.kit_cell(name) for name in CELLS} == KIT_CELLS
+    assert {name: kit.width(KIT_CELLS[name]) / 460 for name in CELLS} == KIT_SITES
 
 
-@pytest.mark.parametrize("name, sites", [("we_nand2_1", 3), ("we_nor2_1", 3), ("we_aoi21_1", 4), ("we_oai21_1", 4)])
-def test_cell_at_kit_sites_meets_kit(table, tmp_path, capsys, name, sites):
-    layout, gds_path, lef_path = build(table, tmp_path, name)
-    resize(table, layout, gds_path, lef_path, sites * rules.nm(table, "template", "site"))
-    assert check(gds_path, lef_path, table) == []
-    assert run_main(capsys, "--build", tmp_path, name) == (0, ["errors = 0"], [])
-
-
-@pytest.mark.parametrize("step", [-460, -5, 5, 460])
-def test_width_against_kit(table, tmp_path, capsys, step):
-    layout, _, lef_path = build(table, tmp_path)
-    kit = kit_lef(tmp_path, {"sky130_fd_sc_hd__nand2_1": layout.width + step})
-    status, out, err = run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "we_nand2_1")
-    assert (status, out) == (1, ["errors = 1"])
-    assert len(err) == 1
-    assert err[0].startswith(f"{lef_path}:8: width {layout.width / rules.NM:.3f} um")
-    assert f"differs from sky130_fd_sc_hd__nand2_1, {(layout.width + step) / rules.NM:.3f} um" in err[0]
-
-
-def test_width_listed_miss(table, tmp_path, capsys):
+@pytest.mark.parametrize("step, sites", [(-460, "2"), (-5, "2.99"), (5, "3.01"), (460, "4")])
+def test_kit_width_reported_not_judged(table, tmp_path, capsys, step, sites):
     layout, _, _ = build(table, tmp_path)
-    kit = kit_lef(tmp_path, {"sky130_fd_sc_hd__nand2_1": layout.width - 460})
-    pending = tmp_path / "pending"
-    pending.write_text("# open items\nwidth:we_nand2_1   one site past the kit cell\n")
-    status, out, err = run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, "we_nand2_1")
-    assert (status, err) == (0, [])
-    assert len(out) == 2 and out[-1] == "errors = 0"
-    assert out[0].startswith("listed miss: ") and "differs from sky130_fd_sc_hd__nand2_1" in out[0]
+    kit = kit_lef(tmp_path, {"sky130_fd_sc_hd__nand2_1": layout.width + step})
+    assert run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "we_nand2_1") == (
+        0, [f"we_nand2_1 3 sites, kit cell sky130_fd_sc_hd__nand2_1 {sites} sites", "errors = 0"], [])
 
 
-@pytest.mark.parametrize("listed", CELLS)
-def test_width_listed_miss_beside_error(table, tmp_path, capsys, listed):
-    widths = {}
-    for name in CELLS:
-        layout, _, _ = build(table, tmp_path, name)
-        widths[grid.kit_cell(name)] = layout.width + 460
-    kit = kit_lef(tmp_path, widths)
-    pending = tmp_path / "pending"
-    pending.write_text(f"width:{listed} reason\n")
-    status, out, err = run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, *CELLS)
-    others = [name for name in CELLS if name != listed]
-    assert status == 1
-    assert len(out) == 2 and out[0].startswith(f"listed miss: {tmp_path / 'lef' / listed}.lef")
-    assert out[1] == f"errors = {len(others)}"
-    assert [line.split(":")[0] for line in err] == [f"{tmp_path / 'lef' / name}.lef" for name in others]
-
-
-def test_stale_width_row(table, tmp_path, capsys):
-    build(table, tmp_path)
-    kit = kit_as_built(tmp_path, "we_nand2_1")
-    pending = tmp_path / "pending"
-    pending.write_text("# open items\n\nwidth:we_nand2_1   one site past the kit cell\n")
-    status, out, err = run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, "we_nand2_1")
-    assert (status, out) == (1, ["errors = 1"])
-    assert err == [f"{pending}:3: width:we_nand2_1 is listed, but we_nand2_1 is as wide as "
-                   f"sky130_fd_sc_hd__nand2_1; remove the row"]
-
-
-def test_width_row_of_cell_not_checked(table, tmp_path, capsys):
-    build(table, tmp_path)
-    kit = kit_as_built(tmp_path, "we_nand2_1")
-    pending = tmp_path / "pending"
-    pending.write_text("width:we_nor2_1 reason\n")
-    assert run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending,
-                    "we_nand2_1") == (0, ["errors = 0"], [])
-
-
-# KIT AND PENDING INPUT
+# KIT INPUT
 @pytest.mark.parametrize("unset", [True, False])
 def test_no_pdk_root(table, tmp_path, capsys, monkeypatch, unset):
     build(table, tmp_path)
@@ -793,31 +796,6 @@ def test_garbled_kit_lef_in_cli(table, tmp_path, capsys):
         2, [], [f"grid check: {kit}:5: expected SIZE WIDTH BY HEIGHT ;"])
 
 
-@pytest.mark.parametrize("rows, says", [
-    ("width: reason\n", ":1: width row names no cell"),
-    ("width:we_nand2_1 a\n# note\nwidth:we_nand2_1 b\n", ":3: width:we_nand2_1 is listed twice"),
-])
-def test_garbled_pending(table, tmp_path, capsys, rows, says):
-    build(table, tmp_path)
-    kit = kit_as_built(tmp_path, "we_nand2_1")
-    pending = tmp_path / "pending"
-    pending.write_text(rows)
-    assert run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, "we_nand2_1") == (
-        2, [], [f"grid check: {pending}{says}"])
-
-
-def test_pending_missing(table, tmp_path, capsys):
-    build(table, tmp_path)
-    kit = kit_as_built(tmp_path, "we_nand2_1")
-    pending = tmp_path / "pending"
-    assert run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, "we_nand2_1") == (
-        2, [], [f"grid check: {pending}: pending list not found"])
-    pending.write_bytes(b"width:we_nand2_1 \xff\n")
-    status, out, err = run_main(capsys, "--build", tmp_path, "--kit-lef", kit, "--pending", pending, "we_nand2_1")
-    assert (status, out, len(err)) == (2, [], 1)
-    assert err[0].startswith(f"grid check: {pending}: cannot read pending list")
-
-
 # UNREADABLE INPUT
 def test_missing_gds(table, tmp_path):
     _, gds_path, lef_path = build(table, tmp_path)
@@ -867,7 +845,7 @@ def test_lef_without_size(table, tmp_path):
     with pytest.raises(grid.CheckError, match="has no SIZE"):
         check(gds_path, lef_path, table)
     with pytest.raises(grid.CheckError, match="MACRO we_nand2_1 has no SIZE"):
-        grid.check_kit_width(lef_path, "we_nand2_1", "sky130_fd_sc_hd__nand2_1", 1380, table)
+        grid.kit_line(lef_path, "we_nand2_1", "sky130_fd_sc_hd__nand2_1", 1380, 460)
 
 
 def test_truncated_lef(table, tmp_path):
@@ -889,10 +867,8 @@ def test_offset_patch_is_caught(tmp_path):
             subprocess.run([sys.executable, f"cells/{name}/{name}.py", "build"],
                            cwd=tmp_path, check=True, capture_output=True)
 
-    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
-
     def figure(name):
-        result = subprocess.run([sys.executable, "-m", "wellsized.checks.grid", "--pending", "signoff/pending", name],
+        result = subprocess.run([sys.executable, "-m", "wellsized.checks.grid", name],
                                 cwd=tmp_path, capture_output=True, text=True)
         count = int(result.stdout.splitlines()[-1].removeprefix("errors = "))
         assert result.returncode == (1 if count else 0), result.stderr

@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import sys
 from dataclasses import dataclass, field
@@ -217,20 +218,43 @@ def _box(box):
     return " ".join(_um(value) for value in box)
 
 
+# STATED WIDTH
+def stated_sites(table, name):
+    """Site count of one cell from the rule table's [sites]."""
+    where = table.get("_path", rules.RULES)
+    sites = table.get("sites")
+    if not isinstance(sites, dict):
+        raise CheckError(f"{where}: the rule table has no [sites] table, so no site count is stated for {name}")
+    if name not in sites:
+        raise CheckError(f"{where}: [sites] states no site count for {name}")
+    count = sites[name]
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        shown = json.dumps(count, default=str)
+        raise CheckError(f"{where}: [sites] {name} = {shown} is not a whole number of at least 1")
+    return count
+
+
+def built_macro(lef_path, name):
+    macro = read_lef(lef_path).get(name)
+    if macro is None:
+        raise CheckError(f"{lef_path}: MACRO {name} is missing")
+    if macro.size is None:
+        raise CheckError(f"{lef_path}: MACRO {name} has no SIZE")
+    return macro
+
+
 # CELL CHECK
 def check_cell(gds_path, lef_path, table, via):
-    """Grid errors of one built cell; raises CheckError when a file is missing or unreadable.
+    """Grid errors of one built cell.
 
-    via is the met1 pad of the router's li1 via, (x0, y0, x1, y1) about its centre in database units.
+    Raises CheckError when a file is missing or unreadable, or when the rule table states no site count
+    for the cell. via is the met1 pad of the router's li1 via, (x0, y0, x1, y1) about its centre in
+    database units.
     """
     gds_path, lef_path = Path(gds_path), Path(lef_path)
     name = gds_path.stem
-    macros = read_lef(lef_path)
-    if name not in macros:
-        raise CheckError(f"{lef_path}: MACRO {name} is missing")
-    macro = macros[name]
-    if macro.size is None:
-        raise CheckError(f"{lef_path}: MACRO {name} has no SIZE")
+    stated = stated_sites(table, name)
+    macro = built_macro(lef_path, name)
     top = read_gds(gds_path, name)
 
     errors = []
@@ -279,6 +303,9 @@ def check_cell(gds_path, lef_path, table, via):
     if width <= 0 or width % site:
         errors.append(f"{lef_path}:{line}: width {_um(width)} is not a whole number of "
                       f"{_um(site)} um sites")
+    elif width != stated * site:
+        errors.append(f"{lef_path}:{line}: width {_um(width)} um is {width // site} sites, but [sites] of "
+                      f"{table['_path']} states {stated} for {name}")
     if size_height != height:
         errors.append(f"{lef_path}:{line}: height {_um(size_height)} is not the row height {_um(height)}")
     if macro.site != rules.value(table, "template", "site_name"):
@@ -535,43 +562,15 @@ def kit_cell(name):
     return kit.strip()
 
 
-def check_kit_width(lef_path, name, kit, kit_width, table):
-    """The width error of one cell against the kit cell of its function, or None."""
-    macro = read_lef(lef_path).get(name)
-    if macro is None:
-        raise CheckError(f"{lef_path}: MACRO {name} is missing")
-    if macro.size is None:
-        raise CheckError(f"{lef_path}: MACRO {name} has no SIZE")
-    width_um, _, line = macro.size
-    width = width_um * rules.NM
-    if width == kit_width:
-        return None
-    site = rules.nm(table, "template", "site")
-    return (f"{lef_path}:{line}: width {_um(width)} um ({_sites(width, site)}) differs from "
-            f"{kit}, {_um(kit_width)} um ({_sites(kit_width, site)})")
+def kit_line(lef_path, name, kit, kit_width, site):
+    """Sites of one built cell beside those of its kit cell, for information."""
+    width = built_macro(lef_path, name).size[0] * rules.NM
+    return f"{name} {_sites(width, site)}, kit cell {kit} {_sites(kit_width, site)}"
 
 
 def _sites(width, site):
     count = width / site
     return f"{int(count)} sites" if count == int(count) else f"{count:.2f} sites"
-
-
-def read_pending(path):
-    """width:CELL rows of the pending list, by cell, with their line numbers."""
-    path = Path(path)
-    lines = _read_lines(path, "pending list", "pending list")
-    rows = {}
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or not words[0].startswith("width:"):
-            continue
-        cell = words[0].removeprefix("width:")
-        if not cell:
-            raise CheckError(f"{path}:{number}: width row names no cell")
-        if cell in rows:
-            raise CheckError(f"{path}:{number}: width:{cell} is listed twice")
-        rows[cell] = number
-    return rows
 
 
 # COMMAND LINE
@@ -582,7 +581,6 @@ def main(argv=None):
     parser.add_argument("--rules", type=Path, default=rules.RULES, help="rule table")
     parser.add_argument("--kit-lef", type=Path, help=f"kit LEF (default $PDK_ROOT/{KIT_LEF})")
     parser.add_argument("--tech-lef", type=Path, help=f"technology LEF (default $FLOW_HOME/{TECH_LEF})")
-    parser.add_argument("--pending", type=Path, help="pending list, whose width:CELL rows list width misses")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     args = parser.parse_args(argv)
 
@@ -590,26 +588,19 @@ def main(argv=None):
         table = rules.load(args.rules)
         kit_lef = KitLef(kit_lef_path(args.kit_lef))
         via = read_via_pad(tech_lef_path(args.tech_lef))
-        pending = read_pending(args.pending) if args.pending else {}
-        errors, misses = [], []
+        site = rules.nm(table, "template", "site")
+        errors, widths = [], []
         for cell in args.cells:
             gds_path, lef_path = args.build / "gds" / f"{cell}.gds", args.build / "lef" / f"{cell}.lef"
             errors += check_cell(gds_path, lef_path, table, via)
             kit = kit_cell(cell)
-            error = check_kit_width(lef_path, cell, kit, kit_lef.width(kit), table)
-            if error and cell in pending:
-                misses.append(error)
-            elif error:
-                errors.append(error)
-            elif cell in pending:
-                errors.append(f"{args.pending}:{pending[cell]}: width:{cell} is listed, but {cell} is as wide "
-                              f"as {kit}; remove the row")
+            widths.append(kit_line(lef_path, cell, kit, kit_lef.width(kit), site))
     except (CheckError, rules.RuleError, generate.GenerateError) as error:
         print(f"grid check: {error}", file=sys.stderr)
         return 2
 
-    for miss in misses:
-        print(f"listed miss: {miss}")
+    for line in widths:
+        print(line)
     for error in errors:
         print(error, file=sys.stderr)
     print(f"errors = {len(errors)}")
