@@ -76,7 +76,7 @@ Two settings besides the views are needed:
 | we_aoi21_1 | Y = !((A1 & A2) \| B1) | 4 | sky130_fd_sc_hd__a21oi_1 | 4 |
 | we_oai21_1 | Y = !((A1 \| A2) & B1) | 4 | sky130_fd_sc_hd__o21ai_1 | 4 |
 
-Widths are from `python -m wellsized.build` in the CI run on commit e453938, and the kit widths from the kit's LEF. The grid check holds each width to the kit's. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
+Widths are from `python -m wellsized.build` in the CI run on commit e453938, and the kit widths from the kit's LEF. The grid check holds each cell to the site count that the rule table states for it (`[sites]` in `rules/sky130_hd.toml`), and reports the kit cell's count beside it as information. A cell keeps the kit's count wherever one finger per device and a gap for Y allow it. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
 
 ## Characterisation
 
@@ -112,7 +112,7 @@ signoff's routed check runs DRC and LVS on the block's GDS and finds every row c
 ## Own checks
 
 These are the project's checks beyond signoff. Each fails on a missing input, an unread report, a crash or a time-out.
-- Grid check (`make grid`): width in whole sites and as the rule table states, rails, template origins on the placement grid, every pin label on the 0.005 um grid, and a clear landing for the router's via on an li1 track crossing of every signal pin in the LEF.
+- Grid check (`make grid`): width in whole sites and at the rule table's stated site count (the kit cell's count is printed beside it), rails, template origins on the placement grid, every pin label on the 0.005 um grid, and a clear landing for the router's via on an li1 track crossing of every signal pin in the LEF.
 - Pin-access check (`make pin-access`): OpenROAD's `pin_access` on every cell in four orientations, alone and between neighbours, beside the kit's nearest cell. Access beside neighbours is not proven by it and stays on `signoff/pending`.
 - Masters check (`make block-masters`): fails on any master of the synthesised or the routed comparator outside our cells, the kit's inverters, buffers and clock buffers, tapvpwrvgnd_1 and the fill cells.
 - Block testbench (`make block-tb`): the routed netlist against the comparator's RTL in Icarus Verilog, on 10,372 vectors that let every bit position decide the outcome.

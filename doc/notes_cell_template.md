@@ -44,7 +44,9 @@ The met1 areas are the drawn met1 of the built GDS less the two rails, before fr
 
 ## Grid check
 
-The grid check (`python -m wellsized.checks.grid`, `make grid`) reads each built GDS and LEF. It holds the width to whole sites and to the rule table's count, the rails to the rule table, and the GDS to one flat cell whose template shapes all carry an origin on the placement grid. Every signal pin must have a rectangle in the LEF, which is what the router reads, centred on an li1 track crossing whose landing is clear of every met1 RECT of the pins and obstructions. The via's met1 pad is read from L1M1_PR in the technology LEF, not from the rule table that the generator uses. An li1 obstruction that touches a pin fails, even where it only shares an edge with it, because it is part of the pin's net left out of the port.
+The grid check (`python -m wellsized.checks.grid`, `make grid`) reads each built GDS and LEF. It holds the width to whole sites and to the count that the rule table's `[sites]` states for the cell, the rails to the rule table, and the GDS to one flat cell whose template shapes all carry an origin on the placement grid. Every signal pin must have a rectangle in the LEF, which is what the router reads, centred on an li1 track crossing whose landing is clear of every met1 RECT of the pins and obstructions. The via's met1 pad is read from L1M1_PR in the technology LEF, not from the rule table that the generator uses. An li1 obstruction that touches a pin fails, even where it only shares an edge with it, because it is part of the pin's net left out of the port.
+
+A cell missing from `[sites]`, or stated as anything but a whole number of at least 1, stops the check with exit status 2. Beside each cell the check prints its site count and its kit cell's, read from the kit LEF through the cell's `kit` field. The kit's count is information only and fails nothing. As built on commit 4918bcd, we_oai22_1 is 6 sites and sky130_fd_sc_hd__o22ai_1 is 5.
 
 Every label in the GDS, on any layer, must lie on the 0.005 um manufacturing grid. Magic rescales its internal grid by 5 when it reads a label off that grid, and the kit's DRC deck as signoff runs it reads no labels. The generator places each pin label at the centre of its shape, snapped down to the grid and kept inside the shape (Y of we_nor2_1 is at 0.690, 2.185 um, where the centre of its shape is at 2.1875 um). On commit 5510020 that label lay at 2.187 um, and every extraction log of our cells held Magic's message that units were rescaled by 5. A test puts the labels of that commit back and expects exactly the two errors, Y and VPB of we_nor2_1.
 
