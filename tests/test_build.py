@@ -11,7 +11,8 @@ from wellsized import network, rules
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if (path / f"{path.name}.py").is_file())
-SIZES = {"we_nand2_1": "1.38", "we_nor2_1": "1.38", "we_aoi21_1": "1.84", "we_oai21_1": "1.84"}
+SIZES = {"we_nand2_1": "1.38", "we_nor2_1": "1.38", "we_aoi21_1": "1.84", "we_oai21_1": "1.84",
+         "we_aoi22_1": "2.76", "we_oai22_1": "2.76", "we_nand2_2": "2.30"}
 CELL_LINE = 'CELL = Cell(name="we_nand2_1", inputs=["A", "B"], pull_down="A & B", order=["A", "B"],'
 
 
@@ -177,7 +178,7 @@ def test_missing_rule_table(project, given):
 
 
 def test_rule_missing_for_some_cells(project):
-    # Only we_nand2_1 and we_oai21_1 have a PMOS outside any series stack
+    # Only we_nand2_1, we_nand2_2 and we_oai21_1 have a PMOS outside any series stack
     table = project / "rules" / "sky130_hd.toml"
     text = table.read_text()
     entry = re.search(r"^pfet_depth1 = .*\n", text, re.M).group(0)
@@ -185,7 +186,7 @@ def test_rule_missing_for_some_cells(project):
     plant(project, "we_nand2_1")
     result = run(project)
     message = re.escape(f"{table}: [sizing] pfet_depth1 is missing")
-    assert_failures(result, project, {"we_nand2_1": message, "we_oai21_1": message})
+    assert_failures(result, project, {"we_nand2_1": message, "we_nand2_2": message, "we_oai21_1": message})
 
 
 # UNWRITABLE VIEWS

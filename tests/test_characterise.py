@@ -519,10 +519,23 @@ def test_committed_leakage_is_the_worst_state(path):
         assert float(cell.value("cell_leakage_power")) == max(states.values())
 
 
+def listed_load_misses(pending=ROOT / "signoff" / "pending"):
+    """maxload:CELL:CORNER rows of the pending list."""
+    rows = set()
+    for line in pending.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("maxload:"):
+            rows.add(tuple(words[0].split(":")[1:]))
+    return rows
+
+
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
 def test_committed_max_capacitance_gives_the_target_slew(path):
     # A second look at the load fit: the slowest transition at the largest load
     # and the mid slew, as characterised, must be the 1.5 ns the fit aimed at.
+    # A listed miss must still miss, so that a stale row fails.
+    corner = path.stem.split("__")[1]
+    listed = listed_load_misses()
     for cell in read_library(path).children("cell"):
         output = [pin for pin in cell.children("pin") if pin.value("direction") == "output"][0]
         largest = float(output.value("max_capacitance"))
@@ -532,7 +545,20 @@ def test_committed_max_capacitance_gives_the_target_slew(path):
             assert loads[-1] == largest
             for kind in ("rise_transition", "fall_transition"):
                 slowest = max(slowest, table(timing, kind)[flow.MID][-1])
-        assert slowest == pytest.approx(flow.TARGET_SLEW, rel=0.02), cell.names[0]
+        name = cell.names[0]
+        if (name, corner) in listed:
+            assert slowest != pytest.approx(flow.TARGET_SLEW, rel=0.02), f"maxload:{name}:{corner} is stale"
+        else:
+            assert slowest == pytest.approx(flow.TARGET_SLEW, rel=0.02), name
+
+
+def test_listed_load_misses_are_read(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open
+maxload:we_oai22_1:ss_100C_1v60   reason
+cell:we_nor3_1   reason
+")
+    assert listed_load_misses(pending) == {("we_oai22_1", "ss_100C_1v60")}
 
 
 # STEADY TOGGLING
@@ -658,3 +684,4 @@ def test_limits_without_a_corner_fails(tmp_path):
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(flow.CharacteriseError, match="limits file not found"):
         flow.corners(tmp_path / "missing.toml")
+

@@ -311,7 +311,8 @@ def test_fixture_axes_are_the_characterisers():
 def test_committed_liberty_passes(tmp_path, path):
     written = verilog.write(path, tmp_path)
     assert sorted(target.name for target in written) == [
-        "we_aoi21_1.v", "we_nand2_1.v", "we_nor2_1.v", "we_oai21_1.v"]
+        "we_aoi21_1.v", "we_aoi22_1.v", "we_nand2_1.v", "we_nand2_2.v", "we_nor2_1.v", "we_oai21_1.v",
+        "we_oai22_1.v"]
 
 
 def test_no_index_lines(tmp_path):
