@@ -554,10 +554,7 @@ def test_committed_max_capacitance_gives_the_target_slew(path):
 
 def test_listed_load_misses_are_read(tmp_path):
     pending = tmp_path / "pending"
-    pending.write_text("# open
-maxload:we_oai22_1:ss_100C_1v60   reason
-cell:we_nor3_1   reason
-")
+    pending.write_text("# open\nmaxload:we_oai22_1:ss_100C_1v60   reason\ncell:we_nor3_1   reason\n")
     assert listed_load_misses(pending) == {("we_oai22_1", "ss_100C_1v60")}
 
 

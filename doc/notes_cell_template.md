@@ -4,7 +4,7 @@ The gates stand on their own pitch, not on the li1 track columns: 0.43 um where 
 
 ## Contacts and inner nets
 
-The gate contacts share one row between the strips, licon from y = 1.105 to 1.275 um, with npc from cell edge to cell edge. Each input pin is an li1 rectangle centred on an li1 track crossing in that row. The fingers of one input share one gate contact, whose poly joins their gates across the row. Where a gate contact lies more than half an li1 width off its track, a short li1 jog joins it to the pin. Source and drain contacts stay li.3 clear of the rails and the contact row. Those that carry a rail run on li1 into the li1 rail under the met1 rail. An inner net that a strip reaches at more than one contact is joined on li1, as the kit joins its inner nets, by a horizontal lane of li1 from its first to its last column. Each contact of another net between them is cut back to its own side of the lane, a rail contact towards its rail and any other towards the contact row, and carries li1 0.33 um wide across the column that ends with its licon, so the lane can pass li.3 from it. The joined net's own contacts get one licon each, as near the lane as their diffusion allows. The lanes tried lie on the li1 tracks and at each end of the strip's free height, with room for zero, one or more wires beyond them. In we_oai21_1 n1 runs at y 0.255 to 0.425 um under the Y contact between its columns, and in we_aoi21_1 p1 runs at y 1.865 to 2.035 um under the cut VPWR contact, which leaves room for the Y jog below it. Only where no lane fits is a net joined on a met1 track (y = 0.51 um in the NMOS strip, 2.21 or 1.87 um in the PMOS strip), with one licon at the rail end of each of its columns, and no central cell needs one.
+The gate contacts share one row between the strips, licon from y = 1.105 to 1.275 um, with npc from cell edge to cell edge. Each input pin is an li1 rectangle centred on an li1 track crossing in that row. The fingers of one input share one gate contact, whose poly joins their gates across the row. Where a gate contact lies more than half an li1 width off its track, a short li1 jog joins it to the pin. Source and drain contacts stay li.3 clear of the rails and the contact row. Those that carry a rail run on li1 into the li1 rail under the met1 rail. An inner net that a strip reaches at more than one contact is joined on li1, as the kit joins its inner nets, by a horizontal lane of li1 from its first to its last column. Each contact of another net between them is cut back to its own side of the lane, a rail contact towards its rail and any other towards the contact row, and carries li1 0.33 um wide across the column that ends with its licon, so the lane can pass li.3 from it. The joined net's own contacts get one licon each, as near the lane as their diffusion allows. The lanes tried lie on the li1 tracks and at each end of the strip's free height, with room for zero, one or more wires beyond them. In we_oai21_1 n1 runs at y 0.255 to 0.425 um under the Y contact between its columns, and in we_aoi21_1 p1 runs at y 1.865 to 2.035 um under the cut VPWR contact, which leaves room for the Y jog below it. Only where no lane fits is a net joined on a met1 track (y = 0.51 um in the NMOS strip, 2.21 or 1.84 um in the PMOS strip), with one licon at the rail end of each of its columns, and no central cell needs one. The second PMOS track was 1.87 um at first, where the mcon bars on 1.87 and 2.21 um stand 0.11 um apart, under m1.2's 0.14 um. At 1.84 um they keep exactly 0.14 um. A lane that passes a contact of a met1-joined net (Y, or an inner net on a met1 track) is also tried as an inner lane, after the plain one. Such a contact is then cut back to its rail with wide li1 and reaches its net through the met1 bar, so the lane runs between it and the contact row. This is the only way past it on a finger too narrow for a lane beside the rail (licon.5a under the cut contact), and none of the seven cells drawn so far takes one.
 
 ## Output
 
@@ -12,13 +12,27 @@ The output Y is one vertical li1 strip that crosses the contact row in a gap bet
 
 ## Search
 
-The generator searches a small space and keeps the first layout that holds every li1, met1 and poly spacing it draws and gives every pin a clear landing. It tries the narrowest cell first. Within one width it tries every layout whose inner nets join on li1 before any that needs a met1 join, then the strip orders that the gate order allows (fewest Y contacts first, then fewest contacts), then the gate placements (least jog first), the slack of the last site (centred, at either end, then between two gates), and last the lanes of the li1 joins (rail side first). For each layout it tries every assignment of input tracks and pad positions (each pad nearest its track or at either end of its room) with every strip position in each gap of the row (on a track, over a Y contact, then at the gap's ends), and keeps the one that routes with the least li1 on Y, the first found on a tie, because Y is the net that switches at every output edge. Keeping the first that routed had taken the Y strip of we_aoi21_1 round its p1 lane, with 0.18 um2 more li1 on Y and 1.59 fJ more energy per cycle at fanout four (the note "Compact cell template"). The first-plan figure of that note (45.78 fJ) was run on a tree with uncommitted code, and that layout is no longer drawn. The figure of the kept layout (44.19 fJ) is from `make fanout-energy` on commit 19b115d. The li1 areas come from the generator of commits 5dc2491 and 3c92365. With three gates, pushing the outer pads to the ends of their room leaves Y a gap of at least 0.51 um in the row, which the plan had taken to be 0.505 um at most. The spacing rules held during the search are the generator's own aid to placement, and signoff's drc judges the result.
+The generator searches a small space and keeps the first layout that holds every li1, met1 and poly spacing it draws and gives every pin a clear landing. It tries the narrowest cell first, then cells one and two sites wider (`[template] search_sites`). Within one width it tries every layout whose inner nets join on li1 before any that needs a met1 join, then the strip orders that the gate order allows (fewest Y contacts first, then fewest contacts), then the gate placements (least jog first), the slack of the last site (centred, at either end, then between two gates), and last the lanes of the li1 joins (rail side first, and every plain lane before any inner lane). For each layout it tries every assignment of input tracks and pad positions (each pad nearest its track or at either end of its room) with every strip position in each gap of the row (on a track, over a Y contact, then at the gap's ends), and keeps the one that routes with the least li1 on Y, the first found on a tie, because Y is the net that switches at every output edge. Keeping the first that routed had taken the Y strip of we_aoi21_1 round its p1 lane, with 0.18 um2 more li1 on Y and 1.59 fJ more energy per cycle at fanout four (the note "Compact cell template"). The first-plan figure of that note (45.78 fJ) was run on a tree with uncommitted code, and that layout is no longer drawn. The figure of the kept layout (44.19 fJ) is from `make fanout-energy` on commit 19b115d. The li1 areas come from the generator of commits 5dc2491 and 3c92365. With three gates, pushing the outer pads to the ends of their room leaves Y a gap of at least 0.51 um in the row, which the plan had taken to be 0.505 um at most. The spacing rules held during the search are the generator's own aid to placement, and signoff's drc judges the result.
 
 ## Networks and refusals
 
-The generator takes the pull-down network as a series-parallel expression (`&` series, `|` parallel) and the gate order. In a series chain the first operand is nearest the rail. It refuses, each with one error naming the cell (or the rule table, where the fault is there), an order that is no Euler path of both networks, an input named like a fixed pin, a finger count that is no whole number of at least 1, an input whose NMOS and PMOS finger counts differ, a finger under 0.42 um or over the finger limit, and a cell that no candidate routes. It draws no diffusion break.
+The generator takes the pull-down network as a series-parallel expression (`&` series, `|` parallel) and the gate order. In a series chain the first operand is nearest the rail. It refuses, each with one error naming the cell (or the rule table, where the fault is there), an order that is no Euler path of both networks, an input named like a fixed pin, a finger count that is no whole number of at least 1, an input whose NMOS and PMOS finger counts differ, a finger under 0.42 um or over the finger limit, a drive that is no whole number of at least 1, and a cell that no candidate routes. It draws no diffusion break.
 
 A build that fails leaves neither GDS nor LEF of that cell in `build/`, prints one line naming the file at fault (the generator, the rule table or the view), and ends with a non-zero status.
+
+## Second-stage cells with equal strips
+
+we_aoi22_1, we_oai22_1 and we_nand2_2 have as many fingers in the NMOS strip as in the PMOS strip, so the generator draws them as it draws the central cells. The rule table's `[sites]` states each cell's count, and the grid check holds the cell to it.
+
+| Cell | Gate order | NMOS strip | PMOS strip | met1 join | Sites | Kit cell | Kit sites |
+|---|---|---|---|---|---|---|---|
+| we_aoi22_1 | A2 A1 B1 B2 | VGND n1 Y n2 VGND | p1 VPWR p1 Y p1 | p1 at 2.21 um | 6 | sky130_fd_sc_hd__a22oi_1 | 6 |
+| we_oai22_1 | B1 B2 A2 A1 | n1 Y n1 VGND n1 | VPWR p2 Y p1 VPWR | n1 at 0.51 um | 6 | sky130_fd_sc_hd__o22ai_1 | 5 |
+| we_nand2_2 | A B, two fingers each | n1 VGND n1 Y n1 | VPWR Y VPWR Y VPWR | n1 at 0.51 um, Y at 2.21 um | 5 | sky130_fd_sc_hd__nand2_2 | 5 |
+
+Of the gate orders that are Euler paths of both networks, each cell takes the one with the fewest met1 joins and then the least drawn diffusion on Y (0.42 um2 on we_aoi22_1, 0.76 um2 on we_oai22_1), from `python -m wellsized.build` and the generator's antenna areas on commit 4918bcd. A double-drive cell repeats the single-drive cell's snapped fingers (`drive = 2` in its statement), so we_nand2_2 has two 0.655 um NMOS and two 0.42 um PMOS fingers per input and keeps the 9.9% sizing miss of we_nand2_1. Its n1 lies at both ends and in the middle of the NMOS strip, between VGND and Y contacts, and no li1 lane fits past them on a 0.655 um finger, so n1 is joined on met1.
+
+we_aoi22_1 is 6 sites, one more than the pitches allow, because the single row of gate contacts leaves Y no li1 path at 5. Every contact in its PMOS strip is needed, so the four gates stand 0.43 um apart and fill 2.24 um of the 2.30 um of 5 sites. Each gate contact's poly pad (0.27 um) must cover its own gate and keep poly.2's 0.21 um from the next pad, which holds every inner pad within 0.01 um of its gate. Y's li1 strip needs 0.51 um between two pads' li1, so it cannot pass between gates 0.43 um apart. It fits only at one end of the row, and then each input's li1 jog from its pad to its track comes within 0.08 um (Y at the left) or 0.01 um (Y at the right) of the next pad, against li.3's 0.17 um. The search at 5 sites finds no layout in any of the eight gate orders that are Euler paths. It now tries up to `[template] search_sites` (2) sites past the narrowest, and every one of the eight routes at 6. we_oai22_1 fails at 5 sites for the same reason, as the plan's review found, and two of its orders need 7.
 
 ## Pins
 
@@ -32,8 +46,11 @@ Pins are drawn as the kit draws them. The LEF port of a signal pin holds every l
 | we_nor2_1 | 0 | 0 |
 | we_aoi21_1 | 0.268 | 0 |
 | we_oai21_1 | 0.268 | 0 |
+| we_aoi22_1 | | 0.582 |
+| we_oai22_1 | | 0.582 |
+| we_nand2_2 | | 0.727 |
 
-The met1 areas are the drawn met1 of the built GDS less the two rails, before from `python -m wellsized.build` on commit 9e006a7 (the met1 bar that joined p1 of we_aoi21_1 and n1 of we_oai21_1, 1.165 by 0.23 um) and after on commit 5dc2491, where every inner net of the four cells is joined on li1.
+The met1 areas are the drawn met1 of the built GDS less the two rails, before from `python -m wellsized.build` on commit 9e006a7 (the met1 bar that joined p1 of we_aoi21_1 and n1 of we_oai21_1, 1.165 by 0.23 um) and after on commit 5dc2491, where every inner net of the four cells is joined on li1. The three second-stage cells are from the generator on commit 4918bcd, where each met1 join is one bar 0.23 um high.
 
 ## Where laygo2 is not used
 
