@@ -11,7 +11,8 @@ SOURCES := $(wildcard wellsized/*.py) rules/sky130_hd.toml
 LIBS := build/lib/wellsized__tt_025C_1v80.lib build/lib/wellsized__ss_100C_1v60.lib
 TYPICAL_LIB := lib/wellsized__tt_025C_1v80.lib
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 \
-	sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1
+	sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1 sky130_fd_sc_hd__a22oi_1 sky130_fd_sc_hd__o22ai_1 \
+	sky130_fd_sc_hd__nand2_2
 FANOUT_CELLS := $(CELLS) $(filter-out sky130_fd_sc_hd__inv_1,$(KIT_CELLS))
 
 .PHONY: all layout sizing extracted lib verilog fanout-energy block block-kit block-masters block-figures block-tb \

@@ -1,9 +1,10 @@
-* Energy per cycle of an extracted two- or three-input cell at fanout four, driven by the kit's inv_1
+* Energy per cycle of an extracted two-, three- or four-input cell at fanout four, driven by the kit's inv_1
 
 * The 10 ns period leaves Y within 0.01 % of its rail before every input edge,
 * for our cells with 21 fF of extra load too.
 .param vdd=1.8 level_b=1 cload=1f
 .param level_c=0
+.param level_d=0
 .param period=10n edge=100p
 .csparam vdd={vdd}
 .csparam period={period}
@@ -19,25 +20,30 @@
 * CELL
 * Every copy of the cell is placed through this wrapper, so its name stands on
 * one line. Pin order is the kit's, A B VGND VNB VPB VPWR Y for a two-input
-* cell and A1 A2 B1 VGND VNB VPB VPWR Y for a three-input one. Input a
-* switches, b and c are held. A two-input cell leaves c unconnected.
-.subckt cell a b c vgnd vnb vpb vpwr y
+* cell, A1 A2 B1 VGND VNB VPB VPWR Y for a three-input one and
+* A1 A2 B1 B2 VGND VNB VPB VPWR Y for a four-input one. Input a switches, b, c
+* and d are held. A cell with fewer inputs leaves the held nodes past its last
+* input unconnected (c and d on a two-input cell).
+.subckt cell a b c d vgnd vnb vpb vpwr y
 xcell a b vgnd vnb vpb vpwr y we_nand2_1
 .ends
 
 * SUPPLIES
 * The cell under test has a supply of its own, so vcut carries its charge
-* alone. level_b and level_c hold the other inputs of every copy at the levels
-* that let the switching input drive Y, in VDD:
+* alone. level_b, level_c and level_d hold the other inputs of every copy at
+* the levels that let the switching input drive Y, in VDD:
 *   NAND2   B = 1
 *   NOR2    B = 0
 *   AOI21   A2 = 1, B1 = 0
 *   OAI21   A2 = 0, B1 = 1
+*   AOI22   A2 = 1, B1 = 0, B2 = 0
+*   OAI22   A2 = 0, B1 = 1, B2 = 1
 vcut vcut 0 {vdd}
 vdrv vdrv 0 {vdd}
 vload vload 0 {vdd}
 vb b 0 {level_b*vdd}
 vc c 0 {level_c*vdd}
+vd d 0 {level_d*vdd}
 
 * STIMULUS AND DRIVER
 * Y follows stim through two inversions. It rises at a quarter of each period
@@ -46,11 +52,11 @@ vstim stim 0 pulse(0 {vdd} {period/4} {edge} {edge} {period/2-edge} {period})
 xdrv stim 0 0 vdrv vdrv a sky130_fd_sc_hd__inv_1
 
 * CELL UNDER TEST AND LOAD
-xcut a b c 0 0 vcut vcut y cell
-xload1 y b c 0 0 vload vload z1 cell
-xload2 y b c 0 0 vload vload z2 cell
-xload3 y b c 0 0 vload vload z3 cell
-xload4 y b c 0 0 vload vload z4 cell
+xcut a b c d 0 0 vcut vcut y cell
+xload1 y b c d 0 0 vload vload z1 cell
+xload2 y b c d 0 0 vload vload z2 cell
+xload3 y b c d 0 0 vload vload z3 cell
+xload4 y b c d 0 0 vload vload z4 cell
 cload y 0 {cload}
 
 .control

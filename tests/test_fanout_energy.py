@@ -9,6 +9,7 @@ from wellsized import fanout_energy, spice
 ROOT = fanout_energy.ROOT
 CELL = "we_nand2_1"
 THREE_INPUT = "we_aoi21_1"
+FOUR_INPUT = "we_aoi22_1"
 VDD = 1.8
 EXTRA_LOAD = 20e-15                 # F, added for the second run
 PERIOD = 10e-9                      # s, of the deck's stimulus
@@ -121,6 +122,11 @@ STUB_DECK_THREE = (STUB_DECK.replace("cload=1f\n", "cload=1f\n.param level_c=0\n
                    .replace("xcut a b 0", "xcut a b c 0")
                    .replace("vb b 0 {level_b*vdd}\n", "vb b 0 {level_b*vdd}\nvc c 0 {level_c*vdd}\n"))
 
+STUB_DECK_FOUR = (STUB_DECK_THREE.replace(".param level_c=0\n", ".param level_c=0\n.param level_d=0\n")
+                  .replace(".subckt cell a b c vgnd", ".subckt cell a b c d vgnd")
+                  .replace("xcut a b c 0", "xcut a b c d 0")
+                  .replace("vc c 0 {level_c*vdd}\n", "vc c 0 {level_c*vdd}\nvd d 0 {level_d*vdd}\n"))
+
 STUB_CELL = """\
 * {cell}, stub
 .subckt {cell} {ports}
@@ -182,6 +188,20 @@ def test_run_copy_nand_and_nor(stub):
 def test_level_of_kit_cells():
     assert fanout_energy.held_levels("sky130_fd_sc_hd__nand2_1") == {"B": 1}
     assert fanout_energy.held_levels("sky130_fd_sc_hd__nor2_1") == {"B": 0}
+
+
+# The drive strength suffix does not change the function.
+@pytest.mark.parametrize("cell", ["we_nand2_2", "sky130_fd_sc_hd__nand2_2"])
+def test_double_drive_nand2(cell):
+    assert fanout_energy.function(cell) is fanout_energy.FUNCTIONS["nand2"]
+    assert fanout_energy.held_levels(cell) == {"B": 1}
+
+
+def test_run_copy_double_drive(stub):
+    extracted = stub_extracted(stub / "extracted", cells=("we_nand2_2", fanout_energy.DRIVER))
+    text = fanout_energy.run_copy("we_nand2_2", extracted, 1e-15, fanout_energy.BENCH)
+    assert re.search(r"^\.param vdd=1\.8 level_b=1 cload=1e-15$", text, re.MULTILINE), text
+    assert re.search(r"^xcell a b vgnd vnb vpb vpwr y we_nand2_2$", text, re.MULTILINE), text
 
 
 # THREE-INPUT CELLS
@@ -286,6 +306,137 @@ def test_deck_without_third_input(stub):
     bench = stub_bench(stub, deck=STUB_DECK.replace("cload=1f\n", "cload=1f\n.param level_c=0\n"))
     with pytest.raises(fanout_energy.FanoutError, match=f"wrapper of the cell has no port c for {THREE_INPUT}"):
         fanout_energy.run_cell(THREE_INPUT, extracted, stub / "run", bench=bench)
+
+
+# FOUR-INPUT CELLS
+
+@pytest.mark.parametrize("cell, levels", [
+    ("we_aoi22_1", {"A2": 1, "B1": 0, "B2": 0}),
+    ("sky130_fd_sc_hd__a22oi_1", {"A2": 1, "B1": 0, "B2": 0}),
+    ("we_oai22_1", {"A2": 0, "B1": 1, "B2": 1}),
+    ("sky130_fd_sc_hd__o22ai_1", {"A2": 0, "B1": 1, "B2": 1}),
+])
+def test_held_levels_four_input(cell, levels):
+    assert fanout_energy.held_levels(cell) == levels
+
+
+# The check reads the function, so the other settings of B1 and B2 that leave
+# A1 in control pass as well.
+@pytest.mark.parametrize("name, held", [
+    ("aoi22", {"A2": 1, "B1": 1, "B2": 0}),
+    ("aoi22", {"A2": 1, "B1": 0, "B2": 1}),
+    ("oai22", {"A2": 0, "B1": 1, "B2": 0}),
+    ("oai22", {"A2": 0, "B1": 0, "B2": 1}),
+])
+def test_other_held_levels_four_input(monkeypatch, name, held):
+    logic = fanout_energy.FUNCTIONS[name]
+    monkeypatch.setitem(fanout_energy.FUNCTIONS, name, fanout_energy.Function(logic.inputs, logic.output, held))
+    assert fanout_energy.held_levels(f"we_{name}_1") == held
+
+
+@pytest.mark.parametrize("name, held", [
+    ("aoi22", {"A2": 0, "B1": 0, "B2": 0}),
+    ("aoi22", {"A2": 1, "B1": 1, "B2": 1}),
+    ("aoi22", {"A2": 0, "B1": 1, "B2": 1}),
+    ("aoi22", {"A2": 1, "B1": 0}),
+    ("aoi22", {"A2": 1, "B1": 0, "B2": 0.5}),
+    ("oai22", {"A2": 1, "B1": 1, "B2": 1}),
+    ("oai22", {"A2": 0, "B1": 0, "B2": 0}),
+    ("oai22", {"A2": 1, "B1": 0, "B2": 0}),
+    ("oai22", {"A2": 0, "B1": 1, "B": 1}),
+])
+def test_wrong_held_level_four_input(stub, monkeypatch, name, held):
+    logic = fanout_energy.FUNCTIONS[name]
+    monkeypatch.setitem(fanout_energy.FUNCTIONS, name, fanout_energy.Function(logic.inputs, logic.output, held))
+    cell = f"we_{name}_1"
+    with pytest.raises(fanout_energy.FanoutError, match=f"{cell}: held levels .* do not let A1 switch Y"):
+        run_stub(stub, cell=cell, deck=STUB_DECK_FOUR)
+
+
+def test_run_copy_four_input(stub):
+    extracted = stub_extracted(stub / "extracted", cells=("we_aoi22_1", "we_oai22_1", fanout_energy.DRIVER))
+    bench = stub_bench(stub, deck=STUB_DECK_FOUR)
+    for cell, level_b, level_c, level_d in (("we_aoi22_1", 1, 0, 0), ("we_oai22_1", 0, 1, 1)):
+        text = fanout_energy.run_copy(cell, extracted, 1e-15, bench)
+        assert re.search(rf"^\.param .*\blevel_b={level_b} cload=1e-15$", text, re.MULTILINE), text
+        assert re.search(rf"^\.param level_c={level_c}$", text, re.MULTILINE), text
+        assert re.search(rf"^\.param level_d={level_d}$", text, re.MULTILINE), text
+        assert re.search(rf"^xcell a b c d vgnd vnb vpb vpwr y {cell}$", text, re.MULTILINE), text
+
+
+# The testbench itself: A2, B1 and B2 on nodes b, c and d, each held by a
+# source of its own, on the cell under test and on every load copy.
+@pytest.mark.parametrize("cell, level_b, level_c, level_d", [
+    ("we_aoi22_1", 1, 0, 0),
+    ("sky130_fd_sc_hd__a22oi_1", 1, 0, 0),
+    ("we_oai22_1", 0, 1, 1),
+    ("sky130_fd_sc_hd__o22ai_1", 0, 1, 1),
+])
+def test_testbench_holds_a2_b1_and_b2(stub, cell, level_b, level_c, level_d):
+    extracted = stub_extracted(stub / "extracted", cells=(cell, fanout_energy.DRIVER))
+    text = fanout_energy.run_copy(cell, extracted, 1e-15, fanout_energy.BENCH)
+    assert re.search(rf"^\.param vdd=1\.8 level_b={level_b} cload=1e-15$", text, re.MULTILINE), text
+    assert re.search(rf"^\.param level_c={level_c}$", text, re.MULTILINE), text
+    assert re.search(rf"^\.param level_d={level_d}$", text, re.MULTILINE), text
+    assert re.search(rf"^xcell a b c d vgnd vnb vpb vpwr y {cell}$", text, re.MULTILINE), text
+    assert re.search(r"^vd d 0 \{level_d\*vdd\}$", text, re.MULTILINE), text
+    copies = re.findall(r"^x(cut|load\d) (\w+) (\w+) (\w+) (\w+) 0 0 .* cell$", text, re.MULTILINE)
+    assert copies == [("cut", "a", "b", "c", "d")] + [(f"load{index}", "y", "b", "c", "d") for index in range(1, 5)]
+
+
+# A cell with fewer inputs leaves d open and its level at the deck's own.
+@pytest.mark.parametrize("cell, xcell", [
+    (CELL, f"xcell a b vgnd vnb vpb vpwr y {CELL}"),
+    ("we_nand2_2", "xcell a b vgnd vnb vpb vpwr y we_nand2_2"),
+    (THREE_INPUT, f"xcell a b c vgnd vnb vpb vpwr y {THREE_INPUT}"),
+    ("sky130_fd_sc_hd__o21ai_1", "xcell a b c vgnd vnb vpb vpwr y sky130_fd_sc_hd__o21ai_1"),
+])
+def test_testbench_fewer_inputs_leave_d_open(stub, cell, xcell):
+    extracted = stub_extracted(stub / "extracted", cells=(cell, fanout_energy.DRIVER))
+    text = fanout_energy.run_copy(cell, extracted, 1e-15, fanout_energy.BENCH)
+    assert re.search(rf"^{xcell}$", text, re.MULTILINE), text
+    assert re.search(r"^\.subckt cell a b c d vgnd vnb vpb vpwr y$", text, re.MULTILINE), text
+    assert re.search(r"^\.param level_d=0$", text, re.MULTILINE), text
+
+
+def test_four_input_values_read(stub):
+    result = run_stub(stub, cell=FOUR_INPUT, deck=STUB_DECK_FOUR)
+    assert result == fanout_energy.Energy(FOUR_INPUT, 35.5, 34.2, 1.3, 0.06)
+
+
+def test_four_input_output_stuck(stub):
+    with pytest.raises(fanout_energy.FanoutError, match=rf"{FOUR_INPUT}: output low at 1\.0000 VDD"):
+        run_stub(stub, {**GOOD, "low_level": "1"}, cell=FOUR_INPUT, deck=STUB_DECK_FOUR)
+
+
+def test_four_input_netlist_missing_b2(stub):
+    extracted = stub_extracted(stub / "extracted", cells=(fanout_energy.DRIVER,))
+    stub_extracted(extracted, cells=(FOUR_INPUT,), ports=("A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"))
+    with pytest.raises(fanout_energy.FanoutError, match=re.escape(str(extracted / f"{FOUR_INPUT}.spice"))
+                       + ": ports are A1 A2 B1 VGND VNB VPB VPWR Y, expected A1 A2 B1 B2 VGND VNB VPB VPWR Y$"):
+        fanout_energy.run_cell(FOUR_INPUT, extracted, stub / "run", bench=stub_bench(stub, deck=STUB_DECK_FOUR))
+
+
+def test_four_input_port_order(stub):
+    order = ("A1", "A2", "B2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y")
+    extracted = stub_extracted(stub / "extracted", cells=(fanout_energy.DRIVER,))
+    stub_extracted(extracted, cells=("we_oai22_1",), ports=order)
+    with pytest.raises(fanout_energy.FanoutError, match="ports are A1 A2 B2 B1 VGND VNB VPB VPWR Y, expected"):
+        fanout_energy.run_cell("we_oai22_1", extracted, stub / "run", bench=stub_bench(stub, deck=STUB_DECK_FOUR))
+
+
+def test_deck_without_fourth_input(stub):
+    extracted = stub_extracted(stub / "extracted", cells=(FOUR_INPUT, fanout_energy.DRIVER))
+    bench = stub_bench(stub, deck=STUB_DECK_THREE.replace(".param level_c=0\n", ".param level_c=0\n.param level_d=0\n"))
+    with pytest.raises(fanout_energy.FanoutError, match=f"wrapper of the cell has no port d for {FOUR_INPUT}"):
+        fanout_energy.run_cell(FOUR_INPUT, extracted, stub / "run", bench=bench)
+
+
+def test_deck_without_fourth_level(stub):
+    extracted = stub_extracted(stub / "extracted", cells=(FOUR_INPUT, fanout_energy.DRIVER))
+    bench = stub_bench(stub, deck=STUB_DECK_FOUR.replace(".param level_d=0\n", ""))
+    with pytest.raises(fanout_energy.FanoutError, match="no .param line sets level_d"):
+        fanout_energy.run_cell(FOUR_INPUT, extracted, stub / "run", bench=bench)
 
 
 def test_unknown_function(stub):

@@ -17,7 +17,7 @@ RUN_DIR = ROOT / "build" / "fanout_energy"
 DRIVER = "sky130_fd_sc_hd__inv_1"
 DRIVER_PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
 SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR", "Y")
-HELD_NODES = ("b", "c")             # deck nodes of the held inputs, in port order
+HELD_NODES = ("b", "c", "d")        # deck nodes of the held inputs, in port order
 LOAD = 1e-15                        # F, beside the four copies
 SETTLED = 0.01                      # of VDD, from the rail before each input edge
 BENCH_TIMEOUT = 120                 # seconds
@@ -39,13 +39,20 @@ class Function:
         return self.inputs + SUPPLY_PORTS
 
 
+# B1 and B2 of a four-input cell are held at one level, which turns their
+# series stack off whole, so that its inner net does not switch whichever
+# device of it stands next to Y.
 FUNCTIONS = {
     "nand2": Function(("A", "B"), lambda a, b: not (a and b), {"B": 1}),
     "nor2": Function(("A", "B"), lambda a, b: not (a or b), {"B": 0}),
     "aoi21": Function(("A1", "A2", "B1"), lambda a1, a2, b1: not ((a1 and a2) or b1), {"A2": 1, "B1": 0}),
     "oai21": Function(("A1", "A2", "B1"), lambda a1, a2, b1: not ((a1 or a2) and b1), {"A2": 0, "B1": 1}),
+    "aoi22": Function(("A1", "A2", "B1", "B2"), lambda a1, a2, b1, b2: not ((a1 and a2) or (b1 and b2)),
+                      {"A2": 1, "B1": 0, "B2": 0}),
+    "oai22": Function(("A1", "A2", "B1", "B2"), lambda a1, a2, b1, b2: not ((a1 or a2) and (b1 or b2)),
+                      {"A2": 0, "B1": 1, "B2": 1}),
 }
-KIT_NAMES = {"a21oi": "aoi21", "o21ai": "oai21"}
+KIT_NAMES = {"a21oi": "aoi21", "o21ai": "oai21", "a22oi": "aoi22", "o22ai": "oai22"}
 
 
 @dataclass(frozen=True)
@@ -64,7 +71,7 @@ def function(cell):
     match = re.search(rf"(?:^|_)({names})_\d+$", cell)
     if not match:
         raise FanoutError(f"{cell}: no non-controlling level known for this cell "
-                          f"(only NAND2, NOR2, AOI21 and OAI21 cells)")
+                          f"(only NAND2, NOR2, AOI21, OAI21, AOI22 and OAI22 cells)")
     return FUNCTIONS[KIT_NAMES.get(match.group(1), match.group(1))]
 
 
@@ -190,8 +197,8 @@ def table(results):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m wellsized.fanout_energy",
-                                     description="Energy per cycle of extracted NAND2, NOR2, AOI21 and OAI21 cells "
-                                                 "at fanout four.")
+                                     description="Energy per cycle of extracted NAND2, NOR2, AOI21, OAI21, "
+                                                 "AOI22 and OAI22 cells at fanout four.")
     parser.add_argument("--extracted", default=str(EXTRACTED),
                         help="folder of CELL.spice from signoff extract (default build/extracted)")
     parser.add_argument("cells", nargs="+", metavar="CELL")
