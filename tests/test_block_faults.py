@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases" / "block"
 CASE = CASES / "comparator2.v"
 OUR_CELLS = ["_14_", "_15_", "_16_", "_17_", "_18_", "_19_", "_20_", "_21_", "_22_"]
 DRAWN = {"we_nand2_1", "we_nor2_1", "we_aoi21_1", "we_oai21_1"}
+SEVEN = DRAWN | {"we_aoi22_1", "we_oai22_1", "we_nand2_2"}
 
 
 def instances(text):
@@ -71,6 +72,10 @@ def test_malformed_instances_fail(old, new, message):
     ("we_aoi21_1", DRAWN, "we_oai21_1"),
     ("we_oai21_1", DRAWN, "we_aoi21_1"),
     ("we_aoi22_1", {"we_aoi22_1", "we_oai22_1"}, "we_oai22_1"),
+    ("we_oai22_1", SEVEN, "we_aoi22_1"),
+    ("we_aoi22_1", SEVEN - {"we_oai22_1"}, None),
+    ("we_nand2_2", SEVEN, None),
+    ("we_nand2_2", SEVEN | {"we_nor2_2"}, "we_nor2_2"),
     ("we_nor3_1", {"we_nand3_1", "we_nor3_1"}, "we_nand3_1"),
     ("we_nand3_1t", {"we_nand3_1t", "we_nor3_1t"}, "we_nor3_1t"),
     ("we_nand3_1", {"we_nand3_1", "we_nor3_1t"}, None),
@@ -83,10 +88,15 @@ def test_dual_only_where_both_are_drawn(master, drawn, partner):
     assert block_faults.dual(master, drawn) == partner
 
 
-def test_drawn_cells_all_have_a_drawn_dual():
+@pytest.mark.parametrize("cell, partner", [
+    ("we_nand2_1", "we_nor2_1"), ("we_nor2_1", "we_nand2_1"), ("we_aoi21_1", "we_oai21_1"),
+    ("we_oai21_1", "we_aoi21_1"), ("we_aoi22_1", "we_oai22_1"), ("we_oai22_1", "we_aoi22_1"),
+    ("we_nand2_2", None),
+])
+def test_rule_of_each_drawn_cell(cell, partner):
     drawn = drawn_cells()
-    assert drawn
-    assert all(block_faults.dual(cell, drawn) for cell in drawn)
+    assert cell in drawn
+    assert block_faults.dual(cell, drawn) == partner
 
 
 def test_plant_exchanges_first_then_swaps_each_of_our_instances():
@@ -118,6 +128,25 @@ def test_cell_without_drawn_dual_is_inverted():
     assert net(planted["planted_inverter"], "Y") == "lt"
     assert re.search(r"^ wire planted_y;\n we_aoi21_1 _21_", faults["invert:_21_"].text, re.M)
     assert faults["invert:_21_"].change == "we_aoi21_1 output inverted"
+
+
+def double_drive_case():
+    text = CASE.read_text().replace("we_nand2_1 _15_", "we_nand2_2 _15_", 1)
+    assert "we_nand2_2 _15_" in text
+    return text
+
+
+def test_double_drive_nand2_is_inverted_and_the_rest_swapped():
+    text = double_drive_case()
+    faults = {fault.name: fault for fault in block_faults.plant(text, SEVEN)}
+    assert list(faults) == ["exchange:gt_lt", "swap:_14_", "invert:_15_"] + \
+        [f"swap:{name}" for name in OUR_CELLS[2:]]
+    planted = instances(faults["invert:_15_"].text)
+    assert planted["_15_"].master == "we_nand2_2"
+    assert net(planted["_15_"], "Y") == "planted_y"
+    assert net(planted["planted_inverter"], "A") == "planted_y"
+    assert net(planted["planted_inverter"], "Y") == "_5_"
+    assert faults["invert:_15_"].change == "we_nand2_2 output inverted"
 
 
 def test_inverted_escaped_net_keeps_its_ending_space():
@@ -257,6 +286,17 @@ def test_miter_reads_the_inverted_escaped_net(tmp_path):
     planted = tmp_path / "planted.v"
     planted.write_text(block_faults.inverted(CASE.read_text(), found["_22_"], "case"))
     assert block_faults.miter(CASE, planted, "comparator2", tmp_path) is not None
+
+
+def test_miter_finds_the_inverted_double_drive_nand2(tmp_path):
+    original = tmp_path / "comparator2.v"
+    original.write_text(double_drive_case())
+    planted = tmp_path / "planted.v"
+    planted.write_text({fault.name: fault for fault in block_faults.plant(original.read_text(), SEVEN)}
+                       ["invert:_15_"].text)
+    assert block_faults.miter(original, original, "comparator2", tmp_path) is None
+    found = block_faults.miter(original, planted, "comparator2", tmp_path)
+    assert set(found) == {"a", "b"}
 
 
 @pytest.mark.parametrize("counterexample, words", [

@@ -20,7 +20,7 @@ export ADDER_MAP_FILE :=
 # CELL SET
 # Every kit cell is dont-use but inverters, buffers and clock buffers, which is the
 # set the specification allows besides our cells, taps and fill. Decap and diode
-# cells are dont-use too. The kit variant keeps the kit's cells of our four
+# cells are dont-use too. The kit variant keeps the kit's cells of our
 # functions instead of ours.
 KIT_LIB := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_LIB_CELLS := $(shell sed -n 's/^ *cell *( *"\{0,1\}\(sky130_fd_sc_hd__[a-z0-9_]*\)"\{0,1\} *).*/\1/p' $(KIT_LIB))
@@ -30,11 +30,17 @@ endif
 KEPT := sky130_fd_sc_hd__inv_% sky130_fd_sc_hd__buf_% sky130_fd_sc_hd__clkbuf_% \
 	sky130_fd_sc_hd__tap% sky130_fd_sc_hd__fill_%
 KIT_FUNCTIONS := sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__a21oi_1 \
-	sky130_fd_sc_hd__o21ai_1
+	sky130_fd_sc_hd__o21ai_1 sky130_fd_sc_hd__a22oi_1 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__nand2_2
 
 ifeq ($(BLOCK_CELLS),we)
-WE_CELLS := we_nand2_1 we_nor2_1 we_aoi21_1 we_oai21_1
-export ADDITIONAL_LEFS = $(foreach c,$(WE_CELLS),$(ROOT_DIR)/cells/$(c)/$(c).lef)
+# Every drawn cell goes into the block, because signoff's routed check needs
+# each of them there. A drawn cell without its committed LEF stops the build.
+WE_CELLS := $(sort $(notdir $(wildcard $(ROOT_DIR)/cells/we_*)))
+WE_LEFS := $(foreach c,$(WE_CELLS),$(ROOT_DIR)/cells/$(c)/$(c).lef)
+ifneq ($(filter-out $(wildcard $(WE_LEFS)),$(WE_LEFS)),)
+$(error no committed LEF: $(filter-out $(wildcard $(WE_LEFS)),$(WE_LEFS)))
+endif
+export ADDITIONAL_LEFS = $(WE_LEFS)
 export ADDITIONAL_LIBS = $(ROOT_DIR)/lib/wellsized__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(foreach c,$(WE_CELLS),$(ROOT_DIR)/build/gds/$(c).gds)
 export DONT_USE_CELLS = $(filter-out $(KEPT),$(KIT_LIB_CELLS))
