@@ -80,7 +80,7 @@ endef
 
 block: $(BLOCK)/6_final.odb
 
-$(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(CELLS:%=cells/%/%.lef) $(TYPICAL_LIB) | $(VENV)/.installed
+$(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(TYPICAL_LIB) | $(VENV)/.installed
 	$(call run-block,$(BLOCK),we)
 
 block-kit: $(BLOCK_KIT)/6_final.odb
