@@ -85,7 +85,7 @@ $(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(foreach cell,$(CELLS),cells/$(ce
 
 block-kit: $(BLOCK_KIT)/6_final.odb
 
-$(BLOCK_KIT)/6_final.odb: $(BLOCK_SOURCES) | $(VENV)/.installed
+$(BLOCK_KIT)/6_final.odb: $(BLOCK_SOURCES) block/comparator16/kit_cells.v | $(VENV)/.installed
 	$(call run-block,$(BLOCK_KIT),kit)
 
 # BLOCK CHECKS

@@ -13,24 +13,29 @@ from wellsized.block_energy import BlockEnergyError, Delay
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = block_energy.VDD
-PORT_LIST = " ".join(["VDD", "VSS", *block_energy.INPUTS, "eq", "gt", "lt"])
+PORT_LIST = " ".join(["VDD", "VSS", *block_energy.INPUTS, "eq", "fill", "gt", "lt"])
 
 
 # COMPARATOR FUNCTION
 
 def test_function_of_unequal_values_in_both_orders():
-    assert block_energy.expected(0x8000, 0x7FFF) == {"gt": 1, "eq": 0, "lt": 0}
-    assert block_energy.expected(0x7FFF, 0x8000) == {"gt": 0, "eq": 0, "lt": 1}
-    assert block_energy.expected(0x0001, 0x0000) == {"gt": 1, "eq": 0, "lt": 0}
-    assert block_energy.expected(0x0000, 0x0001) == {"gt": 0, "eq": 0, "lt": 1}
-    assert block_energy.expected(0xBEEF, 0xBEEF) == {"gt": 0, "eq": 1, "lt": 0}
+    assert block_energy.expected(0x8000, 0x7FFF) == {"gt": 1, "eq": 0, "lt": 0, "fill": 1}
+    assert block_energy.expected(0x7FFF, 0x8000) == {"gt": 0, "eq": 0, "lt": 1, "fill": 1}
+    assert block_energy.expected(0x0001, 0x0000) == {"gt": 1, "eq": 0, "lt": 0, "fill": 1}
+    assert block_energy.expected(0x0000, 0x0001) == {"gt": 0, "eq": 0, "lt": 1, "fill": 1}
+    assert block_energy.expected(0xBEEF, 0xBEEF) == {"gt": 0, "eq": 1, "lt": 0, "fill": 0}
+
+
+@pytest.mark.parametrize("a, b, fill", [(0, 0, 1), (1, 0, 1), (0, 1, 1), (1, 1, 0), (0xFFFE, 0xFFFF, 1)])
+def test_fill_is_nand2_of_the_lowest_bits(a, b, fill):
+    assert block_energy.expected(a, b)["fill"] == fill
 
 
 def test_sequence_is_fixed_and_holds_every_outcome():
     pairs = block_energy.sequence(block_energy.SEED, block_energy.VECTORS)
     assert pairs == block_energy.sequence(block_energy.SEED, block_energy.VECTORS)
     assert len(pairs) == block_energy.VECTORS + 1
-    outcomes = {tuple(block_energy.expected(a, b).values()) for a, b in pairs[1:]}
+    outcomes = {tuple(block_energy.expected(a, b)[output] for output in ("gt", "eq", "lt")) for a, b in pairs[1:]}
     assert outcomes == {(1, 0, 0), (0, 1, 0), (0, 0, 1)}
 
 
@@ -48,17 +53,22 @@ def test_each_chunk_leads_in_with_the_last_vector_of_the_one_before():
 # OUTPUT CHECK
 
 def test_outputs_at_the_right_rails_pass():
-    block_energy.check_outputs({"gt": 1.79, "eq": 0.01, "lt": 0.0}, (5, 3), "vector 1")
+    block_energy.check_outputs({"gt": 1.79, "eq": 0.01, "lt": 0.0, "fill": 0.02}, (5, 3), "vector 1")
 
 
 def test_outputs_refuse_one_wrong_bit():
     with pytest.raises(BlockEnergyError, match="lt is 1, expected 0"):
-        block_energy.check_outputs({"gt": 1.8, "eq": 0.0, "lt": 1.8}, (5, 3), "vector 1")
+        block_energy.check_outputs({"gt": 1.8, "eq": 0.0, "lt": 1.8, "fill": 0.0}, (5, 3), "vector 1")
+
+
+def test_outputs_refuse_a_wrong_fill():
+    with pytest.raises(BlockEnergyError, match="fill is 0, expected 1"):
+        block_energy.check_outputs({"gt": 1.8, "eq": 0.0, "lt": 0.0, "fill": 0.0}, (5, 2), "vector 1")
 
 
 def test_outputs_refuse_a_mid_rail_level():
     with pytest.raises(BlockEnergyError, match="eq at 0.900 V"):
-        block_energy.check_outputs({"gt": 0.0, "eq": 0.9, "lt": 0.0}, (7, 7), "vector 1")
+        block_energy.check_outputs({"gt": 0.0, "eq": 0.9, "lt": 0.0, "fill": 0.0}, (7, 7), "vector 1")
 
 
 # OPERATING POINT
@@ -293,7 +303,7 @@ def synthetic(stop=2 * PERIOD):
 
     return {"time": moments, "i(vdd)": np.full(moments.size, -DRAWN),
             "out_gt": ramp(EDGE + 200e-12, VDD, 0.0), "out_eq": np.zeros(moments.size),
-            "out_lt": ramp(EDGE + 300e-12, 0.0, VDD)}
+            "out_lt": ramp(EDGE + 300e-12, 0.0, VDD), "out_fill": np.full(moments.size, VDD)}
 
 
 SYNTHETIC_CHUNK = block_energy.Chunk("we", 0, 5, ((0x0001, 0x0000), (0x0000, 0x0001)))

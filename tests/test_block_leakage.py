@@ -257,10 +257,10 @@ def test_levels_of_a_pair():
 
 
 def test_outputs_are_checked_against_the_comparator_in_both_orders():
-    block_leakage.check_outputs({"gt": 1, "eq": 0, "lt": 0}, (5, 3), "test")
-    block_leakage.check_outputs({"gt": 0, "eq": 0, "lt": 1}, (3, 5), "test")
+    block_leakage.check_outputs({"gt": 1, "eq": 0, "lt": 0, "fill": 0}, (5, 3), "test")
+    block_leakage.check_outputs({"gt": 0, "eq": 0, "lt": 1, "fill": 0}, (3, 5), "test")
     with pytest.raises(BlockLeakageError, match="gt is 1, expected 0, lt is 0, expected 1"):
-        block_leakage.check_outputs({"gt": 1, "eq": 0, "lt": 0}, (3, 5), "test")
+        block_leakage.check_outputs({"gt": 1, "eq": 0, "lt": 0, "fill": 0}, (3, 5), "test")
 
 
 # COMPARATOR FROM TINY CELLS
@@ -269,8 +269,8 @@ def test_outputs_are_checked_against_the_comparator_in_both_orders():
 
 def comparator(prefix):
     nand, inv = f"{prefix}nand2", "t_inv"
-    lines = ["module comparator16 (eq, gt, lt, a, b);", " output eq;", " output gt;", " output lt;",
-             " input [15:0] a;", " input [15:0] b;"]
+    lines = ["module comparator16 (eq, gt, lt, fill, a, b);", " output eq;", " output gt;", " output lt;",
+             " output fill;", " input [15:0] a;", " input [15:0] b;"]
     count = itertools.count()
 
     def place(master, **pins):
@@ -296,6 +296,7 @@ def comparator(prefix):
         place(nand, A=f"nl{bit}", B=f"kl{bit}", Y=f"l{bit}")
         place(nand, A=f"e{bit}", B=f"q{bit - 1}", Y=f"nq{bit}")
         place(inv, A=f"nq{bit}", Y=f"q{bit}")
+    place(nand, A="a[0]", B="b[0]", Y="fill")
     lines += [" assign gt = g15;", " assign lt = l15;", " assign eq = q15;", "endmodule"]
     return "\n".join(lines) + "\n"
 
@@ -331,9 +332,9 @@ def test_report_of_two_blocks(blocks, tmp_path, capsys):
     block_leakage.main(["--out", str(out)])
     text = out.read_text()
     assert text == capsys.readouterr().out
-    assert "| ours (we_) | commit 0123456 | 189 |" in text
+    assert "| ours (we_) | commit 0123456 | 190 |" in text
     assert "| kit (sky130_fd_sc_hd) | we_nand2 |" not in text
-    assert "| ours (we_) | we_nand2 | 123 |" in text
+    assert "| ours (we_) | we_nand2 | 124 |" in text
     rows = [line for line in text.splitlines() if line.startswith(("| 0 |", "| 64 |", "| 128 |", "| 192 |"))]
     assert len(rows) == 4
     for row in rows:
@@ -346,6 +347,13 @@ def test_wrong_block_output_fails(blocks):
     netlist_path.write_text(comparator("t_").replace("assign gt = g15", "assign gt = l15")
                             .replace("assign lt = l15", "assign lt = g15"))
     with pytest.raises(SystemExit, match="vector 0, a=0x5c8c b=0x7b00: gt is 1, expected 0"):
+        block_leakage.main([])
+
+
+def test_block_without_fill_fails(blocks):
+    netlist_path = blocks["we"] / block_leakage.NETLIST
+    netlist_path.write_text(comparator("we_").replace(" output fill;", "").replace(", fill, a, b)", ", a, b)"))
+    with pytest.raises(SystemExit, match="vector 0, a=0x5c8c b=0x7b00: fill is None, expected 1"):
         block_leakage.main([])
 
 

@@ -32,6 +32,41 @@ def test_one_bit_apart_pairs_catch_an_eq_that_ignores_bit_9():
             assert a ^ b == 1 << 9
 
 
+# THE FILLER OUTPUT
+def changed_rtl(tmp_path, old, new):
+    text = RTL.read_text()
+    assert old in text
+    path = tmp_path / "6_final.v"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_inverted_fill_misses_every_vector(tmp_path):
+    passed, vectors, misses, output = block_tb.run(changed_rtl(tmp_path, "assign fill = ^y;", "assign fill = ~^y;"))
+    assert not passed
+    assert misses == vectors == VECTORS
+    assert "fill=" in output
+
+
+def test_wrong_filler_cell_misses_where_its_function_differs(tmp_path):
+    passed, vectors, misses, output = block_tb.run(changed_rtl(tmp_path, "we_nand2_2 nand2_2", "we_nor2_1 nand2_2"))
+    assert not passed
+    assert 0 < misses < vectors
+    for line in output.splitlines():
+        if line.startswith("MISS"):
+            a, b = (int(word.split("=")[1], 16) for word in line.split()[1:3])
+            assert (a ^ b) & 1
+
+
+def test_netlist_without_fill_fails(tmp_path):
+    path = tmp_path / "6_final.v"
+    path.write_text("module comparator16(a, b, gt, eq, lt);\n  input [15:0] a;\n  input [15:0] b;\n"
+                    "  output gt;\n  output eq;\n  output lt;\n"
+                    "  assign gt = a > b;\n  assign eq = a == b;\n  assign lt = a < b;\nendmodule\n")
+    with pytest.raises(block_tb.TestbenchError, match="(?s)iverilog failed.*fill.* is not a port of routed"):
+        block_tb.run(path)
+
+
 # INPUTS THAT CANNOT BE READ
 def test_testbench_refuses_missing_netlist(tmp_path):
     with pytest.raises(block_tb.TestbenchError, match="missing"):

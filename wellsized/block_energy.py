@@ -30,7 +30,7 @@ COMMAND = "python -m wellsized.block_energy"
 
 BITS = 16
 INPUTS = tuple(f"{bus}[{bit}]" for bus in "ab" for bit in range(BITS))
-OUTPUTS = ("gt", "eq", "lt")
+OUTPUTS = ("gt", "eq", "lt", "fill")
 SUPPLIES = ("VDD", "VSS")
 PORTS = frozenset(INPUTS + OUTPUTS + SUPPLIES)
 
@@ -112,7 +112,8 @@ class BlockResult:
 # COMPARATOR FUNCTION
 
 def expected(a, b):
-    return {"gt": int(a > b), "eq": int(a == b), "lt": int(a < b)}
+    # fill is the filler's one we_nand2_2, on a[0] and b[0]
+    return {"gt": int(a > b), "eq": int(a == b), "lt": int(a < b), "fill": 1 - (a & b & 1)}
 
 
 def sequence(seed, count):

@@ -51,6 +51,8 @@ export DONT_USE_CELLS = $(filter-out $(KEPT),$(KIT_LIB_CELLS))
 override export LIB_FILES = $(ADDITIONAL_LIBS) $(KIT_LIB)
 else ifeq ($(BLOCK_CELLS),kit)
 export DONT_USE_CELLS = $(filter-out $(KEPT) $(KIT_FUNCTIONS),$(KIT_LIB_CELLS))
+# The filler instantiates our cells by name, and here reaches the kit's instead.
+export VERILOG_FILES += $(BLOCK_DIR)/kit_cells.v
 else
 $(error BLOCK_CELLS must be we or kit, not $(BLOCK_CELLS))
 endif

@@ -6,6 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from wellsized import netlist as structural
 from wellsized import tools
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -50,12 +51,16 @@ def kit_models():
 
 
 def renamed_rtl(folder):
-    # RTL UNDER ITS OWN NAME
-    # The routed netlist's module is comparator16 too, so the RTL is compiled
-    # from a copy whose module is comparator16_rtl.
-    text, count = re.subn(r"\bmodule\s+comparator16\b", "module comparator16_rtl", RTL.read_text())
-    if count != 1:
-        raise TestbenchError(f"{RTL} holds {count} modules named comparator16, not one")
+    # RTL UNDER ITS OWN NAMES
+    # The routed netlist's module is comparator16 too, and a netlist that keeps
+    # the filler's module would clash with the RTL's, so every module of the
+    # RTL is compiled from a copy that adds _rtl to its name.
+    text = RTL.read_text()
+    names = re.findall(r"\bmodule\s+([A-Za-z_]\w*)", structural.masked(text))
+    if names.count("comparator16") != 1:
+        raise TestbenchError(f"{RTL} holds {names.count('comparator16')} modules named comparator16, not one")
+    for name in names:
+        text = re.sub(rf"\b{name}\b", f"{name}_rtl", text)
     path = folder / "comparator16_rtl.v"
     path.write_text(text)
     return path

@@ -8,13 +8,19 @@ module comparator16_tb;
     parameter SEED = 20261220;
 
     reg  [15:0] a, b;
-    wire gt, eq, lt;
+    wire gt, eq, lt, fill;
     wire gt_rtl, eq_rtl, lt_rtl;
+    wire fill_expected;
     integer seed, i, j, k, vectors, misses;
     reg [15:0] low_a, low_b, upper_mask, lower_mask, pair_a, pair_b;
 
-    comparator16 routed (.a(a), .b(b), .gt(gt), .eq(eq), .lt(lt));
-    comparator16_rtl rtl (.a(a), .b(b), .gt(gt_rtl), .eq(eq_rtl), .lt(lt_rtl));
+    comparator16 routed (.a(a), .b(b), .gt(gt), .eq(eq), .lt(lt), .fill(fill));
+    comparator16_rtl rtl (.a(a), .b(b), .gt(gt_rtl), .eq(eq_rtl), .lt(lt_rtl), .fill());
+
+    // FILLER OUTPUT
+    // Written from the filler's cell functions rather than taken from the
+    // RTL, whose filler runs on the same cell models as the routed netlist.
+    assign fill_expected = ~(a[0] & b[0]);
 
     // ONE VECTOR
     task apply(input [15:0] va, input [15:0] vb);
@@ -23,11 +29,11 @@ module comparator16_tb;
             b = vb;
             #10;
             vectors = vectors + 1;
-            if ({gt, eq, lt} !== {gt_rtl, eq_rtl, lt_rtl}) begin
+            if ({gt, eq, lt, fill} !== {gt_rtl, eq_rtl, lt_rtl, fill_expected}) begin
                 misses = misses + 1;
                 if (misses <= 10)
-                    $display("MISS a=%h b=%h routed gt=%b eq=%b lt=%b rtl gt=%b eq=%b lt=%b",
-                             a, b, gt, eq, lt, gt_rtl, eq_rtl, lt_rtl);
+                    $display("MISS a=%h b=%h routed gt=%b eq=%b lt=%b fill=%b expected gt=%b eq=%b lt=%b fill=%b",
+                             a, b, gt, eq, lt, fill, gt_rtl, eq_rtl, lt_rtl, fill_expected);
             end
         end
     endtask
