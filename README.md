@@ -53,7 +53,7 @@ A design on the sky130hd platform reads the cells through the flow's variables f
 
 ```make
 WELLSIZED ?= $(abspath ../wellsized-gates)
-WE_CELLS := we_nand2_1 we_nor2_1 we_aoi21_1 we_oai21_1
+WE_CELLS := we_nand2_1 we_nor2_1 we_aoi21_1 we_oai21_1 we_aoi22_1 we_oai22_1 we_nand2_2
 export ADDITIONAL_LEFS = $(foreach c,$(WE_CELLS),$(WELLSIZED)/cells/$(c)/$(c).lef)
 export ADDITIONAL_LIBS = $(WELLSIZED)/lib/wellsized__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(foreach c,$(WE_CELLS),$(WELLSIZED)/build/gds/$(c).gds)
@@ -116,16 +116,18 @@ These are the project's checks beyond signoff. Each fails on a missing input, an
 - Pin-access check (`make pin-access`): OpenROAD's `pin_access` on every cell in four orientations, alone and between neighbours, beside the kit's nearest cell. Access beside neighbours is not proven by it and stays on `signoff/pending`.
 - Sizing check (`make sizing-check`): each cell's hand-written CDL against the rule table. For every input and device kind the CDL must hold exactly the snapped fingers times the cell's drive, each of the snapped finger width to the nanometre, the drawn length and the kit's nfet or pfet model. The report gives each snap beside its derived width, and a snap more than 5% away must have its `sizing:CELL:KIND:INPUT` row on `signoff/pending`, while a row for a device within 5% fails. The check reads no layout, because signoff's lvs holds the layout to the CDL.
 - Masters check (`make block-masters`): fails on any master of the synthesised or the routed comparator outside our cells, the kit's inverters, buffers and clock buffers, tapvpwrvgnd_1 and the fill cells.
-- Block testbench (`make block-tb`): the routed netlist against the comparator's RTL in Icarus Verilog, on 10,372 vectors that let every bit position decide the outcome.
+- Block testbench (`make block-tb`): the routed netlist against the comparator's RTL in Icarus Verilog, on 10,372 vectors that let every bit position decide the outcome, with the filler's output fill against the testbench's own expression.
 - Block figures (`make block-figures`): the block report's cell count, areas and wirelength against a second reading of the database, the LEFs and the DEF.
-- Planted block faults (`make block-faults`): copies of the routed netlist, each with one cell changed by a fixed rule, that the testbench must fail. On a clean clone of commit 19b115d the testbench failed 107 of the 108 copies. The one miss, the swap of `_183_` from OAI21 to AOI21, changes no output, as a Yosys miter proves, and is a row on `signoff/pending`.
+- Planted block faults (`make block-faults`): copies of the routed netlist, each with one cell changed by a fixed rule, that the testbench must fail. Each instance of a cell with a drawn dual takes the dual's master, and each we_nand2_2 has its output inverted. On commit eb984a8 with a clean tree the testbench failed all 99 copies, so no block fault is on `signoff/pending`.
 - Unit tests (`make test`): the package's own code, with cases that must fail.
 
 The grid and pin-access checks are described in [Cell template and generator](doc/notes_cell_template.md), and the block's checks in [Routed comparator](doc/notes_block.md).
 
 ## Headline figures
 
-The comparator on our cells is compared with the same RTL, SDC and flow on the kit's nand2_1, nor2_1, a21oi_1 and o21ai_1.
+The comparator uses six of the seven cells by itself: we_nand2_1, we_nor2_1, we_aoi21_1, we_oai21_1, we_aoi22_1 and we_oai22_1 (`make block` on commit 089e172). Synthesis leaves we_nand2_2 out, and signoff's routed check needs every drawn cell in the block, so a filler module in the block's RTL top instantiates we_nand2_2 once and drives the extra output fill, which the testbench compares. [Routed comparator](doc/notes_block.md) describes the filler.
+
+The figures below are from the comparator on the four central cells, before the filler, compared with the same RTL, SDC and flow on the kit's nand2_1, nor2_1, a21oi_1 and o21ai_1. They have not been measured again on the seven cells.
 
 | Figure | Our cells | Kit cells | Ours / kit |
 |---|---|---|---|

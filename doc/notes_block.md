@@ -1,6 +1,6 @@
 # Routed comparator
 
-`block/comparator16/` holds a 16-bit unsigned magnitude comparator (outputs gt, eq and lt of the words a and b), its OpenROAD-flow-scripts configuration for the sky130hd platform and an SDC with a virtual clock. `make block` runs the flow from `$FLOW_HOME` (synthesis, floorplan, placement, CTS, routing and the final GDS merge, where CTS finds no clock net and inserts nothing) in `build/block/comparator16/flow/`, and copies the synthesised netlist (`1_synth.v`) and the final `6_final.odb`, `.gds`, `.v`, `.def`, `.sdc` and `.spef` beside it. Routed results are never committed. The flow reads our committed LEF and tt Liberty and the GDS of `make layout`, and places the kit's tap and fill cells.
+`block/comparator16/` holds a 16-bit unsigned magnitude comparator (outputs gt, eq and lt of the words a and b) with a filler module (output fill), its OpenROAD-flow-scripts configuration for the sky130hd platform and an SDC with a virtual clock. `make block` runs the flow from `$FLOW_HOME` (synthesis, floorplan, placement, CTS, routing and the final GDS merge, where CTS finds no clock net and inserts nothing) in `build/block/comparator16/flow/`, and copies the synthesised netlist (`1_synth.v`) and the final `6_final.odb`, `.gds`, `.v`, `.def`, `.sdc` and `.spef` beside it. Routed results are never committed. The flow reads our committed LEF and tt Liberty and the GDS of `make layout`, and places the kit's tap and fill cells.
 
 Every block build first writes `provenance.txt` beside `6_final.odb`, with the commit it was built from and whether the tree was clean (`python -m wellsized.provenance`). `make block-report` and `make block-energy` take both blocks (`build/block/comparator16/6_final.odb` and `build/block/comparator16-kit/6_final.odb`) as real prerequisites and name the commits the blocks were built from. A figure made on a tree with uncommitted code is not quoted in the README.
 
@@ -23,24 +23,33 @@ Yosys 0.69 merges the Liberty files into one cached SCL file for ABC. Where the 
 
 ## Masters
 
-The comparator uses every central cell by itself, so the block needs no extra module to reach one. The flow adds a buffer at each of the 35 ports.
+`config.mk` gives the flow every drawn cell (each `cells/we_*` folder) and stops on one without its committed LEF. signoff's routed check needs every drawn cell in the block. Built from the comparator alone on commit 089e172, synthesis used six of the seven cells (37 we_nand2_1, 31 we_nor2_1, 13 we_aoi21_1, 11 we_oai21_1, 6 we_aoi22_1 and 3 we_oai22_1) and left we_nand2_2 out.
+
+### Filler module
+
+`comparator16_fill`, in `comparator16.v` beside the comparator, reaches the cells that synthesis leaves out. It instantiates each such cell once by name, today one we_nand2_2 on a[0] and b[0], and folds the cells' outputs by XOR into the top's extra output fill, so that a wrong cell inside it changes fill. Synthesis keeps a Liberty cell instantiated by name, and the instance reaches `6_final.v` as `filler.nand2_2`. The testbench compares fill with its own expression of the cells' functions, ~(a[0] & b[0]), not with the cell models. A cell that the comparator takes up by itself later is removed from the filler, and the expression in the testbench and in `block_energy.expected` follows it.
+
+With the filler in place ABC mapped the comparator a little differently and used we_nand2_2 once by itself (`_131_`), but without the filler it leaves the cell out, so the filler stays. The flow adds a buffer at each of the 36 ports.
 
 | Master | Instances |
 |---|---|
-| we_nand2_1 | 37 |
-| we_nor2_1 | 33 |
-| we_aoi21_1 | 21 |
-| we_oai21_1 | 16 |
-| sky130_fd_sc_hd__inv_1 | 26 |
-| sky130_fd_sc_hd__buf_1 (port buffers) | 35 |
+| we_nand2_1 | 30 |
+| we_nor2_1 | 31 |
+| we_aoi21_1 | 12 |
+| we_oai21_1 | 12 |
+| we_aoi22_1 | 7 |
+| we_oai22_1 | 4 |
+| we_nand2_2 | 2 (one in the filler) |
+| sky130_fd_sc_hd__inv_1 | 25 |
+| sky130_fd_sc_hd__buf_1 (port buffers) | 36 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
-| sky130_fd_sc_hd__fill_1, _2, _4, _8 | 133 |
+| sky130_fd_sc_hd__fill_1, _2, _4, _8 | 123 |
 
-The counts are from `python -m wellsized.checks.masters` on `1_synth.v` and the final database of `make block` on a clean clone of commit 19b115d, with decap and diode cells dont-use and the flow's antenna repair off. Synthesis gives the same 133 logic cells, so no step after it swapped a cell. The block of commit 3604af9, built while decap and diode cells were still usable and the repair was on, held the same counts and neither cell.
+The counts are from `python -m wellsized.checks.masters` on `1_synth.v` and the final database of `make block` on commit eb984a8 with a clean tree, with decap and diode cells dont-use and the flow's antenna repair off. Synthesis gives the same 123 logic cells, so no step after it swapped a cell.
 
 ## Checks
 
-signoff's routed check (the `[routed]` entry of `signoff/wegates.toml`) finds every row cell in the block as it is now drawn, Magic and KLayout find no DRC violation in the block's GDS, and Magic and Netgen match its 694 devices. The flow's own `make lvs` is not run. On sky130hd its deck cannot read a resistor of the kit cells' CDL, so it fails as installed. What the routed check leaves out (timing, antennas and density) is listed in the README under "What signoff does not judge".
+signoff's routed check (the `[routed]` entry of `signoff/wegates.toml`) finds every row cell in the block as it is now drawn, Magic and KLayout find no DRC violation in the block's GDS, and Magic and Netgen match its 686 devices (commit eb984a8). The flow's own `make lvs` is not run. On sky130hd its deck cannot read a resistor of the kit cells' CDL, so it fails as installed. What the routed check leaves out (timing, antennas and density) is listed in the README under "What signoff does not judge".
 
 The block's own checks run as steps of `make check`, outside pytest. Every tool call of these checks, of `make block-report` and of `make block-energy` (iverilog, vvp, openroad, yosys, Magic and ngspice) runs under a time-out, and a tool that hangs or crashes fails the step with one line naming the tool.
 
@@ -48,12 +57,12 @@ The masters check (`python -m wellsized.checks.masters`, `make block-masters`) r
 
 ### Testbench
 
-`block/comparator16/tb/comparator16_tb.v`, run by `python -m wellsized.checks.block_tb` (`make block-tb`), checks the routed netlist `6_final.v` against the RTL in Icarus Verilog, with our cells' Verilog models and the kit's functional models. Its vectors come from seed 20261220:
+`block/comparator16/tb/comparator16_tb.v`, run by `python -m wellsized.checks.block_tb` (`make block-tb`), checks the routed netlist `6_final.v` against the RTL in Icarus Verilog, with our cells' Verilog models and the kit's functional models. gt, eq and lt are compared with the RTL's, and fill with the testbench's own expression. Its vectors come from seed 20261220:
 - the upper five bits of both words through all 1,024 pairs, each with eight lower halves (random, equal, and b one above or below a)
 - for every k from 0 to 16, 64 pairs that share their upper k bits and differ below, each applied in both orders (for k below 16, a holds 1 and b holds 0 at bit 15-k, and every second pair keeps the bits below equal, so that the words differ in that bit alone; k = 16 gives equal words)
 - four corner words
 
-That makes 10,372 vectors. Only 32 of the 1,024 upper pairs are equal, so on the first group alone the lower bits decide the outcome on about 256 vectors. The shared-prefix pairs let every bit position decide the outcome on many vectors. On commit 1bb4a1d the bench held only the first and last groups (8,196 vectors). Pairs whose lower bits were all drawn apart were not enough: with them the bench passed six of the swaps below, and a Yosys miter showed that five of those need two words that differ in one bit alone (swap of `_245_`, NOR2 to NAND2, at a = 16'h5f99, b = 16'h5fd9). A unit test runs the bench on a comparator whose eq ignores bit 9, which the bench of commit 1bb4a1d passed.
+That makes 10,372 vectors. Only 32 of the 1,024 upper pairs are equal, so on the first group alone the lower bits decide the outcome on about 256 vectors. The shared-prefix pairs let every bit position decide the outcome on many vectors. On commit 1bb4a1d the bench held only the first and last groups (8,196 vectors). Pairs whose lower bits were all drawn apart were not enough: with them the bench passed six of the swaps below, and a Yosys miter showed that five of those need two words that differ in one bit alone (swap of `_245_`, NOR2 to NAND2, at a = 16'h5f99, b = 16'h5fd9). A unit test runs the bench on a comparator whose eq ignores bit 9, which the bench of commit 1bb4a1d passed. Others give it an inverted fill, a filler with we_nor2_1 in place of we_nand2_2, which must miss exactly where a[0] and b[0] differ, and a netlist without fill, which must not compile.
 
 ### Planted block faults
 
@@ -66,7 +75,7 @@ Every instance is needed. On commit 1bb4a1d the bench of 8,196 vectors caught ev
 
 A copy that passes is a miss. For each miss a Yosys miter of the copy against the unplanted netlist, with every cell read from its Liberty function, says whether the change reaches an output at all, and gives the inputs where it does. A miss stays in the list as a row on `signoff/pending`, keyed `blockfault:` and the fault's name, with that reason. The step fails on a miss without a row, on a row that names no fault of the netlist, and on a row whose fault the testbench now catches. A fault that changes no output (one of the 18 swaps on commit 1bb4a1d does) cannot be caught by any vector, and its row says so.
 
-On a clean clone of commit 19b115d the rule gives 108 faults, the gt and lt exchange and 107 swaps, because all four drawn cells have a drawn dual and no output is inverted yet. The testbench failed 107 of them, in 21 s on two jobs. The one miss is the swap of `_183_` (we_oai21_1 to we_aoi21_1), and the miter proves gt, eq and lt equal to those of the routed netlist on every input, though the cell's own net `_119_` differs. It is the row `blockfault:swap:_183_` on `signoff/pending`. The unit tests run the rule, the pending rows and the miter on a two-bit comparator of real cells (`tests/cases/block/comparator2.v`), with stand-in tools for a hang and a crash of iverilog, vvp and yosys.
+On commit eb984a8 with a clean tree the rule gives 99 faults: the gt and lt exchange, 96 swaps, and the output inversions of the two we_nand2_2, which has no drawn dual because the library holds no we_nor2_2. The testbench failed all 99, in 18 s on two jobs, so no `blockfault:` row stands on `signoff/pending`. The inverted `filler.nand2_2` was caught on every vector and the inverted `_131_` on 1,628. On commit 19b115d, on the four central cells, the one miss had been a swap that changed no output. Instance names change with every build, so such a row has to be written again from the new run. The unit tests run the rule, the pending rows and the miter on a two-bit comparator of real cells (`tests/cases/block/comparator2.v`), with stand-in tools for a hang and a crash of iverilog, vvp and yosys.
 
 ### Routing
 
@@ -74,7 +83,7 @@ The detailed router ended with no violation. Every instance of our cells stands 
 
 ## Against the kit's cells
 
-`make block-kit` runs the same RTL, SDC and flow with the kit's nand2_1, nor2_1, a21oi_1 and o21ai_1 in place of ours and everything else equal, into `build/block/comparator16-kit/`. It is outside CI. `make block-report` reads both routed databases in OpenROAD with their SPEF, and gives the figures below, from a run on a clean clone of commit 19b115d, whose two blocks were built from that clean tree.
+`make block-kit` runs the same RTL, SDC and flow with the kit's cells of our seven functions (nand2_1, nor2_1, a21oi_1, o21ai_1, a22oi_1, o22ai_1 and nand2_2) in place of ours and everything else equal, into `build/block/comparator16-kit/`. It is outside CI. The filler instantiates our cells by name, so the kit variant also reads `block/comparator16/kit_cells.v`, which gives the kit's nand2_2 under the name we_nand2_2. `make block-report` reads both routed databases in OpenROAD with their SPEF, and gives the figures below, from a run on a clean clone of commit 19b115d, whose two blocks were built from that clean tree. That run compared the four central cells with their kit cells, before the filler, and has not been repeated on the seven cells.
 
 | Figure | Our cells | Kit cells | Ours / kit |
 |---|---|---|---|
@@ -96,7 +105,7 @@ The figures other than slack and antennas are those of the run of commit 3604af9
 
 ## Energy per comparison at transistor level
 
-The library's headline figure does not rest on two Liberty files made by different characterisers. `make block-energy` (`python -m wellsized.block_energy`, outside CI) extracts both routed blocks with Magic (`block/comparator16/extract.tcl`: capacitance and coupling to every wire, no resistance, flat), checks that each netlist has exactly the 37 ports, and simulates both in ngspice 45 at tt, 1.8 V and 25 C on the same 256 input pairs from seed 16, one pair every 4 ns. One pair in eight is equal and one in eight differs in a single bit, because uniform random pairs are almost never equal, so the sequence holds 103 gt, 37 eq and 116 lt. Inputs are ideal ramps of 100 ps from rail to rail, and each output carries 5 fF. Each block runs as four ngspice processes of 64 vectors, each after a lead-in vector that is the last vector of the run before, with `ngbehavior=hsa`, KLU, one thread and a 20 ps largest step. At the end of every vector gt, eq and lt must lie within 0.1 VDD of the rail that the comparator's function gives, and any miss stops the run. Energy is the charge drawn from VDD over the measured vectors times VDD, so it includes leakage, and the energy that the ideal sources deliver into the input pins is not counted.
+The library's headline figure does not rest on two Liberty files made by different characterisers. `make block-energy` (`python -m wellsized.block_energy`, outside CI) extracts both routed blocks with Magic (`block/comparator16/extract.tcl`: capacitance and coupling to every wire, no resistance, flat), checks that each netlist has exactly the block's ports (38 with fill, 37 in the run below), and simulates both in ngspice 45 at tt, 1.8 V and 25 C on the same 256 input pairs from seed 16, one pair every 4 ns. One pair in eight is equal and one in eight differs in a single bit, because uniform random pairs are almost never equal, so the sequence holds 103 gt, 37 eq and 116 lt. Inputs are ideal ramps of 100 ps from rail to rail, and each output carries 5 fF. Each block runs as four ngspice processes of 64 vectors, each after a lead-in vector that is the last vector of the run before, with `ngbehavior=hsa`, KLU, one thread and a 20 ps largest step. At the end of every vector each output must lie within 0.1 VDD of the rail that the comparator's function gives (fill included since the filler), and any miss stops the run. Energy is the charge drawn from VDD over the measured vectors times VDD, so it includes leakage, and the energy that the ideal sources deliver into the input pins is not counted.
 
 ### Run on commit 19b115d
 
