@@ -81,12 +81,12 @@ endef
 
 block: $(BLOCK)/6_final.odb
 
-$(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(wildcard cells/we_*/we_*.lef) $(TYPICAL_LIB) | $(VENV)/.installed
+$(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(TYPICAL_LIB) | $(VENV)/.installed
 	$(call run-block,$(BLOCK),we)
 
 block-kit: $(BLOCK_KIT)/6_final.odb
 
-$(BLOCK_KIT)/6_final.odb: $(BLOCK_SOURCES) | $(VENV)/.installed
+$(BLOCK_KIT)/6_final.odb: $(BLOCK_SOURCES) block/comparator16/kit_cells.v | $(VENV)/.installed
 	$(call run-block,$(BLOCK_KIT),kit)
 
 # BLOCK CHECKS
