@@ -2,7 +2,7 @@
 
 wellsized-gates is a small library of static CMOS complex gates for SKY130 that drops into sky130_fd_sc_hd rows. Cells carry the prefix `we_`. Devices are sized for least switched capacitance at 1.8 V rather than for speed, so both unit devices are the narrowest modelled width (0.42 um) and only series stacks are widened, by stack factors measured in ngspice. Every cell is drawn by a Python generator on laygo2 placement and routing grids, from one rule table, and ships with a CDL schematic, LEF, Liberty at two corners and a Verilog model. A 16-bit comparator, placed and routed with OpenROAD-flow-scripts, proves the cells in a real block.
 
-The four central cells are built. The specification's other cells and corners, its power and leakage proofs and the datasheets are not built yet, and each is a row on `signoff/pending`.
+Seven cells are built: the four central cells and three second-stage cells whose strips have equal finger counts (we_aoi22_1, we_oai22_1 and the double-drive we_nand2_2). The specification's other cells and corners, its power and leakage proofs and the datasheets are not built yet, and each is a row on `signoff/pending`.
 
 GDS is written with gdstk rather than by laygo2, because laygo2's own GDS export needs gdspy, which is no longer maintained. The note [Cell template and generator](doc/notes_cell_template.md) says where else laygo2 is not used.
 
@@ -69,25 +69,17 @@ Two settings besides the views are needed:
 
 ## Cells
 
-| Cell | Function | Width (sites) | Nearest kit cell | Kit width (sites) |
-|---|---|---|---|---|
-| we_nand2_1 | Y = !(A & B) | 3 | sky130_fd_sc_hd__nand2_1 | 3 |
-| we_nor2_1 | Y = !(A \| B) | 3 | sky130_fd_sc_hd__nor2_1 | 3 |
-| we_aoi21_1 | Y = !((A1 & A2) \| B1) | 4 | sky130_fd_sc_hd__a21oi_1 | 4 |
-| we_oai21_1 | Y = !((A1 \| A2) & B1) | 4 | sky130_fd_sc_hd__o21ai_1 | 4 |
+| Cell | Function | Width (sites) | wiring_fF | Energy at fanout four (fJ) | Nearest kit cell | Kit width (sites) | Kit wiring_fF | Kit energy (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| we_nand2_1 | Y = !(A & B) | 3 | 1.84255 | 35.16 | sky130_fd_sc_hd__nand2_1 | 3 | 1.97431 | 43.67 |
+| we_nor2_1 | Y = !(A \| B) | 3 | 1.83505 | 37.32 | sky130_fd_sc_hd__nor2_1 | 3 | 1.91705 | 46.07 |
+| we_aoi21_1 | Y = !((A1 & A2) \| B1) | 4 | 2.34327 | 44.19 | sky130_fd_sc_hd__a21oi_1 | 4 | 2.59017 | 50.09 |
+| we_oai21_1 | Y = !((A1 \| A2) & B1) | 4 | 2.44602 | 43.33 | sky130_fd_sc_hd__o21ai_1 | 4 | 2.60474 | 48.55 |
+| we_aoi22_1 | Y = !((A1 & A2) \| (B1 & B2)) | 6 | 3.42071 | 48.36 | sky130_fd_sc_hd__a22oi_1 | 6 | 3.63056 | 55.68 |
+| we_oai22_1 | Y = !((A1 \| A2) & (B1 \| B2)) | 6 | 3.48375 | 50.79 | sky130_fd_sc_hd__o22ai_1 | 5 | 3.24686 | 53.13 |
+| we_nand2_2 | Y = !(A & B), double drive | 5 | 3.16758 | 62.88 | sky130_fd_sc_hd__nand2_2 | 5 | 3.12613 | 80.25 |
 
-Widths are from `python -m wellsized.build` in the CI run on commit e453938, and the kit widths from the kit's LEF. The grid check holds each cell to the site count that the rule table states for it (`[sites]` in `rules/sky130_hd.toml`), and reports the kit cell's count beside it as information. A cell keeps the kit's count wherever one finger per device and a gap for Y allow it. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
-
-## Characterisation
-
-`lib/wellsized__tt_025C_1v80.lib` and `lib/wellsized__ss_100C_1v60.lib` come from our own ngspice runs on the netlists that `signoff extract` writes.
-
-| Corner | Process | VDD | Temperature |
-|---|---|---|---|
-| tt_025C_1v80 | tt | 1.80 V | 25 C |
-| ss_100C_1v60 | ss | 1.60 V | 100 C |
-
-Each input is a straight ramp whose 20% to 80% time is the table's input slew, with delays at 50% and slews from 20% to 80% (slew_derate_from_library 1.0), as in sky130_fd_sc_hd. Tables are 7 by 7, over the kit's input slews (0.01 to 1.5 ns) and a load index of each corner's own. Note that cell_leakage_power is the worst input state, as the specification asks, where sky130_fd_sc_hd gives the mean of its states. The method is in [Characterisation](doc/notes_characterisation.md).
+Widths are the rule table's site counts, which the grid check holds every built cell to (`[sites]` in `rules/sky130_hd.toml`), and the kit widths come from the kit's LEF. A cell keeps the kit's count wherever one finger per device and a gap for Y allow it. we_oai22_1 needs one site more than o22ai_1, because its four gate contacts leave Y no gap in the row at 5 sites, and we_aoi22_1 is as wide as a22oi_1 for the same reason (the note "Cell template and generator"). wiring_fF is the sum of the wiring capacitors in the netlist that `signoff extract` writes. The energy is per cycle of the fanout-four testbench at tt with leakage removed, A or A1 switching (the note "Compact cell template"). Both come from `make fanout-energy` on commit 549ee5f. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
 
 ## Sign-off
 
@@ -95,6 +87,7 @@ Sign-off is the machine's `signoff` command, which the project configures and ne
 
 `signoff/wegates.limits.toml` is the specification's part, an exact copy of the locked file, and is never edited here. `signoff/wegates.toml` includes it and lists the cells, views, each corner's Liberty file, the routed block (`[routed]`), the `[[rebuilt]]` comparisons of LEF, Liberty and Verilog, and the planted faults. Each `[[fault]]` applies a patch to a copy of the project, and a named check must fail on that copy:
 - a template half a site off grid (grid check)
+- one CDL finger of we_aoi22_1 a grid step wide (sizing check)
 - A1 and B1 of we_aoi21_1 exchanged (lvs, and logic as a second entry)
 - in the characteriser, the fastest side state swept in place of the slowest, a 10% lower slew threshold, and B of we_nand2_1 with its input energy taken from the DC operating point (the unit test that guards each)
 - each of three checks removed from the Verilog writer (its unit tests)
