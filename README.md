@@ -79,7 +79,18 @@ Two settings besides the views are needed:
 | we_oai22_1 | Y = !((A1 \| A2) & (B1 \| B2)) | 6 | 3.48375 | 50.79 | sky130_fd_sc_hd__o22ai_1 | 5 | 3.24686 | 53.13 |
 | we_nand2_2 | Y = !(A & B), double drive | 5 | 3.16758 | 62.88 | sky130_fd_sc_hd__nand2_2 | 5 | 3.12613 | 80.25 |
 
-Widths are the rule table's site counts, which the grid check holds every built cell to (`[sites]` in `rules/sky130_hd.toml`), and the kit widths come from the kit's LEF. A cell keeps the kit's count wherever one finger per device and a gap for Y allow it. we_oai22_1 needs one site more than o22ai_1, because its four gate contacts leave Y no gap in the row at 5 sites, and we_aoi22_1 is as wide as a22oi_1 for the same reason (the note "Cell template and generator"). wiring_fF is the sum of the wiring capacitors in the netlist that `signoff extract` writes. The energy is per cycle of the fanout-four testbench at tt with leakage removed, A or A1 switching (the note "Compact cell template"). Both come from `make fanout-energy` on commit 549ee5f. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
+Widths are the rule table's site counts, which the grid check holds every built cell to (`[sites]` in `rules/sky130_hd.toml`), and the kit widths come from the kit's LEF. A cell keeps the kit's count wherever one finger per device and a gap for Y allow it. we_oai22_1 needs one site more than o22ai_1, because its four gate contacts leave Y no gap in the row at 5 sites, and we_aoi22_1 takes 6 sites rather than the 5 that its gate pitches allow, for the same reason (the note "Cell template and generator"). wiring_fF is the sum of the wiring capacitors in the netlist that `signoff extract` writes. The energy is per cycle of the fanout-four testbench at tt with leakage removed, A or A1 switching (the note "Compact cell template"). Both come from `make fanout-energy` on commit 549ee5f. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
+
+## Characterisation
+
+`lib/wellsized__tt_025C_1v80.lib` and `lib/wellsized__ss_100C_1v60.lib` come from our own ngspice runs on the netlists that `signoff extract` writes.
+
+| Corner | Process | VDD | Temperature |
+|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 V | 25 C |
+| ss_100C_1v60 | ss | 1.60 V | 100 C |
+
+Each input is a straight ramp whose 20% to 80% time is the table's input slew, with delays at 50% and slews from 20% to 80% (slew_derate_from_library 1.0), as in sky130_fd_sc_hd. Tables are 7 by 7, over the kit's input slews (0.01 to 1.5 ns) and a load index of each corner's own. Note that cell_leakage_power is the worst input state, as the specification asks, where sky130_fd_sc_hd gives the mean of its states. The method is in [Characterisation](doc/notes_characterisation.md).
 
 ## Sign-off
 
