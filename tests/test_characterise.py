@@ -559,26 +559,28 @@ def test_listed_load_misses_are_read(tmp_path):
 
 
 # STEADY TOGGLING
-# A deck of its own, sharing nothing with the characteriser's: B of
-# we_nand2_1 toggles ten times with A low, and the last cycle's supply energy,
-# less leakage, must equal the rise and fall entries of B at the mid slew.
+# A deck of its own, sharing nothing with the characteriser's: B of a NAND2
+# toggles ten times with A low, and the last cycle's supply energy, less
+# leakage, must equal the rise and fall entries of B at the mid slew. On
+# we_nand2_2 this stands in for signoff's arcs check, which takes the energy
+# from the DC state instead.
 
 CYCLES = 10
 PERIOD = 2.0                        # ns
 
 
-def steady_deck(netlist, ports, models, slew):
+def steady_deck(netlist, ports, models, slew, name="we_nand2_1"):
     ramp = slew / 0.6
     nets = {"A": "0", "B": "b", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", "Y": "y"}
     start = 0.1
     return "\n".join([
-        "* we_nand2_1 B toggling with A low",
+        f"* {name} B toggling with A low",
         f'.lib "{models}" tt',
         f'.include "{netlist}"',
         ".temp 25",
         "vpwr vpwr 0 1.8",
         f"vb b 0 pulse(0 1.8 {start}n {ramp}n {ramp}n {PERIOD / 2 - ramp}n {PERIOD}n)",
-        f"xcell {' '.join(nets[port] for port in ports)} we_nand2_1",
+        f"xcell {' '.join(nets[port] for port in ports)} {name}",
         "cy y 0 0.5f",
         ".control",
         "set num_threads=1",
@@ -590,16 +592,17 @@ def steady_deck(netlist, ports, models, slew):
         ""])
 
 
-def test_input_energy_is_that_of_steady_toggling(tmp_path):
-    netlist = EXTRACTED / "we_nand2_1.spice"
+@pytest.mark.parametrize("name", ["we_nand2_1", "we_nand2_2"])
+def test_input_energy_is_that_of_steady_toggling(tmp_path, name):
+    netlist = EXTRACTED / f"{name}.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing: run make extracted before the tests")
     models = wellsized_spice.models(rules.load(), "steady toggling")
-    ports = wellsized_spice.subckt_ports(netlist, "we_nand2_1")
-    deck = steady_deck(netlist.resolve(), ports, models, flow.SLEWS[flow.MID])
+    ports = wellsized_spice.subckt_ports(netlist, name)
+    deck = steady_deck(netlist.resolve(), ports, models, flow.SLEWS[flow.MID], name)
     values, _ = wellsized_spice.run(deck, tmp_path, "steady.sp", 300, "steady toggling", ["charge"])
 
-    cell = [group for group in read_library(TYPICAL).children("cell") if group.names == ("we_nand2_1",)][0]
+    cell = [group for group in read_library(TYPICAL).children("cell") if group.names == (name,)][0]
     leak = {group.value("when"): float(group.value("value")) for group in cell.children("leakage_power")}
     drawn = -1.8 * values["charge"] / 1e-15 - (leak["!A&!B"] + leak["!A&B"]) / 2 * 1e-9 * PERIOD * 1e-9 / 1e-15
     pin = [group for group in cell.children("pin") if group.names == ("B",)][0]
