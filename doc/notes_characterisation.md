@@ -23,7 +23,7 @@ Every arc is characterised in the slowest side state that lets its input switch 
 
 Internal power follows the kit's convention, which the Liberty header states. Each output entry is the energy drawn from VPWR during the event less half of C_L VDD^2, so falling-output entries are mostly negative. Input pins carry the energy of a transition that leaves Y unchanged, over the seven slews, in the quiet side state that draws most at the mid slew. Leakage is subtracted from every energy, as the mean of the DC leakage of the states before and after the event over the run's window.
 
-Input-pin energy is measured from a steady state. Each quiet run toggles its input once, rise and fall, before the two edges it measures, because a node that the side state cuts off keeps the charge that the last edge left. In we_nand2_1 with A = 0, n1 lies between the two NMOS devices and is cut off while B is low, so its level depends on the last edge of B. A unit test simulates B toggling ten times with A = 0 in a deck of its own and requires the Liberty's rise plus fall entries of B at the mid slew to match the last cycle's energy within 0.1 fJ. That deck gives 0.004 fJ per cycle. The committed tt Liberty gives 0.033 fJ, and the tt Liberty of commit f1c0403, whose quiet runs started from the DC operating point, gave 0.960 fJ. The same test runs B of we_nand2_2, whose n1 carries three contacts and a met1 bar. signoff's arcs check takes an input's energy from a run that starts at the DC state, as the kit's characterisation appears to (its nand2_2 gives 2.8 fJ rise plus fall on the input next to Y). On B of we_nand2_2 that check finds 3.14 fJ at tt against our 0.10 fJ, past its factor of 1.35, while on B of we_nand2_1 the gap (0.95 fJ against 0.03 fJ) stays inside what it passes. The item stays open on `signoff/pending` as a tool row, and the steady-toggling test stands in for it.
+Input-pin energy is measured from a steady state. Each quiet run toggles its input once, rise and fall, before the two edges it measures, because a node that the side state cuts off keeps the charge that the last edge left. In we_nand2_1 with A = 0, n1 lies between the two NMOS devices and is cut off while B is low, so its level depends on the last edge of B. A unit test simulates B toggling ten times with A = 0 in a deck of its own and requires the Liberty's rise plus fall entries of B at the mid slew to match the last cycle's energy within 0.1 fJ. That deck gives 0.004 fJ per cycle. The committed tt Liberty gives 0.033 fJ, and the tt Liberty of commit f1c0403, whose quiet runs started from the DC operating point, gave 0.960 fJ. The same test runs B of we_nand2_2, whose n1 carries three contacts and a met1 bar. signoff's arcs check takes an input's energy from a run that starts at the DC state. On B of we_nand2_2 it finds 3.14 fJ at tt against our 0.10 fJ, past its factor of 1.35, while on B of we_nand2_1 the gap (0.95 fJ against 0.03 fJ) stays inside what it passes. The kit's nand2_2 gives 2.8 fJ rise plus fall on its input next to Y, close to signoff's figure. The item stays open on `signoff/pending` as a tool row, and the steady-toggling test stands in for it.
 
 The output tables start from the DC operating point, as signoff's arcs check does. A scratch run of B1 of we_oai21_1 at tt with one full toggle ahead of every measured cycle (not committed) moved three entries of the falling table by more than 5% and 2 ps, up to 8.7% (85.3 to 77.9 ps) at the slowest input slew and the smallest load, and the rise capacitance of B1 by 1.4%. There n1 is charged only through the A1 NMOS while B1 is low, so after a toggle it sits below its DC level. The same run on B1 of we_aoi21_1 moved no entry by more than 3.8%. The tables describe a cell that has been idle, and a cell that toggles every few nanoseconds can be up to that much faster on these entries.
 
