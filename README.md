@@ -79,7 +79,7 @@ Two settings besides the views are needed:
 | we_oai22_1 | Y = !((A1 \| A2) & (B1 \| B2)) | 6 | 3.48375 | 50.79 | sky130_fd_sc_hd__o22ai_1 | 5 | 3.24686 | 53.13 |
 | we_nand2_2 | Y = !(A & B), double drive | 5 | 3.16758 | 62.88 | sky130_fd_sc_hd__nand2_2 | 5 | 3.12613 | 80.25 |
 
-Widths are the rule table's site counts, which the grid check holds every built cell to (`[sites]` in `rules/sky130_hd.toml`), and the kit widths come from the kit's LEF. A cell keeps the kit's count wherever one finger per device and a gap for Y allow it. we_oai22_1 needs one site more than o22ai_1, because its four gate contacts leave Y no gap in the row at 5 sites, and we_aoi22_1 takes 6 sites rather than the 5 that its gate pitches allow, for the same reason (the note "Cell template and generator"). wiring_fF is the sum of the wiring capacitors in the netlist that `signoff extract` writes. The energy is per cycle of the fanout-four testbench at tt with leakage removed, A or A1 switching (the note "Compact cell template"). Both come from `make fanout-energy` on commit 549ee5f. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
+Widths are the rule table's site counts, which the grid check holds every built cell to (`[sites]` in `rules/sky130_hd.toml`), and the kit widths come from the kit's LEF. A cell keeps the kit's count wherever one finger per device and a gap for Y allow it. we_oai22_1 needs one site more than o22ai_1, because its four gate contacts leave Y no gap in the row at 5 sites, and we_aoi22_1 takes 6 sites rather than the 5 that its gate pitches allow, for the same reason (the note "Cell template and generator"). wiring_fF is the sum of the wiring capacitors in the netlist that `signoff extract` writes. The energy is per cycle of the fanout-four testbench at tt with leakage removed, A or A1 switching (the note "Compact cell template"). Both come from `make fanout-energy` on a clean clone of commit 32a1ba3, which repeats the run of commit 549ee5f to the digit. Pin order is the kit's (inputs, VGND, VNB, VPB, VPWR, Y).
 
 ## Characterisation
 
@@ -94,7 +94,7 @@ Each input is a straight ramp whose 20% to 80% time is the table's input slew, w
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, which the project configures and never wraps or repeats. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and no cell is signed off before a run says so. `SIGNOFF OPEN` means that every failing item is on `signoff/pending` with its reason. That file is the one list of what is open. The CI run of commit 19b115d ended with `SIGNOFF PASS` on the four central cells and the routed block. That verdict covers the checks that `signoff/wegates.toml` configured on that commit, and no release is cut while `signoff/pending` holds a row.
+Sign-off is the machine's `signoff` command, which the project configures and never wraps or repeats. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and no cell is signed off before a run says so. `SIGNOFF OPEN` means that every failing item is on `signoff/pending` with its reason. That file is the one list of what is open. The CI run of commit 32a1ba3 on two pinned cores ended with `SIGNOFF OPEN` on the seven cells and the routed block: every check passed but two items of arcs, the input energy of B of we_nand2_2 at both corners. signoff takes that energy from the DC state and the project from steady toggling, so the item is a tool row on `signoff/pending`, and the characteriser's steady-toggling test stands in for it (the note "Characterisation"). The CI run of commit 19b115d ended with `SIGNOFF PASS` on the four central cells. Each verdict covers the checks that `signoff/wegates.toml` configured on its commit, and no release is cut while `signoff/pending` holds a row.
 
 `signoff/wegates.limits.toml` is the specification's part, an exact copy of the locked file, and is never edited here. `signoff/wegates.toml` includes it and lists the cells, views, each corner's Liberty file, the routed block (`[routed]`), the `[[rebuilt]]` comparisons of LEF, Liberty and Verilog, and the planted faults. Each `[[fault]]` applies a patch to a copy of the project, and a named check must fail on that copy:
 - a template half a site off grid (grid check)
@@ -131,22 +131,22 @@ The grid and pin-access checks are described in [Cell template and generator](do
 
 The comparator uses six of the seven cells by itself: we_nand2_1, we_nor2_1, we_aoi21_1, we_oai21_1, we_aoi22_1 and we_oai22_1 (`make block` on commit 089e172). Synthesis leaves we_nand2_2 out, and signoff's routed check needs every drawn cell in the block, so a filler module in the block's RTL top instantiates we_nand2_2 once and drives the extra output fill, which the testbench compares. [Routed comparator](doc/notes_block.md) describes the filler.
 
-The figures below are from the comparator on the four central cells, before the filler, compared with the same RTL, SDC and flow on the kit's nand2_1, nor2_1, a21oi_1 and o21ai_1. They have not been measured again on the seven cells.
+The figures below compare the comparator on our cells with the same RTL, SDC and flow on the kit's cells of the same seven functions (nand2_1, nor2_1, a21oi_1, o21ai_1, a22oi_1, o22ai_1 and nand2_2). ABC maps the RTL onto 123 logic cells of ours and 143 of the kit's.
 
 | Figure | Our cells | Kit cells | Ours / kit |
 |---|---|---|---|
-| Cells (tap and fill apart) | 168 | 168 | 1.000 |
-| Standard-cell area (um2) | 676.9 | 676.9 | 1.000 |
-| Routed wirelength (um) | 1291 | 1196 | 1.079 |
+| Cells (tap and fill apart) | 159 | 179 | 0.888 |
+| Standard-cell area (um2) | 673.1 | 750.7 | 0.897 |
+| Routed wirelength (um) | 1203 | 1317 | 0.913 |
 | Antenna violations after detailed route (nets, pins) | 0, 0 | 0, 0 | |
-| Worst setup slack at tt, own SDC (ns) | 1.647 | 1.744 | |
-| Worst hold slack at tt, own SDC (ns) | 2.456 | 2.411 | |
-| Worst path delay at tt (ns) | 1.353 | 1.256 | 1.077 |
-| Total power at tt (uW) | 282.7 | 313.9 | 0.900 |
+| Worst setup slack at tt, own SDC (ns) | 1.646 | 1.860 | |
+| Worst hold slack at tt, own SDC (ns) | 2.287 | 2.250 | |
+| Worst path delay at tt (ns) | 1.354 | 1.140 | 1.188 |
+| Total power at tt (uW) | 286.0 | 354.1 | 0.808 |
 
-Every figure is from one run of `make block-report` on a clean clone of commit 19b115d, whose two blocks were built from that clean tree. Delay, slack and power are OpenSTA's, with the flow's SPEF. Total power assumes every input toggling with probability 0.5 in each 4 ns period. The antenna counts are those of the flow's own check_antennas at the end of detailed route, and they are figures, not a sign-off.
+Every figure is from one run of `make block-report` on a clean clone of commit 32a1ba3, whose two blocks were built from that clean tree. Delay, slack and power are OpenSTA's, with the flow's SPEF. Total power assumes every input toggling with probability 0.5 in each 4 ns period. The antenna counts are those of the flow's own check_antennas at the end of detailed route, and they are figures, not a sign-off.
 
-At transistor level, with both blocks extracted by Magic and simulated in ngspice on the same 256 input pairs, our block draws 999.7 fJ per comparison against the kit block's 1123.2 fJ, a ratio of 0.890. These figures are from `make block-energy` on a clean clone of commit 19b115d, whose blocks were built from that clean tree. [Routed comparator](doc/notes_block.md) gives the method, the leakage with its second figure from the Liberty states, and the worst delays.
+At transistor level, with both blocks extracted by Magic and simulated in ngspice on the same 256 input pairs, our block draws 1010.7 fJ per comparison against the kit block's 1253.0 fJ, a ratio of 0.807. These figures are from `make block-energy` on a clean clone of commit 32a1ba3, whose blocks were built from that clean tree. On the four central cells (commit 19b115d), when both blocks held the same cells, the ratio was 0.890. [Routed comparator](doc/notes_block.md) gives the method, the leakage with its second figure from the Liberty states, and the worst delays.
 
 ## Notes
 

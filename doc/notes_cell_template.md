@@ -71,25 +71,38 @@ The check leaves to signoff what signoff judges. signoff's lef check holds the L
 
 ## Pin-access check
 
-The pin-access check (`python -m wellsized.checks.pin_access`, `make pin-access`) places every cell in four rows, one per orientation (R0 and MY in N rows, MX and R180 in FS rows). In each row the cell stands alone and between two of each neighbour, our four cells and the kit's inv_1, nand2_1 and tapvpwrvgnd_1, which makes 32 placements per cell. OpenROAD reads the sky130hd technology LEF, the platform's merged kit LEF and our built LEF, sources the platform's `make_tracks.tcl`, and runs `pin_access` once per cell on one thread inside `catch`. Each orientation is placed as a master of its own, so that the access points of a master pin belong to exactly one unique instance. After a DRT-0073 the pins it names are disconnected and `pin_access` runs once more, so that the cell's other pins are still counted. The check fails on any DRT-0073, on any signal pin without an access point, on a pin access index other than 0, and on any OpenROAD error, crash, missing report line or run over 120 s. The kit's nearest cell is placed and counted the same way.
+The pin-access check (`python -m wellsized.checks.pin_access`, `make pin-access`) places every cell in four rows, one per orientation (R0 and MY in N rows, MX and R180 in FS rows). In each row the cell stands alone and between two of each neighbour, our seven cells and the kit's inv_1, nand2_1 and tapvpwrvgnd_1, which makes 44 placements per cell. OpenROAD reads the sky130hd technology LEF, the platform's merged kit LEF and our built LEF, sources the platform's `make_tracks.tcl`, and runs `pin_access` once per cell on one thread inside `catch`. Each orientation is placed as a master of its own, so that the access points of a master pin belong to exactly one unique instance. After a DRT-0073 the pins it names are disconnected and `pin_access` runs once more, so that the cell's other pins are still counted. The check fails on any DRT-0073, on any signal pin without an access point, on a pin access index other than 0, and on any OpenROAD error, crash, missing report line or run over 120 s. The kit's nearest cell is placed and counted the same way.
 
 | Cell | Pin | Fewest | Mean | Kit cell | Fewest | Mean |
 |---|---|---|---|---|---|---|
-| we_nand2_1 | A | 9 | 9.0 | sky130_fd_sc_hd__nand2_1 | 16 | 16.0 |
-| we_nand2_1 | B | 9 | 9.0 | sky130_fd_sc_hd__nand2_1 | 6 | 6.0 |
-| we_nand2_1 | Y | 7 | 7.0 | sky130_fd_sc_hd__nand2_1 | 6 | 6.0 |
-| we_nor2_1 | A | 9 | 9.0 | sky130_fd_sc_hd__nor2_1 | 4 | 4.0 |
-| we_nor2_1 | B | 9 | 9.0 | sky130_fd_sc_hd__nor2_1 | 4 | 4.0 |
-| we_nor2_1 | Y | 8 | 8.0 | sky130_fd_sc_hd__nor2_1 | 6 | 6.0 |
 | we_aoi21_1 | A1 | 3 | 3.0 | sky130_fd_sc_hd__a21oi_1 | 3 | 3.0 |
 | we_aoi21_1 | A2 | 9 | 9.0 | sky130_fd_sc_hd__a21oi_1 | 16 | 16.0 |
 | we_aoi21_1 | B1 | 9 | 9.0 | sky130_fd_sc_hd__a21oi_1 | 9 | 9.0 |
 | we_aoi21_1 | Y | 3 | 3.0 | sky130_fd_sc_hd__a21oi_1 | 6 | 7.0 |
+| we_aoi22_1 | A1 | 3 | 3.0 | sky130_fd_sc_hd__a22oi_1 | 10 | 10.0 |
+| we_aoi22_1 | A2 | 9 | 9.0 | sky130_fd_sc_hd__a22oi_1 | 12 | 12.0 |
+| we_aoi22_1 | B1 | 3 | 3.0 | sky130_fd_sc_hd__a22oi_1 | 3 | 3.0 |
+| we_aoi22_1 | B2 | 9 | 9.0 | sky130_fd_sc_hd__a22oi_1 | 4 | 4.0 |
+| we_aoi22_1 | Y | 6 | 6.0 | sky130_fd_sc_hd__a22oi_1 | 6 | 6.0 |
+| we_nand2_1 | A | 9 | 9.0 | sky130_fd_sc_hd__nand2_1 | 16 | 16.0 |
+| we_nand2_1 | B | 9 | 9.0 | sky130_fd_sc_hd__nand2_1 | 6 | 6.0 |
+| we_nand2_1 | Y | 7 | 7.0 | sky130_fd_sc_hd__nand2_1 | 6 | 6.0 |
+| we_nand2_2 | A | 3 | 3.0 | sky130_fd_sc_hd__nand2_2 | 3 | 3.0 |
+| we_nand2_2 | B | 9 | 9.0 | sky130_fd_sc_hd__nand2_2 | 3 | 3.0 |
+| we_nand2_2 | Y | 6 | 6.0 | sky130_fd_sc_hd__nand2_2 | 5 | 5.0 |
+| we_nor2_1 | A | 9 | 9.0 | sky130_fd_sc_hd__nor2_1 | 4 | 4.0 |
+| we_nor2_1 | B | 9 | 9.0 | sky130_fd_sc_hd__nor2_1 | 4 | 4.0 |
+| we_nor2_1 | Y | 8 | 8.0 | sky130_fd_sc_hd__nor2_1 | 6 | 6.0 |
 | we_oai21_1 | A1 | 9 | 9.0 | sky130_fd_sc_hd__o21ai_1 | 14 | 14.0 |
 | we_oai21_1 | A2 | 3 | 3.0 | sky130_fd_sc_hd__o21ai_1 | 4 | 4.0 |
 | we_oai21_1 | B1 | 9 | 9.0 | sky130_fd_sc_hd__o21ai_1 | 10 | 10.0 |
 | we_oai21_1 | Y | 3 | 3.0 | sky130_fd_sc_hd__o21ai_1 | 4 | 4.0 |
+| we_oai22_1 | A1 | 9 | 9.0 | sky130_fd_sc_hd__o22ai_1 | 4 | 4.0 |
+| we_oai22_1 | A2 | 3 | 3.0 | sky130_fd_sc_hd__o22ai_1 | 3 | 3.0 |
+| we_oai22_1 | B1 | 9 | 9.0 | sky130_fd_sc_hd__o22ai_1 | 4 | 4.0 |
+| we_oai22_1 | B2 | 3 | 3.0 | sky130_fd_sc_hd__o22ai_1 | 3 | 3.0 |
+| we_oai22_1 | Y | 4 | 4.0 | sky130_fd_sc_hd__o22ai_1 | 7 | 7.0 |
 
-The figures are access points per pin over the 32 placements, from `make pin-access` on the tree of commit e55d9c9 (8 OpenROAD runs, 4.4 s on 8 cores). Every pin of our cells has access in every orientation. Our counts are equal in all four orientations. The kit's a21oi_1 Y has 6 points in R0 and MX and 8 in MY and R180, because the router rounds pin centres in chip coordinates. The thinnest of our pins are Y and one input of we_aoi21_1 and we_oai21_1, at 3 points each, where the kit's cells give 3 to 6 at the fewest on the same pins.
+The figures are access points per pin over the 44 placements, from `make pin-access` on a clean clone of commit 32a1ba3 pinned to two cores (14 OpenROAD runs, 6.5 s). Every pin of our cells has access in every orientation, and our counts are equal in all four orientations. The kit's a21oi_1 Y has 6 points in R0 and MX and 8 in MY and R180, because the router rounds pin centres in chip coordinates. The thinnest of our pins have 3 points each: Y and one input of we_aoi21_1 and we_oai21_1, A1 and B1 of we_aoi22_1, A2 and B2 of we_oai22_1 and A of we_nand2_2. On the same pins the kit's cells give 3 to 6 at the fewest for the central cells, 10 and 3 on a22oi_1 (A1, B1), 3 and 3 on o22ai_1 (A2, B2) and 3 on nand2_2 (A). With seven cells as neighbours, each cell stands in 44 placements, where four cells gave 32.
 
 Note that OpenROAD 26Q2 does not let a neighbouring instance take away an access point. A neighbour with a met1 obstruction 0.09 um from a via pad left the counts unchanged, while the same obstruction inside the cell removed the access (a scratch run of the check, not committed). The neighbours are placed as the plan asks, but today they cannot change the result, so access beside every neighbour is not proven by this check and stays on `signoff/pending` until a routed block shows it. With the committed LEF of we_oai21_1 from commit 9e006a7 (kept in `tests/cases/pin_access/`), Y has no access point in any orientation, while the cell's other pins and every other cell are still reported.

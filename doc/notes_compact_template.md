@@ -137,7 +137,7 @@ The same tests run we_aoi21_1 with its three-input setup and hold it to the same
 | Width, second-stage cells | `python -m wellsized.build` through `make` on commit 549ee5f, 2.76 um (we_aoi22_1, we_oai22_1) and 2.30 um (we_nand2_2) |
 | Width, a22oi_1, o22ai_1 and nand2_2 | SIZE in the kit's LEF, 2.76, 2.30 and 2.30 um |
 | wiring_fF, second-stage cells and kit | the Cw capacitors summed over the netlists that `make fanout-energy` extracts on commit 549ee5f |
-| Energy per cycle, second-stage cells and kit | `make fanout-energy` on commit 549ee5f, on a tree with no uncommitted change (the eight earlier rows repeat to the digit) |
+| Energy per cycle, second-stage cells and kit | `make fanout-energy` on commit 549ee5f, on a tree with no uncommitted change (the eight earlier rows repeat to the digit), and again on a clean clone of commit 32a1ba3, which repeats every row and every wiring_fF to the digit |
 
 The before and first-plan rows of AOI21 and OAI21 come from layouts that no committed generator draws any more, so no committed tree can repeat them. The after and kit rows were first run on a tree with uncommitted code, and the run of commit 19b115d repeats them to the digit.
 
