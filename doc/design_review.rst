@@ -602,9 +602,11 @@ were shown, and the draft was cut back.
      - The filler module is part of the block's RTL top, its cells' outputs
        are folded by XOR into its one extra output, and the testbench
        compares that output too.
-     - Not built yet. Synthesis chooses all four central cells, so the
-       comparator has no filler module. The second-stage cells, each a row
-       on ``signoff/pending``, will bring the first one.
+     - The filler module instantiates we_nand2_2, which synthesis leaves
+       out of the comparator, and the testbench compares ``fill`` with its
+       own expression of a and b. Unit tests give it an inverted ``fill``
+       and a filler with we_nor2_1 in place of we_nand2_2, which the bench
+       must fail, and the block fault list inverts the filler's cell.
    * - B4
      - The flow's antenna repair inserts sky130_fd_sc_hd__diode_2, which
        the masters test refuses. The ``check`` recipe stopped there, so the

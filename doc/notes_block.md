@@ -19,7 +19,7 @@ Every block build first writes `provenance.txt` beside `6_final.odb`, with the c
 
 The dont-use count is the list that `config.mk` reads from the platform's tt Liberty under this machine's `$FLOW_HOME`, less the 19 inv, buf and clkbuf cells that it keeps.
 
-Yosys 0.69 merges the Liberty files into one cached SCL file for ABC. Where the first file keeps only one-input cells after dont-use, which the kit's does here, the merged file holds the second file's cells alone, so ABC has no inverter and stops with status B. With ours first the merge holds all 23 cells. In a scratch run with the kit's file first the cached SCL had the 18,761 bytes of our four cells, and with fewer than 403 dont-use names it held the kit's remaining cells as well.
+Yosys 0.69 merges the Liberty files into one cached SCL file for ABC. Where the first file keeps only one-input cells after dont-use, which the kit's does here, the merged file holds the second file's cells alone, so ABC has no inverter and stops with status B. With ours first the merge held all 23 cells on the four central cells, a count not taken again on the seven. In a scratch run with the kit's file first the cached SCL had the 18,761 bytes of our four cells, and with fewer than 403 dont-use names it held the kit's remaining cells as well.
 
 ## Masters
 

@@ -17,7 +17,7 @@ Our loads are from the `make views` run that wrote the committed Liberty files (
 
 ## Side states
 
-Every arc is characterised in the slowest side state that lets its input switch Y. The side states are compared at the mid-table point (0.1225 ns, fourth load), separately for the rising and the falling output, and only the slowest is swept over the whole table. Of the four cells only B1 of we_aoi21_1 and of we_oai21_1 has more than one such state. In we_oai21_1 the falling output is slowest with A1=1, A2=0 and the rising output with A1=1, A2=1, where only the B1 PMOS pulls Y up, so both states are swept (characterisation run of commit 58d0155, both corners). Input capacitance is charge over swing, rise and fall, from the input source at the mid-table point in the state swept.
+Every arc is characterised in the slowest side state that lets its input switch Y. The side states are compared at the mid-table point (0.1225 ns, fourth load), separately for the rising and the falling output, and only the slowest is swept over the whole table. Of the four central cells only B1 of we_aoi21_1 and of we_oai21_1 has more than one such state, and the four-input cells have more. In we_oai21_1 the falling output is slowest with A1=1, A2=0 and the rising output with A1=1, A2=1, where only the B1 PMOS pulls Y up, so both states are swept (characterisation run of commit 58d0155, both corners). Input capacitance is charge over swing, rise and fall, from the input source at the mid-table point in the state swept.
 
 ## Internal power
 
