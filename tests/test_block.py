@@ -129,10 +129,10 @@ def test_openroad_time_out_fails(tmp_path, monkeypatch):
 
 def test_openroad_crash_fails(tmp_path, monkeypatch, capsys):
     database = fake_openroad(tmp_path, monkeypatch, "echo MASTER we_nand2_1\nkill -SEGV $$")
-    with pytest.raises(masters.MastersError, match=f"openroad was killed by signal 11 while reading {database}"):
+    with pytest.raises(masters.MastersError, match=f"openroad was killed by SIGSEGV while reading {database}"):
         masters.odb_masters(database)
     assert masters.main(["--odb", str(database)]) == 1
-    assert capsys.readouterr().err.startswith("masters: openroad was killed by signal 11")
+    assert capsys.readouterr().err.startswith("masters: openroad was killed by SIGSEGV")
 
 
 def test_openroad_missing_fails(tmp_path, monkeypatch):

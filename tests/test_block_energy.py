@@ -489,7 +489,7 @@ def test_magic_time_out_fails(tmp_path, monkeypatch):
 
 def test_magic_crash_fails(tmp_path, monkeypatch):
     gds = stand_in_magic(tmp_path, monkeypatch, "echo EXTRACT FINISHED\nkill -SEGV $$")
-    with pytest.raises(BlockEnergyError, match="we: Magic was killed by signal 11, see "):
+    with pytest.raises(BlockEnergyError, match="we: Magic was killed by SIGSEGV, see "):
         block_energy.extract("we", gds, tmp_path / "extract")
 
 

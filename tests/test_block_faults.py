@@ -470,7 +470,7 @@ def test_command_fails_without_the_pending_list(tmp_path, capsys):
     assert "pending list" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("jobs, message", [("0", "1 or more"), ("-1", "1 or more"), ("two", "whole number")])
+@pytest.mark.parametrize("jobs, message", [("0", "need at least 1"), ("-1", "need at least 1"), ("two", "is not a whole number")])
 def test_jobs_must_be_a_positive_whole_number(tmp_path, capsys, jobs, message):
     with pytest.raises(SystemExit) as stop:
         block_faults.main(arguments(tmp_path, pending(tmp_path), "--jobs", jobs))

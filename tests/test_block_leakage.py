@@ -2,7 +2,7 @@ import itertools
 
 import pytest
 
-from wellsized import block_energy, block_leakage
+from wellsized import block_energy, block_leakage, tools
 from wellsized.block_leakage import BlockLeakageError
 
 # Leakage values are powers of two, so that a sum tells which entries it took.
@@ -310,7 +310,7 @@ def blocks(tmp_path, monkeypatch):
     ours["we_nand2"] = ours.pop("t_nand2")
     our_lib = write_liberty(tmp_path, {"we_nand2": ours["we_nand2"]}, name="ours.lib")
     flow = tmp_path / "flow"
-    kit_lib = flow / block_leakage.KIT_LIB
+    kit_lib = flow / tools.KIT_LIBERTY
     kit_lib.parent.mkdir(parents=True)
     write_liberty(kit_lib.parent, name=kit_lib.name)
 

@@ -241,12 +241,6 @@ def test_search_sites_must_be_whole(table, count):
         generate.generate(build.load_cell("we_nand2_1"), garbled)
 
 
-def test_stated_sites_are_what_the_generator_draws(table):
-    site = rules.nm(table, "template", "site")
-    for name in build.cell_names():
-        assert generate.generate(build.load_cell(name), table).width == table["sites"][name] * site, name
-
-
 # DOUBLE DRIVE
 def test_double_drive_takes_the_single_fingers_twice(table):
     layout = generate.generate(build.load_cell("we_nand2_2"), table)

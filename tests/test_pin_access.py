@@ -179,7 +179,7 @@ def test_crash_fails(built, tmp_path, capsys, monkeypatch):
     status, out, err = run_main(capsys, "--build", built, "--out", tmp_path / "run", "we_nand2_1")
     assert status == 1
     for cell in ("we_nand2_1", "sky130_fd_sc_hd__nand2_1"):
-        assert any(line.startswith(f"{cell}: openroad was killed by signal 11") for line in err)
+        assert any(line.startswith(f"{cell}: openroad was killed by SIGSEGV") for line in err)
         assert any(line.startswith(f"{cell}: the report in ") for line in err)
     assert out[-1] == f"errors = {len(err)}"
 

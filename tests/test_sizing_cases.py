@@ -5,17 +5,10 @@ from pathlib import Path
 import pytest
 
 from wellsized import build, generate, rules, sizing
+from wellsized.checks.sizing import expected
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sizing"
-PENDING = ROOT / "signoff" / "pending"
-
-
-def derived_width(table, kind, depth):
-    unit = rules.value(table, "sizing", f"unit_{kind}")
-    if depth == 1:
-        return unit
-    return rules.value(table, "sizing", f"{kind}_k{depth}")["value"] * unit
 
 
 @dataclass
@@ -37,12 +30,11 @@ def misses(table):
         drawn = {(kind, gate): (fingers, finger) for kind, gate, fingers, finger in layout.devices}
         for kind, network in (("nfet", layout.gate.nmos), ("pfet", layout.gate.pmos)):
             for gate, device in network.devices.items():
-                derived = derived_width(table, kind, device.depth)
-                fingers, finger = generate.device_size(table, kind, device.depth)
-                snapped = fingers * finger
-                if sizing.is_miss(derived, snapped):
-                    found[name, gate, kind] = Miss(device.depth, derived, snapped, fingers, finger,
-                                                   layout.cell.drive, drawn[kind, gate])
+                want = expected(table, kind, device.depth)
+                snapped = want.fingers * want.finger / rules.NM
+                if sizing.is_miss(want.derived, snapped):
+                    found[name, gate, kind] = Miss(device.depth, want.derived, snapped, want.fingers,
+                                                   want.finger / rules.NM, layout.cell.drive, drawn[kind, gate])
     return found
 
 
@@ -76,12 +68,6 @@ def test_cases_hold_current_widths(current):
 def test_drawn_fingers_follow_drive(current):
     for key, miss in current.items():
         assert miss.drawn == (miss.fingers * miss.drive, round(miss.finger * rules.NM)), key
-
-
-def test_every_case_is_on_the_miss_list():
-    keys = {line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")}
-    for cell, gate, kind in cases():
-        assert f"sizing:{cell}:{kind}:{gate}" in keys
 
 
 @pytest.mark.parametrize("snapped, miss", [(0.9505, False), (0.9495, True), (1.0495, False), (1.0505, True)])

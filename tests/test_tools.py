@@ -1,3 +1,5 @@
+import argparse
+import re
 import signal
 import sys
 import time
@@ -47,3 +49,36 @@ def test_unknown_signal_is_named_by_number():
 def test_missing_tool_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
         tools.run([str(tmp_path / "missing-tool")], 30)
+
+
+# WHOLE COUNTS
+@pytest.mark.parametrize("text, message", [("0", "0: need at least 1"), ("-3", "-3: need at least 1"),
+                                           ("two", "'two' is not a whole number"), ("", "'' is not a whole number")])
+def test_count_refused(text, message):
+    with pytest.raises(argparse.ArgumentTypeError, match=re.escape(message)):
+        tools.count(text)
+
+
+def test_count_of_one():
+    assert tools.count("1") == 1
+
+
+# KIT LIBERTY
+def test_kit_liberty_without_flow_home(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(tools.Missing, match="FLOW_HOME is not set"):
+        tools.kit_liberty()
+
+
+def test_kit_liberty_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(tools.Missing, match=f"kit Liberty {re.escape(str(tmp_path / tools.KIT_LIBERTY))} is missing"):
+        tools.kit_liberty()
+
+
+def test_kit_liberty_found(tmp_path, monkeypatch):
+    path = tmp_path / tools.KIT_LIBERTY
+    path.parent.mkdir(parents=True)
+    path.write_text("library (x) { }\n")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    assert tools.kit_liberty() == path

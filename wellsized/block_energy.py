@@ -260,7 +260,7 @@ def extract(block, gds, run_dir):
     log.write_text(output)
 
     if status < 0:
-        raise BlockEnergyError(f"{block}: Magic was killed by signal {-status}, see {log}")
+        raise BlockEnergyError(f"{block}: Magic was killed by {tools.signal_name(status)}, see {log}")
     error = re.search(r"^Error: (.*)$", output, re.MULTILINE)
     if error:
         raise BlockEnergyError(f"{block}: Magic stopped: {error.group(1).strip()}, see {log}")
@@ -539,25 +539,15 @@ def report(results, seed, chunk_count, minutes, built, running, command):
     return "\n".join(lines) + "\n"
 
 
-def count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{value}: need at least 1")
-    return value
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog=COMMAND,
                                      description=f"Energy per comparison of the routed {TOP} blocks on our "
                                                  "cells and on the kit's, from Magic extraction and ngspice.")
     parser.add_argument("--out", required=True, help="folder for the run folders and report.md")
-    parser.add_argument("--vectors", type=count, default=VECTORS, help=f"measured vectors (default {VECTORS})")
-    parser.add_argument("--chunks", type=count, default=CHUNKS,
+    parser.add_argument("--vectors", type=tools.count, default=VECTORS, help=f"measured vectors (default {VECTORS})")
+    parser.add_argument("--chunks", type=tools.count, default=CHUNKS,
                         help=f"ngspice runs per block, each with a lead-in vector (default {CHUNKS})")
-    parser.add_argument("--jobs", type=count, default=JOBS, help=f"processes at once (default {JOBS})")
+    parser.add_argument("--jobs", type=tools.count, default=JOBS, help=f"processes at once (default {JOBS})")
     parser.add_argument("--seed", type=int, default=SEED, help=f"seed of the input pairs (default {SEED})")
     arguments = sys.argv[1:] if arguments is None else list(arguments)
     options = parser.parse_args(arguments)

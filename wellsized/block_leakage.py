@@ -1,12 +1,11 @@
 import argparse
-import os
 import re
 import shlex
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import block_energy, provenance, verilog
+from . import block_energy, provenance, tools, verilog
 from . import netlist as structural
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,7 +13,6 @@ TOP = block_energy.TOP
 COMMAND = "python -m wellsized.block_leakage"
 NETLIST = "6_final.v"
 OUR_LIB = ROOT / "lib" / "wellsized__tt_025C_1v80.lib"
-KIT_LIB = Path("platforms") / "sky130hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 BLOCKS = {block: gds.parent for block, gds in block_energy.BLOCKS.items()}
 NAMES = {"we": "ours (we_)", "kit": "kit (sky130_fd_sc_hd)"}
 OUR_PREFIX = "we_"
@@ -347,10 +345,10 @@ def block_states(netlist, cells, vectors):
 
 
 def kit_lib():
-    flow = os.environ.get("FLOW_HOME")
-    if not flow:
-        raise BlockLeakageError("FLOW_HOME is not set, so the kit's Liberty cannot be found")
-    return Path(flow) / KIT_LIB
+    try:
+        return tools.kit_liberty()
+    except tools.Missing as error:
+        raise BlockLeakageError(str(error)) from None
 
 
 def libraries(masters, our_lib, kit_library):

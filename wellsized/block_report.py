@@ -49,13 +49,10 @@ class ReportError(Exception):
 
 
 def kit_lib():
-    flow = os.environ.get("FLOW_HOME")
-    if not flow:
-        raise ReportError("FLOW_HOME is not set")
-    path = Path(flow) / "platforms" / "sky130hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-    if not path.is_file():
-        raise ReportError(f"kit Liberty {path} is missing")
-    return path
+    try:
+        return tools.kit_liberty()
+    except tools.Missing as error:
+        raise ReportError(str(error)) from None
 
 
 def number(text):

@@ -69,20 +69,26 @@ def device_size(table, kind, depth):
     return fingers, width / fingers
 
 
-def _sizes(table, cell, gate):
-    sizes = {}
-    w_min = rules.nm(table, "device", "w_min")
+def drive_of(cell):
+    """The cell's drive, a whole number of at least 1."""
     drive = cell.drive
     if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
         raise GenerateError(f"{cell.name}: drive {drive!r} must be a whole number of at least 1")
+    return drive
+
+
+def _sizes(table, cell, gate):
+    sizes = {}
+    w_min = rules.nm(table, "device", "w_min")
+    drive = drive_of(cell)
     for name in cell.inputs:
         for kind, net in (("nfet", gate.nmos), ("pfet", gate.pmos)):
-            # A stronger drive repeats the single-drive cell's snapped fingers rather than snapping a wider device
             fingers, finger = cell.sizes.get(name, {}).get(kind) or device_size(table, kind, net.devices[name].depth)
-            fingers = fingers * drive if isinstance(fingers, int) and not isinstance(fingers, bool) else fingers
             if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
                 raise GenerateError(f"{cell.name}: {kind} {name} has {fingers!r} fingers, "
                                     f"where a whole number of at least 1 is needed")
+            # A stronger drive repeats the single-drive cell's snapped fingers rather than snapping a wider device
+            fingers *= drive
             finger_nm = rules.to_nm(table, finger, f"{cell.name} {kind} {name} finger")
             if finger_nm < w_min:
                 raise GenerateError(

@@ -1,8 +1,9 @@
 import argparse
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import tools
 
 ROOT = Path(__file__).resolve().parent.parent
 FILE = "provenance.txt"
@@ -26,16 +27,14 @@ class Provenance:
 
 def git(arguments, root):
     try:
-        done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True,
-                              timeout=GIT_TIMEOUT)
+        status, stdout, stderr = tools.run(["git", *arguments], GIT_TIMEOUT, cwd=root, merge=False)
     except FileNotFoundError:
         raise ProvenanceError("git is not on PATH") from None
-    except subprocess.TimeoutExpired:
+    except tools.Hung:
         raise ProvenanceError(f"git {' '.join(arguments)} did not finish within {GIT_TIMEOUT} s") from None
-    if done.returncode != 0:
-        raise ProvenanceError(f"git {' '.join(arguments)} exited with {done.returncode}: "
-                              f"{done.stderr.strip()[-300:]}")
-    return done.stdout
+    if status != 0:
+        raise ProvenanceError(f"git {' '.join(arguments)} exited with {status}: {stderr.strip()[-300:]}")
+    return stdout
 
 
 def current(root=ROOT):

@@ -1,7 +1,14 @@
+import argparse
 import os
 import signal
 import subprocess
 from pathlib import Path
+
+KIT_LIBERTY = Path("platforms") / "sky130hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"   # under $FLOW_HOME
+
+
+class Missing(LookupError):
+    pass
 
 
 class Hung(Exception):
@@ -45,3 +52,25 @@ def signal_name(status):
         return signal.Signals(-status).name
     except ValueError:
         return f"signal {-status}"
+
+
+def count(text):
+    """A whole number of at least 1, as an argparse type."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value}: need at least 1")
+    return value
+
+
+def kit_liberty():
+    """The kit's tt Liberty of the sky130hd platform, under $FLOW_HOME."""
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        raise Missing("FLOW_HOME is not set, so the kit's Liberty cannot be found")
+    path = Path(flow) / KIT_LIBERTY
+    if not path.is_file():
+        raise Missing(f"kit Liberty {path} is missing")
+    return path

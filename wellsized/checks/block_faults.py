@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import shutil
 import sys
@@ -9,13 +8,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wellsized import netlist as structural
-from wellsized import provenance
+from wellsized import provenance, tools
 from wellsized.checks import block_tb
 from wellsized.checks.masters import drawn_cells
 
 ROOT = Path(__file__).resolve().parents[2]
 OUR_LIBERTY = ROOT / "lib" / "wellsized__tt_025C_1v80.lib"
-KIT_LIBERTY = Path("platforms") / "sky130hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 INVERTER = "sky130_fd_sc_hd__inv_1"
 PLANTED_WIRE = "planted_y"
 PLANTED_INVERTER = "planted_inverter"
@@ -227,13 +225,10 @@ sat -prove trigger 0 -show-inputs miter
 
 
 def kit_liberty():
-    flow = os.environ.get("FLOW_HOME")
-    if not flow:
-        raise FaultError("FLOW_HOME is not set; the kit's Liberty for the miter lives under it")
-    path = Path(flow) / KIT_LIBERTY
-    if not path.is_file():
-        raise FaultError(f"kit Liberty {path} is missing")
-    return path
+    try:
+        return tools.kit_liberty()
+    except tools.Missing as error:
+        raise FaultError(f"{error}; the miter reads it") from None
 
 
 def miter(original, planted, module, folder):
@@ -318,22 +313,12 @@ def prepared(out):
     return out
 
 
-def jobs_count(value):
-    try:
-        count = int(value)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"--jobs takes a whole number, not {value!r}") from None
-    if count < 1:
-        raise argparse.ArgumentTypeError(f"--jobs must be 1 or more, not {count}")
-    return count
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Planted faults of the routed comparator against its testbench")
     parser.add_argument("--netlist", required=True, type=Path, help="routed netlist, such as 6_final.v")
     parser.add_argument("--pending", required=True, type=Path, help="pending list with blockfault:NAME rows")
     parser.add_argument("--out", required=True, type=Path, help="folder for the planted copies and report.md")
-    parser.add_argument("--jobs", type=jobs_count, default=2, help="testbench runs at a time (default 2)")
+    parser.add_argument("--jobs", type=tools.count, default=2, help="testbench runs at a time (default 2)")
     args = parser.parse_args(argv)
     started = time.monotonic()
 

@@ -105,7 +105,7 @@ def odb_masters(path):
         status, output = run_openroad(script, folder, path)
     lines = output.splitlines()
     if status < 0:
-        raise MastersError(f"openroad was killed by signal {-status} while reading {path}")
+        raise MastersError(f"openroad was killed by {tools.signal_name(status)} while reading {path}")
     if status != 0 or "MASTERS-END" not in lines:
         tail = "\n".join(lines[-10:])
         raise MastersError(f"openroad could not read {path}:\n{tail}")

@@ -284,7 +284,7 @@ def run_openroad(openroad, script, log_path, name):
         return None, f"{name}: openroad did not finish within {TIMEOUT} s (log {log_path})"
     log_path.write_text(log)
     if status < 0:
-        return log, f"{name}: openroad was killed by signal {-status} (log {log_path})"
+        return log, f"{name}: openroad was killed by {tools.signal_name(status)} (log {log_path})"
     if status:
         return log, f"{name}: openroad exited with status {status} (log {log_path})"
     return log, None

@@ -173,9 +173,10 @@ def _um(nm):
 
 def cell_statement(name, root):
     cell = build.load_cell(name, root)
-    drive = getattr(cell, "drive", 1)
-    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
-        raise CheckError(f"{build.generator_path(name, root)}: drive {drive!r} must be a whole number of at least 1")
+    try:
+        generate.drive_of(cell)
+    except generate.GenerateError as error:
+        raise CheckError(f"{build.generator_path(name, root)}: {error}") from None
     return cell, network.build(name, cell.inputs, cell.pull_down)
 
 
