@@ -30,7 +30,7 @@ we_aoi22_1, we_oai22_1 and we_nand2_2 have as many fingers in the NMOS strip as 
 | we_oai22_1 | B1 B2 A2 A1 | n1 Y n1 VGND n1 | VPWR p2 Y p1 VPWR | n1 at 0.51 um | 6 | sky130_fd_sc_hd__o22ai_1 | 5 |
 | we_nand2_2 | A B, two fingers each | n1 VGND n1 Y n1 | VPWR Y VPWR Y VPWR | n1 at 0.51 um, Y at 2.21 um | 5 | sky130_fd_sc_hd__nand2_2 | 5 |
 
-Of the gate orders that are Euler paths of both networks, each cell takes the one with the fewest met1 joins and then the least drawn diffusion on Y (0.42 um2 on we_aoi22_1, 0.76 um2 on we_oai22_1), from `python -m wellsized.build` and the generator's antenna areas on commit 4918bcd. A double-drive cell repeats the single-drive cell's snapped fingers (`drive = 2` in its statement), so we_nand2_2 has two 0.655 um NMOS and two 0.42 um PMOS fingers per input and keeps the 9.9% sizing miss of we_nand2_1. Its n1 lies at both ends and in the middle of the NMOS strip, between VGND and Y contacts, and no li1 lane fits past them on a 0.655 um finger, so n1 is joined on met1.
+Of the gate orders that are Euler paths of both networks, each cell takes the one with the fewest met1 joins and then the least drawn diffusion on Y (0.42 um2 on we_aoi22_1, 0.76 um2 on we_oai22_1). These figures, and those of every gate order below, come from a scratch script that ran the generator over every gate order on a clean clone of commit 3883abd (not committed), reading the drawn met1 and the antenna area of Y. A double-drive cell repeats the single-drive cell's snapped fingers (`drive = 2` in its statement), so we_nand2_2 has two 0.655 um NMOS and two 0.42 um PMOS fingers per input and keeps the 9.9% sizing miss of we_nand2_1. Its n1 lies at both ends and in the middle of the NMOS strip, between VGND and Y contacts, and no li1 lane fits past them on a 0.655 um finger, so n1 is joined on met1.
 
 we_aoi22_1 is 6 sites, one more than the pitches allow, because the single row of gate contacts leaves Y no li1 path at 5. Every contact in its PMOS strip is needed, so the four gates stand 0.43 um apart and fill 2.24 um of the 2.30 um of 5 sites. Each gate contact's poly pad (0.27 um) must cover its own gate and keep poly.2's 0.21 um from the next pad, which holds every inner pad within 0.01 um of its gate. Y's li1 strip needs 0.51 um between two pads' li1, so it cannot pass between gates 0.43 um apart. It fits only at one end of the row, and then each input's li1 jog from its pad to its track comes within 0.08 um (Y at the left) or 0.01 um (Y at the right) of the next pad, against li.3's 0.17 um. The search at 5 sites finds no layout in any of the eight gate orders that are Euler paths. It now tries up to `[template] search_sites` (2) sites past the narrowest, and every one of the eight routes at 6. we_oai22_1 fails at 5 sites for the same reason, as the plan's review found, and two of its orders need 7.
 
@@ -50,7 +50,7 @@ Pins are drawn as the kit draws them. The LEF port of a signal pin holds every l
 | we_oai22_1 | | 0.582 |
 | we_nand2_2 | | 0.727 |
 
-The met1 areas are the drawn met1 of the built GDS less the two rails, before from `python -m wellsized.build` on commit 9e006a7 (the met1 bar that joined p1 of we_aoi21_1 and n1 of we_oai21_1, 1.165 by 0.23 um) and after on commit 5dc2491, where every inner net of the four cells is joined on li1. The three second-stage cells are from the generator on commit 4918bcd, where each met1 join is one bar 0.23 um high.
+The met1 areas are the drawn met1 of the built GDS less the two rails, before from `python -m wellsized.build` on commit 9e006a7 (the met1 bar that joined p1 of we_aoi21_1 and n1 of we_oai21_1, 1.165 by 0.23 um) and after on commit 5dc2491, where every inner net of the four cells is joined on li1. The three second-stage cells are from the same scratch run on commit 3883abd, where each met1 join is one bar 0.23 um high.
 
 ## Where laygo2 is not used
 
