@@ -1,10 +1,10 @@
-import os
 import time
 from pathlib import Path
 
 import pytest
 
 from wellsized.checks import masters
+from conftest import stand_in_tool
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
@@ -108,11 +108,7 @@ def test_garbled_database_fails(tmp_path):
 
 # OPENROAD THAT HANGS OR CRASHES
 def fake_openroad(tmp_path, monkeypatch, body):
-    fake = tmp_path / "bin" / "openroad"
-    fake.parent.mkdir()
-    fake.write_text(f"#!/bin/sh\n{body}\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    stand_in_tool(tmp_path, monkeypatch, "openroad", body)
     database = tmp_path / "6_final.odb"
     database.write_bytes(b"stand-in")
     return database

@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 import time
@@ -10,6 +9,7 @@ import pytest
 
 from wellsized import block_energy, provenance, spice
 from wellsized.block_energy import BlockEnergyError, Delay
+from conftest import stand_in_tool
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = block_energy.VDD
@@ -457,14 +457,6 @@ def test_missing_provenance_fails_before_any_simulation(tmp_path, monkeypatch):
 
 
 # TOOLS THAT HANG OR CRASH
-
-def stand_in_tool(tmp_path, monkeypatch, name, body):
-    tool = tmp_path / "bin" / name
-    tool.parent.mkdir()
-    tool.write_text(f"#!/bin/sh\n{body}\n")
-    tool.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
-
 
 def stand_in_magic(tmp_path, monkeypatch, body):
     stand_in_tool(tmp_path, monkeypatch, "magic", body)

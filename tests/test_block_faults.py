@@ -1,4 +1,3 @@
-import os
 import re
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import pytest
 from wellsized.checks import block_faults
 from wellsized.checks.block_faults import FaultError
 from wellsized.checks.masters import drawn_cells
+from conftest import stand_in_tool
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
@@ -330,11 +330,7 @@ YOSYS = {
     ("model without inputs", "printed no inputs"),
 ])
 def test_stand_in_yosys_fails(tmp_path, monkeypatch, behaviour, message):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "yosys").write_text(YOSYS[behaviour])
-    (folder / "yosys").chmod(0o755)
-    monkeypatch.setenv("PATH", str(folder), prepend=os.pathsep)
+    stand_in_tool(tmp_path, monkeypatch, "yosys", YOSYS[behaviour])
     monkeypatch.setattr(block_faults, "MITER_TIMEOUT", 1)
     with pytest.raises(FaultError, match=message):
         block_faults.miter(CASE, CASE, "comparator2", tmp_path)

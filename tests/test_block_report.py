@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import shutil
 import time
@@ -8,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from wellsized import block_energy, block_report, provenance
+from conftest import stand_in_tool
 
 ROOT = Path(__file__).resolve().parents[1]
 COMPLETE = "\n".join(f"REPORT {name} 1.5" for name in block_report.FIGURES) + "\nREPORT END\n"
@@ -360,11 +360,7 @@ def blocks(tmp_path, monkeypatch):
 
 
 def fake_openroad(tmp_path, monkeypatch, body):
-    fake = tmp_path / "bin" / "openroad"
-    fake.parent.mkdir()
-    fake.write_text(f"#!/bin/sh\n{body}\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    stand_in_tool(tmp_path, monkeypatch, "openroad", body)
 
 
 def test_report_on_stand_in_tool(blocks, monkeypatch, capsys):

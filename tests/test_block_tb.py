@@ -1,10 +1,10 @@
-import os
 import shutil
 from pathlib import Path
 
 import pytest
 
 from wellsized.checks import block_tb
+from conftest import stand_in_tool
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "block" / "comparator16" / "comparator16.v"
@@ -90,12 +90,7 @@ STAND_INS = {
 
 
 def stand_in(tmp_path, monkeypatch, tool, behaviour):
-    folder = tmp_path / "bin"
-    folder.mkdir(exist_ok=True)
-    script = folder / tool
-    script.write_text(STAND_INS[behaviour])
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", str(folder), prepend=os.pathsep)
+    stand_in_tool(tmp_path, monkeypatch, tool, STAND_INS[behaviour])
 
 
 @pytest.mark.parametrize("tool", ["iverilog", "vvp"])

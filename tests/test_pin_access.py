@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from wellsized.checks import pin_access
+from conftest import stand_in_tool
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "pin_access"
@@ -167,11 +168,7 @@ def test_kit_nearest_cells_pass(built, tmp_path, capsys, monkeypatch):
 
 
 def fake_openroad(tmp_path, monkeypatch, body):
-    fake = tmp_path / "bin" / "openroad"
-    fake.parent.mkdir()
-    fake.write_text(f"#!/bin/sh\n{body}\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    stand_in_tool(tmp_path, monkeypatch, "openroad", body)
 
 
 def test_crash_fails(built, tmp_path, capsys, monkeypatch):
