@@ -116,71 +116,102 @@ def test_slews_are_the_kits():
 
 # ONE RUN
 
-def run_values(tag, vdd=1.8, y1=0.0, energy_rise=-20e-15, energy_fall=-1e-15):
-    """Printed values of a NAND2 run: Y falls 40 ps after the input rises and rises 60 ps after it falls."""
-    return {f"{tag}_tin1": 0.1e-9, f"{tag}_tin2": 2.0e-9,
-            f"{tag}_tout1": 0.14e-9, f"{tag}_tlow1": 0.16e-9, f"{tag}_thigh1": 0.12e-9,
-            f"{tag}_tout2": 2.06e-9, f"{tag}_tlow2": 2.03e-9, f"{tag}_thigh2": 2.11e-9,
-            f"{tag}_e1": energy_fall / vdd, f"{tag}_e2": energy_rise / vdd,
-            f"{tag}_q1": -3.6e-15, f"{tag}_q2": 3.4e-15,
-            f"{tag}_y0": vdd, f"{tag}_y1": y1 * vdd, f"{tag}_y2": vdd}
+def run_values(tag, vdd=1.8, offset=0.0, rising=True):
+    """Printed values of a NAND2 run with B high: Y falls 40 ps after A rises, or rises 60 ps after A falls.
+
+    offset is how far Y ends from the rail it settles to, as a share of VDD.
+    """
+    if rising:
+        return {f"{tag}_tin1": 0.1e-9, f"{tag}_tout1": 0.14e-9, f"{tag}_tlow1": 0.16e-9, f"{tag}_thigh1": 0.12e-9,
+                f"{tag}_e1": -1e-15 / vdd, f"{tag}_q1": -3.6e-15, f"{tag}_y0": vdd, f"{tag}_y1": offset * vdd}
+    return {f"{tag}_tin1": 0.1e-9, f"{tag}_tout1": 0.16e-9, f"{tag}_tlow1": 0.13e-9, f"{tag}_thigh1": 0.21e-9,
+            f"{tag}_e1": -20e-15 / vdd, f"{tag}_q1": 3.4e-15, f"{tag}_y0": 0.0, f"{tag}_y1": (1 - offset) * vdd}
 
 
 LEAKAGE = {(("A", 0), ("B", 1)): 0.0002, (("A", 1), ("B", 1)): 0.008}
 
 
-def nand2_run(load=0.01):
-    return Run("s0_3_3", "A", (("B", 1),), 0.1224745, load, 1.0, 0.005, True)
+def nand2_run(load=0.01, rising=True):
+    return flow.switching_run("s0_3_3", "A", (("B", 1),), 0.1224745, load, 0.05, rising)
 
 
-def test_edges_of_a_negative_unate_run():
-    run = nand2_run()
-    result = measure.result(run, NAND2, TT, run_values(run.tag), False, LEAKAGE, "log")
-    assert result.edges["fall"].delay == pytest.approx(0.04)
-    assert result.edges["fall"].slew == pytest.approx(0.04)
-    assert result.edges["rise"].delay == pytest.approx(0.06)
-    assert result.edges["rise"].slew == pytest.approx(0.08)
+def nand2_result(offset=0.0, rising=True):
+    run = nand2_run(rising=rising)
+    return measure.result(run, NAND2, TT, run_values(run.tag, offset=offset, rising=rising), False, LEAKAGE, "log")
+
+
+def test_a_switching_run_measures_one_edge():
+    assert nand2_run().edges == 1
+    assert [name.split("_")[-1] for name in decks.measures(nand2_run())] == \
+        ["y0", "tin1", "e1", "q1", "y1", "tout1", "tlow1", "thigh1"]
+
+
+def test_edges_of_a_negative_unate_arc():
+    falling = nand2_result(rising=True).edges
+    assert list(falling) == ["fall"]
+    assert falling["fall"].delay == pytest.approx(0.04)
+    assert falling["fall"].slew == pytest.approx(0.04)
+    rising = nand2_result(rising=False).edges
+    assert list(rising) == ["rise"]
+    assert rising["rise"].delay == pytest.approx(0.06)
+    assert rising["rise"].slew == pytest.approx(0.08)
 
 
 def test_energy_follows_the_kits_convention():
     # Rising Y: 20 fJ from VPWR less half of C VDD^2 (16.2 fJ at 10 fF), less leakage
-    run = nand2_run()
-    result = measure.result(run, NAND2, TT, run_values(run.tag), False, LEAKAGE, "log")
-    leak = (0.0002 + 0.008) / 2 * 1e-9 * run.window * 1e-9 / 1e-12
-    assert result.edges["rise"].power == pytest.approx(0.020 - 0.0162 - leak, abs=1e-9)
-    assert result.edges["fall"].power == pytest.approx(0.001 - 0.0162 - leak, abs=1e-9)
+    leak = (0.0002 + 0.008) / 2 * 1e-9 * nand2_run().window * 1e-9 / 1e-12
+    assert nand2_result(rising=False).edges["rise"].power == pytest.approx(0.020 - 0.0162 - leak, abs=1e-9)
+    assert nand2_result(rising=True).edges["fall"].power == pytest.approx(0.001 - 0.0162 - leak, abs=1e-9)
 
 
 def test_input_capacitance_is_charge_over_swing():
-    run = nand2_run()
-    result = measure.result(run, NAND2, TT, run_values(run.tag), False, LEAKAGE, "log")
-    assert result.capacitance["rise"] == pytest.approx(2.0e-3)
-    assert result.capacitance["fall"] == pytest.approx(3.4e-3 / 1.8)
+    assert nand2_result(rising=True).capacitance == {"rise": pytest.approx(2.0e-3)}
+    assert nand2_result(rising=False).capacitance == {"fall": pytest.approx(3.4e-3 / 1.8)}
 
 
-def test_output_just_inside_the_settling_bound_passes():
-    run = nand2_run()
-    measure.result(run, NAND2, TT, run_values(run.tag, y1=0.0099), False, LEAKAGE, "log")
+@pytest.mark.parametrize("rising", [True, False], ids=["falling_y", "rising_y"])
+def test_output_just_inside_the_settling_bound_passes(rising):
+    nand2_result(offset=0.0099, rising=rising)
 
 
-def test_output_just_past_the_settling_bound_fails():
-    run = nand2_run()
+@pytest.mark.parametrize("rising", [True, False], ids=["falling_y", "rising_y"])
+def test_output_just_past_the_settling_bound_fails(rising):
     with pytest.raises(measure.MeasureError, match="window is too short"):
-        measure.result(run, NAND2, TT, run_values(run.tag, y1=0.0101), False, LEAKAGE, "log")
+        nand2_result(offset=0.0101, rising=rising)
+
+
+def test_output_not_at_its_dc_level_at_the_start_fails():
+    run = nand2_run(rising=False)
+    values = run_values(run.tag, rising=False)
+    values[f"{run.tag}_y0"] = 0.02 * 1.8
+    with pytest.raises(measure.MeasureError, match="at y0"):
+        measure.result(run, NAND2, TT, values, False, LEAKAGE, "log")
 
 
 def test_a_missing_value_fails():
     run = nand2_run()
     values = run_values(run.tag)
-    del values[f"{run.tag}_tout2"]
-    with pytest.raises(measure.MeasureError, match="printed no s0_3_3_tout2"):
+    del values[f"{run.tag}_tout1"]
+    with pytest.raises(measure.MeasureError, match="printed no s0_3_3_tout1"):
         measure.result(run, NAND2, TT, values, False, LEAKAGE, "log")
 
 
 def test_a_run_in_a_state_that_does_not_switch_fails():
-    run = Run("s0_3_3", "A", (("B", 0),), 0.1224745, 0.01, 1.0, 0.005, True)
+    run = flow.switching_run("s0_3_3", "A", (("B", 0),), 0.1224745, 0.01, 0.05, True)
     with pytest.raises(measure.MeasureError, match="does not switch Y"):
         measure.result(run, NAND2, TT, run_values(run.tag), False, LEAKAGE, "log")
+
+
+def test_a_quiet_run_gives_the_energy_of_both_pin_edges():
+    run = flow.quiet_run("q0_3", "B", (("A", 0),), flow.SLEWS[flow.MID], 0.0005)
+    values = {f"q0_3_{name}": figure for name, figure in
+              (("tin1", 1e-9), ("tin2", 2e-9), ("e1", -3e-15 / 1.8), ("e2", 1e-15 / 1.8), ("q1", -1.8e-15),
+               ("q2", 1.7e-15), ("y0", 1.8), ("y1", 1.8), ("y2", 1.8))}
+    leakage = {(("A", 0), ("B", 0)): 0.0, (("A", 0), ("B", 1)): 0.0}
+    found = measure.result(run, NAND2, TT, values, False, leakage, "log")
+    assert found.edges == {}
+    assert found.input_energy == {"rise": pytest.approx(3e-3), "fall": pytest.approx(-1e-3)}
+    assert found.capacitance == {"rise": pytest.approx(1e-3), "fall": pytest.approx(1.7e-3 / 1.8)}
 
 
 # DECKS
@@ -197,6 +228,23 @@ def test_run_block_holds_the_side_inputs_and_measures_the_first_cycle():
     assert "alter @vin_b[pulse] = [ 1.8 1.8" in text
     assert "meas tran s0_3_3_tout1 when v(y)=0.9 fall=1" in text
     assert "meas tran s0_3_3_e1 integ i(vpwr) from=5.000000e-11 " in text
+
+
+def test_a_falling_edge_starts_from_the_dc_state_with_the_pin_high():
+    run = nand2_run(rising=False)
+    lines = decks.run_block(TT, run, False)
+    text = "\n".join(lines)
+    assert "alter @vin_a[pulse] = [ 1.8 0 5.000000e-11 " in text
+    assert "meas tran s0_3_3_tin1 when v(a)=0.9 fall=1" in text
+    assert "meas tran s0_3_3_tout1 when v(y)=0.9 rise=1" in text
+    assert "tin2" not in text and "_e2 " not in text
+    assert run.stop == pytest.approx(decks.START + run.window + decks.TAIL)
+
+    # The pin holds its new level past the end of the run
+    pulse = [line for line in lines if line.startswith("alter @vin_a")][0].split()
+    delay, ramp, width = (float(pulse[index]) for index in (6, 7, 9))
+    held = (delay + ramp + width) / 1e-9
+    assert held > run.stop
 
 
 def test_quiet_run_measures_the_cycle_after_a_full_toggle():
@@ -283,7 +331,7 @@ def test_failed_measure_in_ngspice_fails_and_writes_no_liberty(tmp_path):
     cut.insert(-1, "Rhold Y VGND 1meg")
     netlist.write_text("\n".join(cut) + "\n")
     message = run_command(tmp_path, extracted, lef, limits)
-    assert "printed no value for a_s0_c0_tout1" in message, message
+    assert "printed no value for a_s0_c0_rise_tout1" in message, message
     assert "failed!" in message, message
 
 
@@ -324,30 +372,34 @@ class StubSession:
                 values[match.group(1)] = 1e-12 * (1 + int(match.group(1)[4:]))
         runs = []
         for line in commands:
-            match = re.match(r"\* (\w+): (\w+) pulses, (.*)$", line)
+            match = re.match(r"\* (\w+): (\w+) (rises|falls|rises and falls), (.*)$", line)
             if match:
-                tag, pin, side = match.groups()
+                tag, pin, moves, side = match.groups()
                 state = tuple((name, int(level)) for name, level in (item.split("=") for item in side.split()))
-                runs.append([tag, pin, state, None])
+                runs.append([tag, pin, moves.split(" and "), state, None])
             if line.startswith("alter cload "):
-                runs[-1][3] = float(line.split()[2]) / 1e-12
+                runs[-1][4] = float(line.split()[2]) / 1e-12
         for run in runs:
             values.update(self.run(*run))
         return values, log
 
-    def run(self, tag, pin, state, load):
+    def run(self, tag, pin, moves, state, load):
         model = {"we_nand2_1": NAND2, "we_aoi21_1": AOI21}[self.cell]
-        before = model.output(state + ((pin, 0),))
-        after = model.output(state + ((pin, 1),))
+        start = 0 if moves[0] == "rises" else 1
+        before = model.output(state + ((pin, start),))
+        after = model.output(state + ((pin, 1 - start),))
         delay = self.delays.get(state, 0.05) * 1e-9
         slew = (0.05 + self.slope[self.process] * (load or 0.0)) * 1e-9
         vdd = self.vdd
-        values = {}
-        for index, start in ((1, 0.1e-9), (2, 2.0e-9)):
-            values.update({f"{tag}_tin{index}": start, f"{tag}_tout{index}": start + delay,
-                           f"{tag}_tlow{index}": start + delay - slew / 2, f"{tag}_thigh{index}": start + delay + slew / 2})
-        values.update({f"{tag}_e1": -2e-15 / vdd, f"{tag}_e2": -1e-15 / vdd, f"{tag}_q1": -3.6e-15, f"{tag}_q2": 3.4e-15,
-                       f"{tag}_y0": before * vdd, f"{tag}_y1": after * vdd, f"{tag}_y2": before * vdd})
+        values = {f"{tag}_y0": before * vdd}
+        for index, move in enumerate(moves, 1):
+            begin = 0.1e-9 + 1.9e-9 * (index - 1)
+            values.update({f"{tag}_tin{index}": begin, f"{tag}_tout{index}": begin + delay,
+                           f"{tag}_tlow{index}": begin + delay - slew / 2,
+                           f"{tag}_thigh{index}": begin + delay + slew / 2,
+                           f"{tag}_e{index}": (-2e-15 if move == "rises" else -1e-15) / vdd,
+                           f"{tag}_q{index}": -3.6e-15 if move == "rises" else 3.4e-15,
+                           f"{tag}_y{index}": (after if index == 1 else before) * vdd})
         return values
 
     def close(self):
@@ -388,26 +440,27 @@ def test_characterise_arc_sweeps_the_slowest_side_state(stub, tmp_path, slow):
     assert tables.edges["rise", flow.MID, flow.MID].delay == pytest.approx(0.09)
 
 
-# Seven slews by seven loads make a table of 49 runs, and each quiet state adds one run per slew.
-# A single side state needs no comparison run, and two need two.
+# Seven slews by seven loads make a table of 49 runs for each output edge, and
+# each quiet state adds one run per slew. A single side state needs no
+# comparison run, and two need two for each output edge.
 TWO_STATES = cells.Arc("A", ((("B", 1), ("C", 0)), (("B", 0), ("C", 1))), ((("B", 0), ("C", 0)),), False)
 
 
 def test_transients_of_an_arc_with_one_side_state():
     arc = {arc.pin: arc for arc in NAND2.arcs()}["A"]
-    assert flow.transients(NAND2, arc, False) == 49 + 7
-    assert flow.transients(NAND2, arc, True) == 49 + 7 + 2 * (1 + 1)
+    assert flow.transients(NAND2, arc, False) == 98 + 7
+    assert flow.transients(NAND2, arc, True) == 98 + 7 + 2 * 2 * (1 + 1)
 
 
 def test_transients_of_an_arc_with_two_side_states():
-    assert flow.transients(NAND2, TWO_STATES, False) == 2 + 49 + 7
+    assert flow.transients(NAND2, TWO_STATES, False) == 4 + 98 + 7
 
 
 def test_transients_of_the_aoi21_arcs():
     arcs = {arc.pin: arc for arc in AOI21.arcs()}
-    assert flow.transients(AOI21, arcs["A1"], False) == 49 + 3 * 7
-    assert flow.transients(AOI21, arcs["B1"], False) == 3 + 49 + 7
-    assert flow.transients(AOI21, arcs["B1"], True) == 3 + 49 + 7 + 2 * (1 + 1 + 3)
+    assert flow.transients(AOI21, arcs["A1"], False) == 98 + 3 * 7
+    assert flow.transients(AOI21, arcs["B1"], False) == 6 + 98 + 7
+    assert flow.transients(AOI21, arcs["B1"], True) == 6 + 98 + 7 + 2 * 2 * (1 + 1 + 3)
 
 
 def test_queues_hold_neighbours_of_near_equal_transients():

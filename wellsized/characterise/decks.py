@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from .cells import OUTPUT
 
 START = 0.05                        # ns, first input ramp starts
-TAIL = 0.01                         # ns past the second window, so that its end is inside the run
+TAIL = 0.01                         # ns past the last window, so that its end is inside the run
 RAMP_SHARE = 0.6                    # of the full ramp between 20% and 80%, with slew_derate 1.0
 LOW, MID, HIGH = 0.2, 0.5, 0.8      # thresholds, share of VDD
 LEAKAGE_OPTIONS = "gmin=1e-15 abstol=1e-15"
@@ -21,14 +21,16 @@ class Corner:
 @dataclass(frozen=True)
 class Run:
     tag: str
-    pin: str                        # the input that pulses, low, high, low
+    pin: str                        # the input that switches
     side: tuple                     # ((pin, level), ...) held
     slew: float                     # ns, 20% to 80% of the input ramp
     load: float                     # pF
     settle: float                   # ns, after each input ramp ends
     step: float                     # ns, largest time step
     switching: bool                 # Y follows the pin
-    warm: int = 0                   # full input cycles ahead of the measured one
+    warm: int = 0                   # full input cycles ahead of the measured edges
+    rising: bool = True             # the pin's first edge rises
+    edges: int = 2                  # measured edges, one window each
 
     @property
     def ramp(self):
@@ -44,7 +46,12 @@ class Run:
 
     @property
     def stop(self):
-        return self.begin + 2 * self.window + TAIL
+        return self.begin + self.edges * self.window + TAIL
+
+    def pin_edges(self):
+        """The pin's measured edges in order, "rise" or "fall"."""
+        first, second = ("rise", "fall") if self.rising else ("fall", "rise")
+        return (first, second)[:self.edges]
 
 
 def node(pin):
@@ -64,60 +71,63 @@ def hold(pin, value):
 
 def measures(run):
     """Names that a run prints, each as TAG_NAME."""
-    names = ["tin1", "tin2", "e1", "e2", "q1", "q2", "y0", "y1", "y2"]
-    if run.switching:
-        names += ["tout1", "tout2", "tlow1", "thigh1", "tlow2", "thigh2"]
+    names = ["y0"]
+    for index in range(1, run.edges + 1):
+        names += [f"tin{index}", f"e{index}", f"q{index}", f"y{index}"]
+        if run.switching:
+            names += [f"tout{index}", f"tlow{index}", f"thigh{index}"]
     return [f"{run.tag}_{name}" for name in names]
 
 
 def run_block(corner, run, rising_output):
-    """Commands of one run, for a session that holds the cell's circuit."""
+    """Commands of one run, for a session that holds the cell's circuit.
+
+    The transient starts from the DC operating point with the pin at the level
+    before its first edge, so a single-edge run measures a cell that was idle.
+    """
     vdd = corner.vdd
     ns = 1e-9
     tag = run.tag
-    lines = [f"* {tag}: {run.pin} pulses, " + (" ".join(f"{pin}={level}" for pin, level in run.side) or "no side input")]
+    moves = " and ".join(("rises" if edge == "rise" else "falls") for edge in run.pin_edges())
+    lines = [f"* {tag}: {run.pin} {moves}, " + (" ".join(f"{pin}={level}" for pin, level in run.side)
+                                                or "no side input")]
 
     # Sources and load
-    high = run.window - run.ramp
-    lines.append(f"alter @{source(run.pin)}[pulse] = [ 0 {vdd} {START * ns:.6e} {run.ramp * ns:.6e} "
-                 f"{run.ramp * ns:.6e} {high * ns:.6e} {2 * run.window * ns:.6e} ]")
+    if run.edges == 2:
+        high, period = run.window - run.ramp, 2 * run.window
+    else:
+        high, period = run.stop, 2 * (run.stop + run.ramp)
+    low, peak = (0, vdd) if run.rising else (vdd, 0)
+    lines.append(f"alter @{source(run.pin)}[pulse] = [ {low} {peak} {START * ns:.6e} {run.ramp * ns:.6e} "
+                 f"{run.ramp * ns:.6e} {high * ns:.6e} {period * ns:.6e} ]")
     lines += [hold(pin, vdd if level else 0) for pin, level in run.side]
     lines.append(f"alter cload {run.load * 1e-12:.6e}")
     lines.append(f"tran {run.step * ns:.4e} {run.stop * ns:.6e} 0 {run.step * ns:.4e}")
 
-    # Input and output edges of the measured cycle
-    first = "rise" if rising_output else "fall"
-    second = "fall" if rising_output else "rise"
+    # Input and output edges, each counted past the warm cycles
     pin = node(run.pin)
+    y = node(OUTPUT)
     count = run.warm + 1
-    begin = run.begin
-    end1 = begin + run.window
-    end2 = begin + 2 * run.window
-    lines += [
-        f"meas tran {tag}_tin1 when v({pin})={MID * vdd} rise={count}",
-        f"meas tran {tag}_tin2 when v({pin})={MID * vdd} fall={count}",
-    ]
-    if run.switching:
-        y = node(OUTPUT)
-        lines += [
-            f"meas tran {tag}_tout1 when v({y})={MID * vdd} {first}={count}",
-            f"meas tran {tag}_tlow1 when v({y})={LOW * vdd} {first}={count}",
-            f"meas tran {tag}_thigh1 when v({y})={HIGH * vdd} {first}={count}",
-            f"meas tran {tag}_tout2 when v({y})={MID * vdd} {second}={count}",
-            f"meas tran {tag}_tlow2 when v({y})={LOW * vdd} {second}={count}",
-            f"meas tran {tag}_thigh2 when v({y})={HIGH * vdd} {second}={count}",
-        ]
+    ends = [run.begin + index * run.window for index in range(run.edges + 1)]
+    for index, edge in enumerate(run.pin_edges(), 1):
+        lines.append(f"meas tran {tag}_tin{index} when v({pin})={MID * vdd} {edge}={count}")
+        if run.switching:
+            output = "rise" if (edge == "rise") == rising_output else "fall"
+            lines += [
+                f"meas tran {tag}_tout{index} when v({y})={MID * vdd} {output}={count}",
+                f"meas tran {tag}_tlow{index} when v({y})={LOW * vdd} {output}={count}",
+                f"meas tran {tag}_thigh{index} when v({y})={HIGH * vdd} {output}={count}",
+            ]
 
     # Supply energy, input charge and settling
-    lines += [
-        f"meas tran {tag}_e1 integ i(vpwr) from={begin * ns:.6e} to={end1 * ns:.6e}",
-        f"meas tran {tag}_e2 integ i(vpwr) from={end1 * ns:.6e} to={end2 * ns:.6e}",
-        f"meas tran {tag}_q1 integ i({source(run.pin)}) from={begin * ns:.6e} to={end1 * ns:.6e}",
-        f"meas tran {tag}_q2 integ i({source(run.pin)}) from={end1 * ns:.6e} to={end2 * ns:.6e}",
-        f"meas tran {tag}_y0 find v({node(OUTPUT)}) at={begin * ns:.6e}",
-        f"meas tran {tag}_y1 find v({node(OUTPUT)}) at={end1 * ns:.6e}",
-        f"meas tran {tag}_y2 find v({node(OUTPUT)}) at={end2 * ns:.6e}",
-    ]
+    for index in range(1, run.edges + 1):
+        start, end = ends[index - 1] * ns, ends[index] * ns
+        lines += [
+            f"meas tran {tag}_e{index} integ i(vpwr) from={start:.6e} to={end:.6e}",
+            f"meas tran {tag}_q{index} integ i({source(run.pin)}) from={start:.6e} to={end:.6e}",
+        ]
+    for index, moment in enumerate(ends):
+        lines.append(f"meas tran {tag}_y{index} find v({y}) at={moment * ns:.6e}")
     for name in measures(run):
         lines.append(f'echo "{name} = $&{name}"')
     lines.append("destroy all")

@@ -116,8 +116,14 @@ def timing(slew, load, largest):
     return SETTLE_FIXED + SETTLE_SLEWS * expected, step
 
 
-def switching_run(tag, pin, state, slew, load, largest):
-    return Run(tag, pin, state, slew, load, *timing(slew, load, largest), True)
+def switching_run(tag, pin, state, slew, load, largest, rising):
+    """One edge of the pin from the DC operating point, so Y leaves a cell that was idle."""
+    return Run(tag, pin, state, slew, load, *timing(slew, load, largest), True, rising=rising, edges=1)
+
+
+def pin_rises(edge, rising_output):
+    """Whether the pin rises for a given edge of Y."""
+    return (edge == "rise") == rising_output
 
 
 def quiet_run(tag, pin, state, slew, load):
@@ -169,19 +175,22 @@ def leakage(session, cell, corner, char_dir):
 
 def calibrate(session, cell, corner, leakage, char_dir):
     """Largest load of one cell at one corner: output slews at two loads, every arc and side state."""
-    runs = []
     arcs = cell.arcs()
-    for arc in arcs:
-        for number, state in enumerate(arc.states):
-            for index, load in enumerate(CALIBRATION_LOADS):
-                tag = f"{arc.pin.lower()}_s{number}_c{index}"
-                runs.append(switching_run(tag, arc.pin, state, SLEWS[MID], load, None))
 
     # Every arc of one cell shares the unate sense here, so one block serves.
     senses = {arc.rising_output for arc in arcs}
     if len(senses) != 1:
         raise CharacteriseError(f"{cell.name}: arcs of both senses, which the load calibration does not handle")
     rising_output = senses.pop()
+
+    runs = []
+    for arc in arcs:
+        for number, state in enumerate(arc.states):
+            for index, load in enumerate(CALIBRATION_LOADS):
+                for edge in ("rise", "fall"):
+                    tag = f"{arc.pin.lower()}_s{number}_c{index}_{edge}"
+                    runs.append(switching_run(tag, arc.pin, state, SLEWS[MID], load, None,
+                                              pin_rises(edge, rising_output)))
     label = f"{cell.name} loads, {corner.name}"
     log = Path(char_dir) / corner.name / cell.name / "loads.log"
     results = _results(session, label, log, cell, corner, runs, rising_output, leakage)
@@ -190,8 +199,8 @@ def calibrate(session, cell, corner, leakage, char_dir):
     for arc in arcs:
         for number in range(len(arc.states)):
             for edge in ("rise", "fall"):
-                low = results[f"{arc.pin.lower()}_s{number}_c0"].edges[edge].slew
-                high = results[f"{arc.pin.lower()}_s{number}_c1"].edges[edge].slew
+                low = results[f"{arc.pin.lower()}_s{number}_c0_{edge}"].edges[edge].slew
+                high = results[f"{arc.pin.lower()}_s{number}_c1_{edge}"].edges[edge].slew
                 fits.append((low, high))
     try:
         return largest_load(fits)
@@ -200,32 +209,33 @@ def calibrate(session, cell, corner, leakage, char_dir):
 
 
 def characterise_arc(session, cell, arc, corner, load_index, leakage, char_dir):
-    """Slowest side state at the mid point, then the full table for it."""
+    """Slowest side state of each output edge at the mid point, then the full table of that edge in it."""
     largest = load_index[-1]
     folder = Path(char_dir) / corner.name / cell.name / arc.pin
     label = f"{cell.name} {arc.pin} to {cell_models.OUTPUT}, {corner.name}"
 
-    # Side states at the mid point
+    # Side states at the mid point, each output edge from its own DC state
     compared = {"rise": {}, "fall": {}}
     if len(arc.states) > 1:
-        runs = [switching_run(f"s{number}", arc.pin, state, SLEWS[MID], load_index[MID], largest)
-                for number, state in enumerate(arc.states)]
+        runs = [switching_run(f"s{number}_{edge}", arc.pin, state, SLEWS[MID], load_index[MID], largest,
+                              pin_rises(edge, arc.rising_output))
+                for number, state in enumerate(arc.states) for edge in ("rise", "fall")]
         results = _results(session, label + ", side states", folder / "states.log", cell, corner, runs,
                            arc.rising_output, leakage)
         for number, state in enumerate(arc.states):
             for edge in ("rise", "fall"):
-                compared[edge][state] = results[f"s{number}"].edges[edge].delay
+                compared[edge][state] = results[f"s{number}_{edge}"].edges[edge].delay
         chosen = {edge: measure.slowest(compared[edge]) for edge in ("rise", "fall")}
     else:
         chosen = {"rise": arc.states[0], "fall": arc.states[0]}
 
-    # Full table for each state chosen, and the quiet states over the slews
-    swept = list(dict.fromkeys(chosen.values()))
+    # Full table of each output edge in the state chosen for it, and the quiet states over the slews
     runs = []
-    for number, state in enumerate(swept):
+    for edge, state in chosen.items():
         for row, slew in enumerate(SLEWS):
             for column, load in enumerate(load_index):
-                runs.append(switching_run(f"s{number}_{row}_{column}", arc.pin, state, slew, load, largest))
+                runs.append(switching_run(f"y{edge}_{row}_{column}", arc.pin, state, slew, load, largest,
+                                          pin_rises(edge, arc.rising_output)))
     quiet = []
     for number, state in enumerate(arc.quiet):
         for row, slew in enumerate(SLEWS):
@@ -234,17 +244,15 @@ def characterise_arc(session, cell, arc, corner, load_index, leakage, char_dir):
                        leakage)
 
     tables = ArcTables(arc.pin, arc.rising_output, chosen, compared, {}, {}, None, {})
-    for edge, state in chosen.items():
-        number = swept.index(state)
+    for edge in chosen:
         for row in range(len(SLEWS)):
             for column in range(len(load_index)):
-                tables.edges[edge, row, column] = results[f"s{number}_{row}_{column}"].edges[edge]
+                tables.edges[edge, row, column] = results[f"y{edge}_{row}_{column}"].edges[edge]
 
-    # Input capacitance at the mid point, from the state swept for each output edge
-    middle = {edge: results[f"s{swept.index(state)}_{MID}_{MID}"] for edge, state in chosen.items()}
-    first, second = ("rise", "fall") if arc.rising_output else ("fall", "rise")
-    tables.capacitance["rise"] = middle[first].capacitance["rise"]
-    tables.capacitance["fall"] = middle[second].capacitance["fall"]
+    # Input capacitance at the mid point, from the run in which the pin makes that edge
+    for edge in chosen:
+        pin_edge = "rise" if pin_rises(edge, arc.rising_output) else "fall"
+        tables.capacitance[pin_edge] = results[f"y{edge}_{MID}_{MID}"].capacitance[pin_edge]
 
     # Input energy of the quiet state that draws most at the mid slew
     if arc.quiet:
@@ -261,11 +269,15 @@ def characterise_arc(session, cell, arc, corner, load_index, leakage, char_dir):
 # QUEUES
 
 def transients(cell, arc, first):
-    """Transients of one arc, before its side states are known, with the cell's load runs on its first arc."""
-    count = len(arc.states) if len(arc.states) > 1 else 0
-    count += len(SLEWS) * LOAD_COUNT + len(SLEWS) * len(arc.quiet)
+    """Transients of one arc, with the cell's load runs on its first arc.
+
+    Each output edge is a run of its own, so every side state compared, every
+    table point and every load run counts twice.
+    """
+    count = 2 * len(arc.states) if len(arc.states) > 1 else 0
+    count += 2 * len(SLEWS) * LOAD_COUNT + len(SLEWS) * len(arc.quiet)
     if first:
-        count += len(CALIBRATION_LOADS) * sum(len(other.states) for other in cell.arcs())
+        count += 2 * len(CALIBRATION_LOADS) * sum(len(other.states) for other in cell.arcs())
     return count
 
 

@@ -17,15 +17,17 @@ class Edge:
 
 @dataclass(frozen=True)
 class Result:
-    edges: dict                     # "rise" or "fall" of Y -> Edge; empty for a quiet run
+    edges: dict                     # "rise" or "fall" of Y -> Edge, for each edge measured; empty for a quiet run
     input_energy: dict              # "rise" or "fall" of the pin -> pJ, supply energy less leakage
     capacitance: dict               # "rise" or "fall" of the pin -> pF, charge over swing
 
 
 def _levels(run, cell):
+    """Y before and after the pin's first edge."""
     side = tuple(run.side)
-    before = cell.output(side + ((run.pin, 0),))
-    after = cell.output(side + ((run.pin, 1),))
+    start = 0 if run.rising else 1
+    before = cell.output(side + ((run.pin, start),))
+    after = cell.output(side + ((run.pin, 1 - start),))
     if run.switching and before == after:
         raise MeasureError(f"{cell.name}: run {run.tag} holds {run.pin} in a state where it does not switch Y")
     if not run.switching and before != after:
@@ -34,7 +36,7 @@ def _levels(run, cell):
 
 
 def result(run, cell, corner, values, rising_output, leakage, log):
-    """Delay, slew and energy of one run; leakage maps each full input state to nW."""
+    """Delay, slew and energy of each measured edge; leakage maps each full input state to nW."""
     def value(name):
         key = f"{run.tag}_{name}"
         if key not in values:
@@ -43,12 +45,14 @@ def result(run, cell, corner, values, rising_output, leakage, log):
 
     vdd = corner.vdd
     before, after = _levels(run, cell)
+    pin_edges = run.pin_edges()
 
     # Output settled at the start and at the end of each window
-    for name, level in (("y0", before), ("y1", after), ("y2", before)):
-        found = value(name) / vdd
+    levels = (before, after, before)[:run.edges + 1]
+    for index, level in enumerate(levels):
+        found = value(f"y{index}") / vdd
         if abs(found - level) > SETTLED:
-            raise MeasureError(f"{cell.name} {corner.name}: run {run.tag} has Y at {found:.5f} VDD at {name}, "
+            raise MeasureError(f"{cell.name} {corner.name}: run {run.tag} has Y at {found:.5f} VDD at y{index}, "
                                f"not within {SETTLED} VDD of {level}; the window is too short, see {log}")
 
     # Leakage over each window, the mean of the states at its ends
@@ -58,27 +62,30 @@ def result(run, cell, corner, values, rising_output, leakage, log):
     except KeyError as error:
         raise MeasureError(f"{cell.name} {corner.name}: no leakage for state {error}") from None
     leak = (low + high) / 2 * run.window * NS
-    supply1 = -vdd * value("e1") - leak
-    supply2 = -vdd * value("e2") - leak
+    supply = {edge: -vdd * value(f"e{index}") - leak for index, edge in enumerate(pin_edges, 1)}
 
-    capacitance = {"rise": -value("q1") / vdd / PF, "fall": value("q2") / vdd / PF}
-    for edge, figure in capacitance.items():
+    # Input charge: the source gives it on a rising edge and takes it back on a falling one
+    capacitance = {}
+    for index, edge in enumerate(pin_edges, 1):
+        charge = value(f"q{index}")
+        figure = (-charge if edge == "rise" else charge) / vdd / PF
         if not figure > 0:
             raise MeasureError(f"{cell.name} {corner.name}: run {run.tag} gives input capacitance {figure:.4g} pF "
                                f"on the {edge} of {run.pin}, which must be positive, see {log}")
+        capacitance[edge] = figure
 
     if not run.switching:
-        return Result({}, {"rise": supply1 / PJ, "fall": supply2 / PJ}, capacitance)
+        return Result({}, {edge: supply[edge] / PJ for edge in pin_edges}, capacitance)
 
     half = 0.5 * run.load * PF * vdd * vdd
-    first, second = ("rise", "fall") if rising_output else ("fall", "rise")
     edges = {}
-    for edge, index, supply in ((first, 1, supply1), (second, 2, supply2)):
+    for index, edge in enumerate(pin_edges, 1):
+        output = "rise" if (edge == "rise") == rising_output else "fall"
         delay = (value(f"tout{index}") - value(f"tin{index}")) / NS
         slew = abs(value(f"thigh{index}") - value(f"tlow{index}")) / NS
         if not slew > 0:
             raise MeasureError(f"{cell.name} {corner.name}: run {run.tag} gives output slew {slew} ns, see {log}")
-        edges[edge] = Edge(delay, slew, (supply - half) / PJ)
+        edges[output] = Edge(delay, slew, (supply[edge] - half) / PJ)
     return Result(edges, {}, capacitance)
 
 
