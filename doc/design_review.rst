@@ -635,3 +635,22 @@ were shown, and the draft was cut back.
        ``test_generated_labels_on_grid_inside_their_shapes``. The timing
        table of the note "CI timing", measured on commit 19b115d (unit tests
        2 min 9 s on two pinned cores).
+
+Found in the landed Liberty
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Rising entries followed the falling edge by 0.6 ns, before inner PMOS
+       nodes settled (we_aoi22_1 A1 at ss: 158.6 against 174.0 ps).
+     - medium
+     - Every output edge runs alone from the DC state.
+     - ``tests/test_tables_from_dc.py``

@@ -8,7 +8,7 @@ from wellsized import spice as wellsized_spice
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
 LIBRARIES = {"tt_025C_1v80": ("tt", 1.8, 25.0), "ss_100C_1v60": ("ss", 1.6, 100.0)}
-RELATIVE, ABSOLUTE = 0.05, 0.002    # share, ns: signoff's arc tolerance
+RELATIVE, ABSOLUTE = 0.05, 0.002    # share, ns: the specification's 5% or 2 ps
 STEP = 2e-4                         # ns, largest time step
 SETTLE = 1.0                        # ns after the input ramp
 
@@ -18,9 +18,8 @@ SETTLE = 1.0                        # ns after the input ramp
 # smallest index slew takes it low, and Y rises into the smallest load. Each
 # side state is the one the characteriser sweeps for the rising output, so the
 # cell_rise and rise_transition entries of the first slew and load must match.
-# These arcs have an inner PMOS node that Y charges through a side input, and
-# the tables once took the rising edge 0.6 ns after the falling one, before
-# that node had settled.
+# These arcs have an inner PMOS node that Y charges through a side input, so a
+# rising edge taken soon after a falling one comes out faster than from DC.
 
 CASES = [
     ("we_aoi22_1", "A1", {"A2": 1, "B1": 1, "B2": 0}),
@@ -72,8 +71,8 @@ def rising_deck(corner, models, cases):
     return "\n".join(lines)
 
 
-def first_entries(corner, cell, pin):
-    path = ROOT / "lib" / f"wellsized__{corner}.lib"
+def first_entries(corner, cell, pin, folder=ROOT / "lib"):
+    path = Path(folder) / f"wellsized__{corner}.lib"
     if not path.is_file():
         pytest.fail(f"{path} is missing")
     group = [group for group in verilog.read(path).children("cell") if group.names == (cell,)]
@@ -147,6 +146,17 @@ def test_two_picoseconds_hold_below_forty():
     assert not within(0.0179, 0.02)
 
 
-def test_a_missing_cell_fails(tmp_path):
+def test_a_missing_cell_fails():
     with pytest.raises(pytest.fail.Exception, match="has no cell we_missing_1"):
         first_entries("tt_025C_1v80", "we_missing_1", "A")
+
+
+def test_a_missing_liberty_file_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="wellsized__tt_025C_1v80.lib is missing"):
+        first_entries("tt_025C_1v80", "we_aoi22_1", "A1", tmp_path)
+
+
+def test_a_garbled_liberty_file_fails(tmp_path):
+    (tmp_path / "wellsized__tt_025C_1v80.lib").write_text('library (x) {\n  cell ("we_aoi22_1") {\n')
+    with pytest.raises(verilog.VerilogError, match="is not closed"):
+        first_entries("tt_025C_1v80", "we_aoi22_1", "A1", tmp_path)

@@ -94,7 +94,7 @@ Each input is a straight ramp whose 20% to 80% time is the table's input slew, w
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, which the project configures and never wraps or repeats. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and no cell is signed off before a run says so. `SIGNOFF OPEN` means that every failing item is on `signoff/pending` with its reason. That file is the one list of what is open. The CI run of commit 32a1ba3 on two pinned cores ended with `SIGNOFF OPEN` on the seven cells and the routed block: every check passed but two items of arcs, the input energy of B of we_nand2_2 at both corners. signoff takes that energy from the DC state and the project from steady toggling, so the item is a tool row on `signoff/pending`, and the characteriser's steady-toggling test stands in for it (the note "Characterisation"). The CI run of commit 19b115d ended with `SIGNOFF PASS` on the four central cells. Each verdict covers the checks that `signoff/wegates.toml` configured on its commit, and no release is cut while `signoff/pending` holds a row.
+Sign-off is the machine's `signoff` command, which the project configures and never wraps or repeats. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and no cell is signed off before a run says so. `SIGNOFF OPEN` means that every failing item is on `signoff/pending` with its reason. That file is the one list of what is open. The CI run of commit af600b6 on two pinned cores ended with `SIGNOFF OPEN` on the seven cells and the routed block: every check passed but two items of arcs, the input energy of B of we_nand2_2 at both corners. signoff takes that energy from the DC state and the project from steady toggling, so the item is a tool row on `signoff/pending`, and the characteriser's steady-toggling test stands in for it (the note "Characterisation"). The CI run of commit 19b115d ended with `SIGNOFF PASS` on the four central cells. Each verdict covers the checks that `signoff/wegates.toml` configured on its commit, and no release is cut while `signoff/pending` holds a row.
 
 `signoff/wegates.limits.toml` is the specification's part, an exact copy of the locked file, and is never edited here. `signoff/wegates.toml` includes it and lists the cells, views, each corner's Liberty file, the routed block (`[routed]`), the `[[rebuilt]]` comparisons of LEF, Liberty and Verilog, and the planted faults. Each `[[fault]]` applies a patch to a copy of the project, and a named check must fail on that copy:
 - a template half a site off grid (grid check)
@@ -122,7 +122,7 @@ These are the project's checks beyond signoff. Each fails on a missing input, an
 - Masters check (`make block-masters`): fails on any master of the synthesised or the routed comparator outside our cells, the kit's inverters, buffers and clock buffers, tapvpwrvgnd_1 and the fill cells.
 - Block testbench (`make block-tb`): the routed netlist against the comparator's RTL in Icarus Verilog, on 10,372 vectors that let every bit position decide the outcome, with the filler's output fill against the testbench's own expression.
 - Block figures (`make block-figures`): the block report's cell count, areas and wirelength against a second reading of the database, the LEFs and the DEF.
-- Planted block faults (`make block-faults`): copies of the routed netlist, each with one cell changed by a fixed rule, that the testbench must fail. Each instance of a cell with a drawn dual takes the dual's master, and each we_nand2_2 has its output inverted. On commit eb984a8 with a clean tree the testbench failed all 99 copies, so no block fault is on `signoff/pending`.
+- Planted block faults (`make block-faults`): copies of the routed netlist, each with one cell changed by a fixed rule, that the testbench must fail. Each instance of a cell with a drawn dual takes the dual's master, and each we_nand2_2 has its output inverted. On commit af600b6 with a clean tree the testbench failed all 99 copies, so no block fault is on `signoff/pending`.
 - Unit tests (`make test`): the package's own code, with cases that must fail.
 
 The grid and pin-access checks are described in [Cell template and generator](doc/notes_cell_template.md), and the block's checks in [Routed comparator](doc/notes_block.md).
@@ -136,17 +136,17 @@ The figures below compare the comparator on our cells with the same RTL, SDC and
 | Figure | Our cells | Kit cells | Ours / kit |
 |---|---|---|---|
 | Cells (tap and fill apart) | 159 | 179 | 0.888 |
-| Standard-cell area (um2) | 673.1 | 750.7 | 0.897 |
-| Routed wirelength (um) | 1203 | 1317 | 0.913 |
+| Standard-cell area (um2) | 670.6 | 750.7 | 0.893 |
+| Routed wirelength (um) | 1245 | 1317 | 0.945 |
 | Antenna violations after detailed route (nets, pins) | 0, 0 | 0, 0 | |
-| Worst setup slack at tt, own SDC (ns) | 1.646 | 1.860 | |
-| Worst hold slack at tt, own SDC (ns) | 2.287 | 2.250 | |
-| Worst path delay at tt (ns) | 1.354 | 1.140 | 1.188 |
-| Total power at tt (uW) | 286.0 | 354.1 | 0.808 |
+| Worst setup slack at tt, own SDC (ns) | 1.569 | 1.860 | |
+| Worst hold slack at tt, own SDC (ns) | 2.285 | 2.250 | |
+| Worst path delay at tt (ns) | 1.431 | 1.140 | 1.255 |
+| Total power at tt (uW) | 285.9 | 354.1 | 0.807 |
 
-Every figure is from one run of `make block-report` on a clean clone of commit 32a1ba3, whose two blocks were built from that clean tree. Delay, slack and power are OpenSTA's, with the flow's SPEF. Total power assumes every input toggling with probability 0.5 in each 4 ns period. The antenna counts are those of the flow's own check_antennas at the end of detailed route, and they are figures, not a sign-off.
+Every figure is from one run of `make block-report` on a clean clone of commit af600b6, whose two blocks were built from that clean tree. Delay, slack and power are OpenSTA's, with the flow's SPEF. Total power assumes every input toggling with probability 0.5 in each 4 ns period. The antenna counts are those of the flow's own check_antennas at the end of detailed route, and they are figures, not a sign-off.
 
-At transistor level, with both blocks extracted by Magic and simulated in ngspice on the same 256 input pairs, our block draws 1010.7 fJ per comparison against the kit block's 1253.0 fJ, a ratio of 0.807. These figures are from `make block-energy` on a clean clone of commit 32a1ba3, whose blocks were built from that clean tree. On the four central cells (commit 19b115d), when both blocks held the same cells, the ratio was 0.890. [Routed comparator](doc/notes_block.md) gives the method, the leakage with its second figure from the Liberty states, and the worst delays.
+At transistor level, with both blocks extracted by Magic and simulated in ngspice on the same 256 input pairs, our block draws 1008.3 fJ per comparison against the kit block's 1253.0 fJ, a ratio of 0.805. These figures are from `make block-energy` on a clean clone of commit af600b6, whose blocks were built from that clean tree. On the four central cells (commit 19b115d), when both blocks held the same cells, the ratio was 0.890. [Routed comparator](doc/notes_block.md) gives the method, the leakage with its second figure from the Liberty states, and the worst delays.
 
 ## Notes
 

@@ -29,23 +29,23 @@ Yosys 0.69 merges the Liberty files into one cached SCL file for ABC. Where the 
 
 `comparator16_fill`, in `comparator16.v` beside the comparator, reaches the cells that synthesis leaves out. It instantiates each such cell once by name, today one we_nand2_2 on a[0] and b[0], and folds the cells' outputs by XOR into the top's extra output fill, so that a wrong cell inside it changes fill. Synthesis keeps a Liberty cell instantiated by name, and the instance reaches `6_final.v` as `filler.nand2_2`. The testbench compares fill with its own expression of the cells' functions, ~(a[0] & b[0]), not with the cell models. A cell that the comparator takes up by itself later is removed from the filler, and the expression in the testbench and in `block_energy.expected` follows it.
 
-With the filler in place ABC mapped the comparator a little differently and used we_nand2_2 once by itself (`_131_`), but without the filler it leaves the cell out, so the filler stays. The flow adds a buffer at each of the 36 ports.
+ABC leaves we_nand2_2 out of the comparator itself, so the filler stays. The flow adds a buffer at each of the 36 ports.
 
 | Master | Instances |
 |---|---|
-| we_nand2_1 | 30 |
+| we_nand2_1 | 31 |
 | we_nor2_1 | 31 |
 | we_aoi21_1 | 12 |
 | we_oai21_1 | 12 |
 | we_aoi22_1 | 7 |
 | we_oai22_1 | 4 |
-| we_nand2_2 | 2 (one in the filler) |
+| we_nand2_2 | 1 (in the filler) |
 | sky130_fd_sc_hd__inv_1 | 25 |
 | sky130_fd_sc_hd__buf_1 (port buffers) | 36 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
-| sky130_fd_sc_hd__fill_1, _2, _4, _8 | 123 |
+| sky130_fd_sc_hd__fill_1, _2, _4, _8 | 139 |
 
-The counts are from `python -m wellsized.checks.masters` on `1_synth.v` and the final database of `make block` on commit eb984a8 with a clean tree, with decap and diode cells dont-use and the flow's antenna repair off. Synthesis gives the same 123 logic cells, so no step after it swapped a cell.
+The counts are from `python -m wellsized.checks.masters` on `1_synth.v` and the final database of `make block` on a clean clone of commit af600b6, with decap and diode cells dont-use and the flow's antenna repair off. Synthesis gives the same 123 logic cells, so no step after it swapped a cell.
 
 ## Checks
 
@@ -75,7 +75,7 @@ Every instance is needed. On commit 1bb4a1d the bench of 8,196 vectors caught ev
 
 A copy that passes is a miss. For each miss a Yosys miter of the copy against the unplanted netlist, with every cell read from its Liberty function, says whether the change reaches an output at all, and gives the inputs where it does. A miss stays in the list as a row on `signoff/pending`, keyed `blockfault:` and the fault's name, with that reason. The step fails on a miss without a row, on a row that names no fault of the netlist, and on a row whose fault the testbench now catches. A fault that changes no output (one of the 18 swaps on commit 1bb4a1d does) cannot be caught by any vector, and its row says so.
 
-On commit eb984a8 with a clean tree the rule gives 99 faults: the gt and lt exchange, 96 swaps, and the output inversions of the two we_nand2_2, which has no drawn dual because the library holds no we_nor2_2. The testbench failed all 99, in 18 s on two jobs, so no `blockfault:` row stands on `signoff/pending`. The inverted `filler.nand2_2` was caught on every vector and the inverted `_131_` on 1,628. On commit 19b115d, on the four central cells, the one miss had been a swap that changed no output. Instance names change with every build, so such a row has to be written again from the new run. The unit tests run the rule, the pending rows and the miter on a two-bit comparator of real cells (`tests/cases/block/comparator2.v`), with stand-in tools for a hang and a crash of iverilog, vvp and yosys.
+On commit af600b6 with a clean tree the rule gives 99 faults: the gt and lt exchange, 97 swaps, and the output inversion of the filler's we_nand2_2, which has no drawn dual because the library holds no we_nor2_2. The testbench failed all 99, in 38 s on two jobs (the `make check` run of CI on two pinned cores), so no `blockfault:` row stands on `signoff/pending`. The inverted `filler.nand2_2` was caught on every vector. On commit 19b115d, on the four central cells, the one miss had been a swap that changed no output. Instance names change with every build, so such a row has to be written again from the new run. The unit tests run the rule, the pending rows and the miter on a two-bit comparator of real cells (`tests/cases/block/comparator2.v`), with stand-in tools for a hang and a crash of iverilog, vvp and yosys.
 
 ### Routing
 
@@ -83,23 +83,23 @@ The detailed router ended with no violation. Every instance of our cells stands 
 
 ## Against the kit's cells
 
-`make block-kit` runs the same RTL, SDC and flow with the kit's cells of our seven functions (nand2_1, nor2_1, a21oi_1, o21ai_1, a22oi_1, o22ai_1 and nand2_2) in place of ours and everything else equal, into `build/block/comparator16-kit/`. It is outside CI. The filler instantiates our cells by name, so the kit variant also reads `block/comparator16/kit_cells.v`, which gives the kit's nand2_2 under the name we_nand2_2. `make block-report` reads both routed databases in OpenROAD with their SPEF, and gives the figures below, from a run on a clean clone of commit 32a1ba3, whose two blocks were built from that clean tree.
+`make block-kit` runs the same RTL, SDC and flow with the kit's cells of our seven functions (nand2_1, nor2_1, a21oi_1, o21ai_1, a22oi_1, o22ai_1 and nand2_2) in place of ours and everything else equal, into `build/block/comparator16-kit/`. It is outside CI. The filler instantiates our cells by name, so the kit variant also reads `block/comparator16/kit_cells.v`, which gives the kit's nand2_2 under the name we_nand2_2. `make block-report` reads both routed databases in OpenROAD with their SPEF, and gives the figures below, from a run on a clean clone of commit af600b6, whose two blocks were built from that clean tree.
 
 | Figure | Our cells | Kit cells | Ours / kit |
 |---|---|---|---|
 | Cells (tap and fill apart) | 159 | 179 | 0.888 |
-| Standard-cell area (um2) | 673.1 | 750.7 | 0.897 |
+| Standard-cell area (um2) | 670.6 | 750.7 | 0.893 |
 | Core area (um2) | 1171.1 | 1366.3 | 0.857 |
-| Routed wirelength (um) | 1203 | 1317 | 0.913 |
+| Routed wirelength (um) | 1245 | 1317 | 0.945 |
 | Antenna violations after detailed route, nets | 0 | 0 | |
 | Antenna violations after detailed route, pins | 0 | 0 | |
-| Worst setup slack at tt, own SDC (ns) | 1.646 | 1.860 | |
-| Worst hold slack at tt, own SDC (ns) | 2.287 | 2.250 | |
-| Worst path delay at tt (ns) | 1.354 | 1.140 | 1.188 |
-| Total power at tt (uW) | 286.0 | 354.1 | 0.808 |
-| Energy per comparison from that power (fJ) | 1144 | 1416 | 0.808 |
+| Worst setup slack at tt, own SDC (ns) | 1.569 | 1.860 | |
+| Worst hold slack at tt, own SDC (ns) | 2.285 | 2.250 | |
+| Worst path delay at tt (ns) | 1.431 | 1.140 | 1.255 |
+| Total power at tt (uW) | 285.9 | 354.1 | 0.807 |
+| Energy per comparison from that power (fJ) | 1143 | 1416 | 0.807 |
 
-On the four central cells (commit 19b115d) ABC chose the same cells, function by function, on both libraries, and the blocks had equal area. With seven functions it no longer does. Our block holds 30 NAND2, 31 NOR2, 12 AOI21, 12 OAI21, 7 AOI22, 4 OAI22, 2 double-drive NAND2 and 25 inverters. The kit's holds 32 NAND2, 34 NOR2, 11 AOI21, 15 OAI21, 7 AOI22, 7 OAI22, the filler's one nand2_2 and 36 inverters (`6_final.v` of both blocks of that run). ABC maps the same RTL onto 123 logic cells of ours and 143 of the kit's, so area, wirelength and power come out lower on our block, while its worst path is 19% slower. Each of our cells has its kit cell's area except we_oai22_1, one site wider than o22ai_1. The wirelength is the detailed router's figure. The worst path is from an input port to an output port with the SDC's driver and load and no port budget. Total power is OpenSTA's at tt with every input toggling with probability 0.5 in each 4 ns period, the period of the energy run below, and energy per comparison is that power times the period. The `block-figures` step of `make check` (`tests/block/`, outside the unit tests) compares the cell count, the standard-cell area, the core area and the wirelength of our block with a second reading (the masters from the database, the cell sizes from the LEFs, the rows and the routed segments of `6_final.def`).
+On the four central cells (commit 19b115d) ABC chose the same cells, function by function, on both libraries, and the blocks had equal area. With seven functions it no longer does. Our block holds 31 NAND2, 31 NOR2, 12 AOI21, 12 OAI21, 7 AOI22, 4 OAI22, the filler's one we_nand2_2 and 25 inverters. The kit's holds 32 NAND2, 34 NOR2, 11 AOI21, 15 OAI21, 7 AOI22, 7 OAI22, the filler's one nand2_2 and 36 inverters (`6_final.v` of both blocks of that run). ABC maps the same RTL onto 123 logic cells of ours and 143 of the kit's, so area, wirelength and power come out lower on our block, while its worst path is 26% slower. Each of our cells has its kit cell's area except we_oai22_1, one site wider than o22ai_1. The wirelength is the detailed router's figure. The worst path is from an input port to an output port with the SDC's driver and load and no port budget. Total power is OpenSTA's at tt with every input toggling with probability 0.5 in each 4 ns period, the period of the energy run below, and energy per comparison is that power times the period. The `block-figures` step of `make check` (`tests/block/`, outside the unit tests) compares the cell count, the standard-cell area, the core area and the wirelength of our block with a second reading (the masters from the database, the cell sizes from the LEFs, the rows and the routed segments of `6_final.def`).
 
 `make block-report` also gives, for both blocks, OpenSTA's worst setup and hold slack at tt with the block's own SDC (port budgets and drivers included), and the flow's own antenna count, the nets and pins that its antenna check after detailed routing finds in violation. Slack is read by sta::worst_slack and again by report_checks, and the run fails unless the two agree within one step of the fourth decimal. The flow runs check_antennas once, at the end of detailed route, and its final report holds no antenna section, so the count is read from the route log (ANT-0001 and ANT-0002) and again from the route metrics, and the two must agree. A missing reading fails the run and is never taken as zero. These are figures, not checks, because signoff's routed check leaves the block's timing and antennas out. A non-zero antenna count on our block is a row on `signoff/pending`. Every figure of the report names the commit that each block was built from and whether its tree was clean.
 
@@ -107,25 +107,25 @@ On the four central cells (commit 19b115d) ABC chose the same cells, function by
 
 The library's headline figure does not rest on two Liberty files made by different characterisers. `make block-energy` (`python -m wellsized.block_energy`, outside CI) extracts both routed blocks with Magic (`block/comparator16/extract.tcl`: capacitance and coupling to every wire, no resistance, flat), checks that each netlist has exactly the block's 38 ports (fill included), and simulates both in ngspice 45 at tt, 1.8 V and 25 C on the same 256 input pairs from seed 16, one pair every 4 ns. One pair in eight is equal and one in eight differs in a single bit, because uniform random pairs are almost never equal, so the sequence holds 103 gt, 37 eq and 116 lt. Inputs are ideal ramps of 100 ps from rail to rail, and each output carries 5 fF. Each block runs as four ngspice processes of 64 vectors, each after a lead-in vector that is the last vector of the run before, with `ngbehavior=hsa`, KLU, one thread and a 20 ps largest step. At the end of every vector each output must lie within 0.1 VDD of the rail that the comparator's function gives (fill included since the filler), and any miss stops the run. Energy is the charge drawn from VDD over the measured vectors times VDD, so it includes leakage, and the energy that the ideal sources deliver into the input pins is not counted.
 
-### Run on commit 32a1ba3
+### Run on commit af600b6
 
 | Block | Transistors | Extracted capacitance (pF) | Energy per comparison (fJ) | Leakage (nW) | Worst delay seen (ps) |
 |---|---|---|---|---|---|
-| Our cells | 686 | 0.440 | 1010.7 | 0.30 | 1381 (vector 173, gt) |
+| Our cells | 682 | 0.443 | 1008.3 | 0.30 | 1393 (vector 173, gt) |
 | Kit cells | 756 | 0.511 | 1253.0 | 0.31 | 1323 (vector 85, gt) |
 
-Our block draws 0.807 of the kit block's energy per comparison. The figures are from one run of `make block-energy` on a clean clone of commit 32a1ba3, whose two blocks were built from that clean tree, and it took 6.9 minutes with four processes on four cores. On the four central cells (commit 19b115d, 694 transistors in each block) the figures were 999.7 and 1123.2 fJ, a ratio of 0.890, when both blocks held the same cells. A unit test holds the integrator to C VDD^2 for a capacitor charged through a resistor in ngspice (within 0.5%), and others refuse a wrong or mid-rail output, a netlist without a port and a cut-off raw file. On commit 19b115d one run of four vectors at a 5 ps largest step moved the energy by 0.08% and the worst delay by 4 ps. That was not repeated on 32a1ba3.
+Our block draws 0.805 of the kit block's energy per comparison. The figures are from one run of `make block-energy` on a clean clone of commit af600b6, whose two blocks were built from that clean tree. It took 20.7 minutes with four processes on four cores, two of which were also running a scratch simulation. On the four central cells (commit 19b115d, 694 transistors in each block) the figures were 999.7 and 1123.2 fJ, a ratio of 0.890, when both blocks held the same cells. A unit test holds the integrator to C VDD^2 for a capacitor charged through a resistor in ngspice (within 0.5%), and others refuse a wrong or mid-rail output, a netlist without a port and a cut-off raw file. On commit 19b115d one run of four vectors at a 5 ps largest step moved the energy by 0.08% and the worst delay by 4 ps. That was not repeated on af600b6.
 
-OpenSTA's power in the table of the block report, times the period, gives 1144 fJ for ours and 1416 fJ for the kit's, 13.2% and 13.0% above the transistor-level figures, and the same ratio of 0.807. The two methods differ in the input drivers (the SDC's inv_1 against ideal ramps), in the parasitics (the flow's SPEF against Magic's extraction) and in activity, which OpenSTA propagates as a probability while the simulation has the real glitches.
+OpenSTA's power in the table of the block report, times the period, gives 1143 fJ for ours and 1416 fJ for the kit's, 13.4% and 13.0% above the transistor-level figures, and a ratio of 0.807 against 0.805. The two methods differ in the input drivers (the SDC's inv_1 against ideal ramps), in the parasitics (the flow's SPEF against Magic's extraction) and in activity, which OpenSTA propagates as a probability while the simulation has the real glitches.
 
 ### Leakage
 
 Leakage is the DC supply power at each lead-in vector, at gmin 1e-15 S and abstol 1e-15 A as in characterisation, and the transient then goes back to ngspice's defaults, so energy and delay are unchanged. Over one period it comes to about 0.001 fJ and does not matter to the energy. At ngspice's default gmin of 1e-12 S the shunts added about 0.94 nW, which gave the 1.26 and 1.22 nW of the first run, while a tenfold smaller gmin than 1e-15 S moves the figures by 0.3% (scratch operating points on the extracted blocks, not committed). A unit test runs a reverse-biased diode in ngspice to show that the options reach the solver.
 
-`make block-leakage` (`python -m wellsized.block_leakage`) gives a second figure. Each routed netlist is evaluated as logic at the same lead-in vectors, the outputs are checked against the comparator's function, and every instance adds the leakage_power entry whose `when` holds for its pin levels. On commit 32a1ba3 it gives 0.340 nW for ours and 0.421 nW for the kit's, 13% and 36% above the simulated figures (on commit 19b115d, with the four central cells, 0.365 and 0.363 nW). Our cells' Liberty agrees with ngspice in every state, because it is made the same way, while the kit's does not (inv_1 with A high is 10.5 pW in the kit's Liberty and 2.7 pW in ngspice on Magic's extraction), and both blocks hold the kit's inverters and port buffers. On commit 19b115d, summing ngspice's per-cell values at each instance's state instead gave 0.315 and 0.289 nW, within 0.6% and 0.1% of the block simulations (scratch runs, not committed, and not repeated on 32a1ba3).
+`make block-leakage` (`python -m wellsized.block_leakage`) gives a second figure. Each routed netlist is evaluated as logic at the same lead-in vectors, the outputs are checked against the comparator's function, and every instance adds the leakage_power entry whose `when` holds for its pin levels. On commit af600b6 it gives 0.337 nW for ours and 0.421 nW for the kit's, 12% and 36% above the simulated figures (on commit 19b115d, with the four central cells, 0.365 and 0.363 nW). Our cells' Liberty agrees with ngspice in every state, because it is made the same way, while the kit's does not (inv_1 with A high is 10.5 pW in the kit's Liberty and 2.7 pW in ngspice on Magic's extraction), and both blocks hold the kit's inverters and port buffers. On commit 19b115d, summing ngspice's per-cell values at each instance's state instead gave 0.315 and 0.289 nW, within 0.6% and 0.1% of the block simulations (scratch runs, not committed, and not repeated on af600b6).
 
 ### Worst delay
 
-The worst delay seen is a different measure from OpenSTA's worst path. It runs from the 50% point of an input ramp to the last 50% crossing of any output in that vector, over these 256 vectors only. On commit 32a1ba3 it is 1.381 ns for our block against OpenSTA's 1.354 ns (2.0% more), and 1.323 ns for the kit's against 1.140 ns (16.1% more). On the four-cell blocks of commit 19b115d it was 1.415 against 1.353 ns, and 1.455 against 1.256 ns. In a scratch run on the blocks of that commit with every net saved, our block's worst vector followed OpenSTA's worst path, with stages from 14% faster to 24% slower than OpenSTA that net to 4.9% more.
+The worst delay seen is a different measure from OpenSTA's worst path. It runs from the 50% point of an input ramp to the last 50% crossing of any output in that vector, over these 256 vectors only. On commit af600b6 it is 1.393 ns for our block against OpenSTA's 1.431 ns (2.7% less), and 1.323 ns for the kit's against 1.140 ns (16.1% more). On the four-cell blocks of commit 19b115d it was 1.415 against 1.353 ns, and 1.455 against 1.256 ns. In a scratch run on the blocks of that commit with every net saved, our block's worst vector followed OpenSTA's worst path, with stages from 14% faster to 24% slower than OpenSTA that net to 4.9% more.
 
 On the blocks of commit 5510020 the kit block's worst vector (99) raised gt after b[15] falls, through the port buffer, `_134_` (nor2_1), `_135_` (inv_1) and `_139_` (a21oi_1, input A1). From `_139_` on, through `_226_` (o21ai_1) and `_262_` (nor2_1), this is OpenSTA's worst path, which enters `_139_` at A2 from a[15], and OpenSTA gives the vector's path 1.244 ns. Every stage is 8% to 30% slower in ngspice than in the kit's Liberty, most where the output rises through series PMOS. Single arcs of the kit's cells on Magic's extraction, at 0.1225 ns and 3.47 fF, agree: the rising output of nor2_1 from A is 1.24 times the kit's Liberty, of o21ai_1 from A1 1.21 times and of a21oi_1 from A1 1.13 times, and falling outputs lie within 7%. These were scratch runs on the blocks of commit 5510020 (a resimulation of vector 99 after vector 98 with every net saved, and the single arcs), and are not committed. Why the kit's own characterisation is faster than ngspice on Magic's extraction of its cells is not traced.
