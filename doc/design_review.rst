@@ -650,7 +650,8 @@ Found in the landed Liberty
      - Covered by
    * - L1
      - Rising entries followed the falling edge by 0.6 ns, before inner PMOS
-       nodes settled (we_aoi22_1 A1 at ss: 158.6 against 174.0 ps).
+       nodes settled (we_aoi22_1 A1 at ss, Liberty of commit 91fa7ba: 158.6
+       against 174.0 ps).
      - medium
      - Every output edge runs alone from the DC state.
      - ``tests/test_tables_from_dc.py``

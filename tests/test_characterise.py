@@ -9,7 +9,7 @@ from wellsized import network, rules, verilog
 from wellsized import spice as wellsized_spice
 from wellsized.characterise import __main__ as command
 from wellsized.characterise import cells, decks, flow, liberty, measure
-from wellsized.characterise.decks import Corner, Run
+from wellsized.characterise.decks import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -221,6 +221,11 @@ def test_circuit_ties_the_wells_to_the_rails():
     assert "xcell a b 0 0 vpwr vpwr y we_nand2_1" in text
     assert '.lib "models.lib" tt' in text
     assert ".control" not in text
+
+
+def test_edges_across_an_arc_of_either_sense():
+    assert [decks.across(edge, False) for edge in ("rise", "fall")] == ["fall", "rise"]
+    assert [decks.across(edge, True) for edge in ("rise", "fall")] == ["rise", "fall"]
 
 
 def test_run_block_holds_the_side_inputs_and_measures_the_first_cycle():

@@ -54,6 +54,13 @@ class Run:
         return (first, second)[:self.edges]
 
 
+def across(edge, rising_output):
+    """The edge at the other end of an arc: Y's for an edge of the pin, or the pin's for an edge of Y."""
+    if rising_output:
+        return edge
+    return "fall" if edge == "rise" else "rise"
+
+
 def node(pin):
     return pin.lower()
 
@@ -112,7 +119,7 @@ def run_block(corner, run, rising_output):
     for index, edge in enumerate(run.pin_edges(), 1):
         lines.append(f"meas tran {tag}_tin{index} when v({pin})={MID * vdd} {edge}={count}")
         if run.switching:
-            output = "rise" if (edge == "rise") == rising_output else "fall"
+            output = across(edge, rising_output)
             lines += [
                 f"meas tran {tag}_tout{index} when v({y})={MID * vdd} {output}={count}",
                 f"meas tran {tag}_tlow{index} when v({y})={LOW * vdd} {output}={count}",

@@ -121,11 +121,6 @@ def switching_run(tag, pin, state, slew, load, largest, rising):
     return Run(tag, pin, state, slew, load, *timing(slew, load, largest), True, rising=rising, edges=1)
 
 
-def pin_rises(edge, rising_output):
-    """Whether the pin rises for a given edge of Y."""
-    return (edge == "rise") == rising_output
-
-
 def quiet_run(tag, pin, state, slew, load):
     """Y holds, so only the input ramp needs resolving.
 
@@ -190,7 +185,7 @@ def calibrate(session, cell, corner, leakage, char_dir):
                 for edge in ("rise", "fall"):
                     tag = f"{arc.pin.lower()}_s{number}_c{index}_{edge}"
                     runs.append(switching_run(tag, arc.pin, state, SLEWS[MID], load, None,
-                                              pin_rises(edge, rising_output)))
+                                              decks.across(edge, rising_output) == "rise"))
     label = f"{cell.name} loads, {corner.name}"
     log = Path(char_dir) / corner.name / cell.name / "loads.log"
     results = _results(session, label, log, cell, corner, runs, rising_output, leakage)
@@ -218,7 +213,7 @@ def characterise_arc(session, cell, arc, corner, load_index, leakage, char_dir):
     compared = {"rise": {}, "fall": {}}
     if len(arc.states) > 1:
         runs = [switching_run(f"s{number}_{edge}", arc.pin, state, SLEWS[MID], load_index[MID], largest,
-                              pin_rises(edge, arc.rising_output))
+                              decks.across(edge, arc.rising_output) == "rise")
                 for number, state in enumerate(arc.states) for edge in ("rise", "fall")]
         results = _results(session, label + ", side states", folder / "states.log", cell, corner, runs,
                            arc.rising_output, leakage)
@@ -235,7 +230,7 @@ def characterise_arc(session, cell, arc, corner, load_index, leakage, char_dir):
         for row, slew in enumerate(SLEWS):
             for column, load in enumerate(load_index):
                 runs.append(switching_run(f"y{edge}_{row}_{column}", arc.pin, state, slew, load, largest,
-                                          pin_rises(edge, arc.rising_output)))
+                                          decks.across(edge, arc.rising_output) == "rise"))
     quiet = []
     for number, state in enumerate(arc.quiet):
         for row, slew in enumerate(SLEWS):
@@ -251,7 +246,7 @@ def characterise_arc(session, cell, arc, corner, load_index, leakage, char_dir):
 
     # Input capacitance at the mid point, from the run in which the pin makes that edge
     for edge in chosen:
-        pin_edge = "rise" if pin_rises(edge, arc.rising_output) else "fall"
+        pin_edge = decks.across(edge, arc.rising_output)
         tables.capacitance[pin_edge] = results[f"y{edge}_{MID}_{MID}"].capacitance[pin_edge]
 
     # Input energy of the quiet state that draws most at the mid slew

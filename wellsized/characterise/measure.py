@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+from .decks import across
+
 SETTLED = 0.01                      # share of VDD from the rail at the end of each window
 NS, PF, PJ = 1e-9, 1e-12, 1e-12
 
@@ -80,7 +82,7 @@ def result(run, cell, corner, values, rising_output, leakage, log):
     half = 0.5 * run.load * PF * vdd * vdd
     edges = {}
     for index, edge in enumerate(pin_edges, 1):
-        output = "rise" if (edge == "rise") == rising_output else "fall"
+        output = across(edge, rising_output)
         delay = (value(f"tout{index}") - value(f"tin{index}")) / NS
         slew = abs(value(f"thigh{index}") - value(f"tlow{index}")) / NS
         if not slew > 0:
